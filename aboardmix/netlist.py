@@ -1,0 +1,123 @@
+# ==============================================================================
+# netlist.py   kit HBTs of a hierarchical SPICE netlist
+# ==============================================================================
+"""Finds every kit HBT of a netlist with its nodes as ngspice names them."""
+
+from pathlib import Path
+
+from . import MeasurementError
+
+HBT_MODELS = ("npn13g2",)
+
+
+def _logical_lines(path, seen):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"netlist {path} is missing")
+    if path.resolve() in seen:
+        raise MeasurementError(f"netlist {path} includes itself")
+    seen = seen | {path.resolve()}
+    lines = []
+    for raw in path.read_text(encoding="latin-1").splitlines():
+        text = raw.strip()
+        for mark in (" ;", "\t;", " $ ", "\t$ "):
+            if mark in text:
+                text = text.split(mark, 1)[0].rstrip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not lines:
+                raise MeasurementError(f"netlist {path} starts with a continuation line")
+            lines[-1] += " " + text[1:].strip()
+            continue
+        lines.append(text)
+
+    expanded = []
+    for line in lines:
+        lower = line.lower()
+        if lower.startswith(".include") or lower.startswith(".inc "):
+            target = line.split(None, 1)[1].strip().strip("'\"")
+            expanded.extend(_logical_lines(path.parent / target, seen))
+        else:
+            expanded.append(line)
+    return expanded
+
+
+def _instance(line):
+    text = line.lower()
+    while " =" in text or "= " in text:
+        text = text.replace(" =", "=").replace("= ", "=")
+    tokens = [token for token in text.split() if "=" not in token]
+    if len(tokens) < 3:
+        raise MeasurementError(f"instance line is garbled: {line!r}")
+    return tokens[0], tokens[1:-1], tokens[-1]
+
+
+def read_hierarchy(path):
+    """Subcircuits and top-level instances of a netlist (the first line is its title)."""
+    lines = _logical_lines(path, frozenset())[1:]
+    subcircuits, top, current, in_control = {}, [], None, False
+    for line in lines:
+        lower = line.lower()
+        if lower.startswith(".control"):
+            in_control = True
+            continue
+        if lower.startswith(".endc"):
+            in_control = False
+            continue
+        if in_control:
+            continue
+        if lower.startswith(".subckt"):
+            tokens = [token for token in lower.split() if "=" not in token]
+            if len(tokens) < 2:
+                raise MeasurementError(f"subcircuit line is garbled: {line!r}")
+            current = (tokens[1], tokens[2:], [])
+            continue
+        if lower.startswith(".ends"):
+            if current is None:
+                raise MeasurementError(".ends without .subckt")
+            subcircuits[current[0]] = (current[1], current[2])
+            current = None
+            continue
+        if lower.startswith("x"):
+            (current[2] if current else top).append(_instance(line))
+    if current is not None:
+        raise MeasurementError(f"subcircuit {current[0]} has no .ends")
+    return subcircuits, top
+
+
+def hbts(path):
+    """List of (instance, collector, base, emitter) for every kit HBT, flattened."""
+    subcircuits, top = read_hierarchy(path)
+    found = []
+
+    def expand(instances, mapping, prefix, depth):
+        if depth > 20:
+            raise MeasurementError("the hierarchy is deeper than 20 levels")
+        for name, nodes, model in instances:
+            actual = [mapping(node) for node in nodes]
+            full = prefix + name
+            if model in HBT_MODELS:
+                if len(actual) < 3:
+                    raise MeasurementError(f"HBT {full} has fewer than three nodes")
+                found.append((full, actual[0], actual[1], actual[2]))
+            elif model in subcircuits:
+                ports, body = subcircuits[model]
+                if len(ports) != len(actual):
+                    raise MeasurementError(
+                        f"{full} gives {len(actual)} nodes to {model}, which has {len(ports)} ports")
+                table = dict(zip(ports, actual))
+
+                def inner(node, table=table, full=full):
+                    if node in table:
+                        return table[node]
+                    if node in ("0", "gnd"):
+                        return node
+                    return f"{full}.{node}"
+
+                expand(body, inner, full + ".", depth + 1)
+
+    expand(top, lambda node: node, "", 0)
+    if not found:
+        raise MeasurementError(f"netlist {path} holds no kit HBT")
+    return found

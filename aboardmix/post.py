@@ -1,0 +1,247 @@
+# ==============================================================================
+# post.py   figures of the signoff benches from their raw files
+# ==============================================================================
+"""Prints the figures of a signoff bench as 'name = number' lines.
+
+Run from the project's root as `python3 -m aboardmix.post BENCH`. The bench's
+run folder is $SIGNOFF_DIR, and its row conditions arrive as $SIGNOFF_<NAME>.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasurementError
+from .compression import input_p1db
+from .loop import phase_margin, unity_frequency
+from .netlist import hbts
+from .noise import dsb_noise_figure_db
+from .rawfile import last_plot, read
+from .sparams import worst_s11_db
+from .spectrum import dbm, tone_amplitudes
+from .transient import largest_difference, settle_time
+
+IF_HZ = 200e6
+WINDOW = 10e-9
+LOAD = 50.0
+RAMP_DELAY = 1e-9
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def condition(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise MeasurementError(f"the condition SIGNOFF_{name.upper()} is not set")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_{name.upper()} = {value!r} is not a number") from None
+
+
+def voltage(plot, node):
+    for key in (f"v({node})", node):
+        if key in plot:
+            return plot[key]
+    raise MeasurementError(f"node {node} is not in plot {plot.name!r}")
+
+
+def emit(name, value, unit=""):
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}" + (f"   ({unit})" if unit else ""))
+
+
+def source_dbm(plot, node, frequency):
+    """Available power of a 50 ohm source whose EMF is at `node`."""
+    (emf,) = tone_amplitudes(plot["time"], voltage(plot, node), [frequency], WINDOW)
+    return dbm(emf / 2, LOAD)
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def conversion_gain(path, frf):
+    plot = last_plot(path, "tran")
+    (amplitude,) = tone_amplitudes(plot["time"], voltage(plot, "if"), [IF_HZ], WINDOW)
+    return dbm(amplitude, LOAD) - source_dbm(plot, "rfs", frf)
+
+
+def conversion():
+    frf = condition("frf")
+    emit("gain_db", conversion_gain(run_folder() / "conversion.raw", frf), "dB, schematic, whole chain")
+
+
+def isolation():
+    flo = 5e9
+    plot = last_plot(run_folder() / "isolation.raw", "tran")
+    (leak,) = tone_amplitudes(plot["time"], voltage(plot, "if"), [flo], WINDOW)
+    emit("lo_if_db", source_dbm(plot, "los", flo) - dbm(leak, LOAD), "dB, LO 5 GHz")
+
+
+def s11():
+    plot = last_plot(run_folder() / "s11.raw", "ac")
+    frequency = plot["frequency"].real
+    port = voltage(plot, "rf")
+    current = (voltage(plot, "rfs") - port) / LOAD
+    emit("s11_max_db", worst_s11_db(frequency, port, current, 1e9, 8e9), "dB, 1 to 8 GHz")
+
+
+def compression():
+    folder = run_folder()
+    files = sorted(folder.glob("compression_*"))
+    if len(files) < 3:
+        raise MeasurementError(f"the compression sweep wrote {len(files)} runs, fewer than 3")
+    power, gain = [], []
+    for path in files:
+        plot = last_plot(path, "tran")
+        power.append(source_dbm(plot, "rfs", 5e9))
+        gain.append(conversion_gain(path, 5e9))
+    for level, value in sorted(zip(power, gain)):
+        print(f"sweep: {level:7.2f} dBm  gain {value:6.2f} dB")
+    emit("ip1db_dbm", input_p1db(power, gain), "dBm, RF 5 GHz")
+
+
+def headroom():
+    folder = run_folder()
+    plot = last_plot(folder / "headroom.raw", "tran")
+    devices = hbts(folder / "run.sp")
+    collectors, emitters, bases = [], [], []
+    for _, collector, base, emitter in devices:
+        collectors.append(_node(plot, collector))
+        bases.append(_node(plot, base))
+        emitters.append(_node(plot, emitter))
+    peak, index = largest_difference(collectors, emitters)
+    forward, forward_index = largest_difference(bases, collectors)
+    dc_vcb = min(float(c[0] - b[0]) for c, b in zip(collectors, bases))
+    print(f"largest VCE in {devices[index][0]}; largest VBC in {devices[forward_index][0]}")
+    print(f"HBTs probed: {len(devices)}")
+    emit("vbc_peak_v", forward, "V, largest forward base-collector voltage")
+    emit("vcb_dc_min_v", dc_vcb, "V, smallest collector-base voltage at DC")
+    emit("vce_max_v", peak, "V, schematic")
+
+
+def _node(plot, node):
+    if node in ("0", "gnd"):
+        return np.zeros_like(plot["time"])
+    return voltage(plot, node)
+
+
+def noise():
+    folder = run_folder()
+    rf_spectrum = last_plot(folder / "noise_rf.raw", "noise")
+    if_spectrum = last_plot(folder / "noise_if.raw", "noise")
+    ac = last_plot(folder / "noise_ac.raw", "ac")
+    tran = last_plot(folder / "noise_gain.raw", "tran")
+
+    # load and if_balun noise is counted at the IF alone
+    load_and_output = ("xdut.xif_balun.", "xdut.xcore.xload")
+    rf_device = float(np.real(rf_spectrum["onoise_spectrum"][0])) ** 2
+    rf_device -= _contributions(rf_spectrum, load_and_output)
+    if_device = _contributions(if_spectrum, load_and_output)
+    gain_squared = float(np.abs(voltage(ac, "xdut.if_p")[0] - voltage(ac, "xdut.if_n")[0]) ** 2)
+
+    (amplitude,) = tone_amplitudes(tran["time"], voltage(tran, "if"), [IF_HZ], WINDOW)
+    (emf,) = tone_amplitudes(tran["time"], voltage(tran, "rfs"), [5e9], WINDOW)
+    print(f"held-switched RF-to-IF .ac gain at 5 GHz: {10 * math.log10(gain_squared):.2f} dB "
+          "(differential core output over source EMF)")
+    print(f"conversion gain from the transient: {20 * math.log10(amplitude / emf):.2f} dB (IF over source EMF)")
+    print("estimate from .noise with the quad held switched; quad switching noise and "
+          "LO-harmonic folding are left out, so it reads low")
+    emit("held_gain_db", 10 * math.log10(gain_squared), "dB, held-switched core output over source EMF")
+    emit("nf_dsb_db", dsb_noise_figure_db(rf_device, gain_squared, if_device, amplitude / emf),
+         "dB, DSB estimate from .noise")
+
+
+def _named(plots, name):
+    for plot in plots:
+        if plot.name.lower().startswith(name):
+            return plot
+    raise MeasurementError(f"the noise bench wrote no {name} plot")
+
+
+def _contributions(plot, prefixes):
+    """Summed noise power of the devices under each prefix; each must match one or more."""
+    total = 0.0
+    for prefix in prefixes:
+        found = 0
+        for name in plot.names():
+            if not name.startswith("onoise_") or name == "onoise_spectrum":
+                continue
+            device = name[len("onoise_"):]
+            path = device.split(".", 1)[1] if "." in device else device
+            # device totals only, not their generators (name_ib, name_body ...)
+            if path.startswith(prefix) and "_" not in path.rsplit(".", 1)[-1]:
+                total += float(np.real(plot[name][0])) ** 2
+                found += 1
+        if found == 0:
+            raise MeasurementError(f"no noise contribution lies under {prefix}")
+    return total
+
+
+def startup():
+    folder = run_folder()
+    trise = condition("trise")
+    running = read(folder / "running.raw")[-1]
+    final = -float(running["i(vcc)"][0])
+    if final < 5e-3:
+        raise MeasurementError(f"the running state draws only {final * 1e3:.3f} mA, so it is not running")
+    ramp = last_plot(folder / "startup.raw", "tran")
+    current = -ramp["i(vcc)"]
+    print(f"running current {final * 1e3:.3f} mA; ramp ends at {current[-1] * 1e3:.3f} mA")
+    settle = settle_time(ramp["time"], current, RAMP_DELAY + trise, final)
+    emit("settle_ns", settle * 1e9, "ns after the end of the supply ramp")
+
+
+def bias_loop():
+    folder = run_folder()
+    plot = last_plot(folder / "bias_loop.raw", "ac")
+    frequency = plot["frequency"].real
+    gain = plot["loop_gain"] if "loop_gain" in plot else None
+    if gain is None:
+        raise MeasurementError("the bias_loop bench wrote no loop_gain vector")
+    reference = read(folder / "bias_state.raw")[-1]
+    iref = float(np.real(reference["iref"][0]))
+    if iref <= 0:
+        raise MeasurementError("the bias reference carries no current")
+    print(f"reference current {iref * 1e6:.2f} uA; unity-gain frequency {unity_frequency(frequency, gain) / 1e6:.2f} MHz")
+    emit("iref_ua", iref * 1e6, "uA")
+    emit("phase_margin_deg", phase_margin(frequency, gain), "deg")
+
+
+BENCHES = {
+    "conversion": conversion,
+    "isolation": isolation,
+    "s11": s11,
+    "compression": compression,
+    "headroom": headroom,
+    "noise": noise,
+    "startup": startup,
+    "bias_loop": bias_loop,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m aboardmix.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]]()
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,61 @@
+bias_startup   supply ramps of 10 ns and 10 us into the bias cell
+* ==============================================================================
+* bias_startup.sp   start-up time of the bias cell after a supply ramp
+* ==============================================================================
+
+.include /work/main/bench/design/corners/tt.spice
+.include /work/main/cells/bias.spice
+.include /work/main/bench/design/bias_load.spice
+
+.option method=gear reltol=1e-4
+
+.param trise=10n tzero=0
+Vcc   vcc 0 pwl(0 0 {tzero} 0 {tzero+trise} {vdd})
+Xbias vgt vgc vbrf vblo vbp vbce vcc 0 bias
+Xload vgt vgc vbrf vblo vbp vbce vcc 0 bias_load
+
+.save v(vcc) i(vcc) i(v.xload.vlow) v(xbias.start) v(vgt)
+
+.control
+set num_threads=1
+
+* settled value: average of the last 100 ns
+* settle time: last time the supply current is off by 2 % or more
+foreach case 1 2 3
+  if $case = 1
+    alterparam trise=10n
+    alterparam tzero=0
+    reset
+    tran 0.05n 2u 0 0.1n uic
+    let tend = 10n
+  end
+  if $case = 2
+    alterparam trise=10u
+    alterparam tzero=0
+    reset
+    tran 0.2n 12u 0 1n uic
+    let tend = 10u
+  end
+  if $case = 3
+    alterparam trise=10n
+    alterparam tzero=1u
+    reset
+    tran 0.05n 3u 0 0.1n uic
+    let tend = 1.01u
+  end
+  let idd   = -i(vcc)
+  let itail = -i(v.xload.vlow)
+  let tstop = time[length(time)-1]
+  let tfrom = tstop - 100n
+  meas tran idd_final   avg idd   from=$&tfrom to=$&tstop
+  meas tran tail_final  avg itail from=$&tfrom to=$&tstop
+  let off    = abs(idd - idd_final) ge 0.02*idd_final
+  let tlast  = vecmax(time*off)
+  let settle = tlast - tend
+  let offt   = abs(itail - tail_final) ge 0.02*tail_final
+  let tailst = vecmax(time*offt) - tend
+  echo "case $case: ramp end $&tend s"
+  print idd_final*1e3 tail_final*1e6 settle*1e9 tailst*1e9
+end
+.endc
+.end

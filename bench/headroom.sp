@@ -1,0 +1,20 @@
+aboard-mixer breakdown headroom, whole chain
+* ==============================================================================
+* headroom.sp   largest HBT VCE at RF -18 dBm with the LO running
+* ==============================================================================
+.include $ROOT/top/aboard_mixer.spice
+.include $ROOT/bench/ports.spice
+
+.param prf   = -18
+.param plo   = -5
+.param flo   = {frf - 200e6}
+.param rf_ac = 0
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set filetype=binary
+tran 1p 20n 0 2p
+write headroom.raw all
+.endc
+.end

@@ -1,0 +1,37 @@
+aboard-mixer bias start-up, whole chain
+* ==============================================================================
+* startup.sp   supply ramp from 0 V, settle of the supply current
+* ==============================================================================
+.include $ROOT/top/aboard_mixer.spice
+
+.param tdelay = 1n
+.param tstop  = {tdelay + trise + 300n}
+.param tmax   = {max(0.2n, trise/2000)}
+.csparam tstop = {tstop}
+.csparam tmax  = {tmax}
+
+* op takes the DC value, the transient the ramp
+Vcc     vcc  0    dc {vdd} pwl(0 0 {tdelay} 0 {tdelay + trise} {vdd})
+Rrf     rf   0    50
+Rlo     lo   0    50
+Rif     if   0    50
+Xdut    rf lo if vcc 0 aboard_mixer
+
+* Guess for the running state only. The post checks that the operating point
+* draws the running current.
+.nodeset v(xdut.vgt)=0.45 v(xdut.vgc)=0.75
+
+.control
+set num_threads=1
+set filetype=binary
+
+* running state at full supply
+op
+write running.raw i(vcc)
+
+* supply ramp from 0 V
+save i(vcc)
+tran 0.1n $&tstop 0 $&tmax
+write startup.raw i(vcc)
+.endc
+.end

@@ -1,0 +1,56 @@
+# ==============================================================================
+# test_netlist.py   HBT list of a hierarchical netlist
+# ==============================================================================
+import pytest
+
+from aboardmix import MeasurementError
+from aboardmix.netlist import hbts
+
+CELLS = """\
+.subckt pair inp inn outp outn tail vss
+XQ1 outp inp tail vss npn13G2
+XQ2 outn inn tail vss
++ npn13G2 Nx=1
+R1 outp outn 1k ; load
+.ends pair
+.subckt stage a b y vss
+Xp a b y n1 n2 vss pair
+.ends
+"""
+
+TOP = """\
+title line
+.include cells.spice
+Xtop in 0 out 0 stage
+XQ3 vcc in 0 0 npn13g2
+.control
+Xnot a b c d e npn13g2
+.endc
+.end
+"""
+
+
+def test_flattened_names(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "run.sp").write_text(TOP)
+    found = hbts(tmp_path / "run.sp")
+    assert found == [
+        ("xtop.xp.xq1", "out", "in", "xtop.n2"),
+        ("xtop.xp.xq2", "xtop.n1", "0", "xtop.n2"),
+        ("xq3", "vcc", "in", "0"),
+    ]
+
+
+def test_missing_include_or_port_count_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(TOP)
+    with pytest.raises(MeasurementError, match="missing"):
+        hbts(tmp_path / "run.sp")
+    (tmp_path / "cells.spice").write_text(CELLS.replace("Xp a b y n1 n2 vss pair", "Xp a b y n1 vss pair"))
+    with pytest.raises(MeasurementError, match="ports"):
+        hbts(tmp_path / "run.sp")
+
+
+def test_no_hbt_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("title\nR1 a 0 1k\n.end\n")
+    with pytest.raises(MeasurementError, match="no kit HBT"):
+        hbts(tmp_path / "run.sp")
