@@ -16,7 +16,6 @@ import numpy as np
 
 from . import MeasurementError
 from .compression import input_p1db
-from .loop import phase_margin, unity_frequency
 from .netlist import hbts
 from .noise import dsb_noise_figure_db
 from .rawfile import last_plot, read
@@ -122,12 +121,27 @@ def headroom():
         emitters.append(_node(plot, emitter))
     peak, index = largest_difference(collectors, emitters)
     forward, forward_index = largest_difference(bases, collectors)
-    dc_vcb = min(float(c[0] - b[0]) for c, b in zip(collectors, bases))
-    print(f"largest VCE in {devices[index][0]}; largest VBC in {devices[forward_index][0]}")
+    dc_vcb = [float(c[0] - b[0]) for c, b in zip(collectors, bases)]
+    lowest = int(np.argmin(dc_vcb))
     print(f"HBTs probed: {len(devices)}")
+    print(f"largest VCE in {devices[index][0]}; largest forward VBC in {devices[forward_index][0]}; "
+          f"smallest VCB at DC in {devices[lowest][0]}")
+    for label, positive, negative in (("rf_balun output", "xdut.rf_p", "xdut.rf_n"),
+                                      ("quad base drive", "xdut.lo_p", "xdut.lo_n"),
+                                      ("Gilbert output", "xdut.if_p", "xdut.if_n")):
+        print(f"swing, {label}: {_swing(plot, positive, negative):.3f} V peak differential")
+    print(f"swing, IF node: {_swing(plot, 'xdut.xif_balun.node', None):.3f} V peak")
+    print(f"swing, IF port: {_swing(plot, 'if', None):.3f} V peak")
     emit("vbc_peak_v", forward, "V, largest forward base-collector voltage")
-    emit("vcb_dc_min_v", dc_vcb, "V, smallest collector-base voltage at DC")
+    emit("vcb_dc_min_v", dc_vcb[lowest], "V, smallest collector-base voltage at DC")
     emit("vce_max_v", peak, "V, schematic")
+
+
+def _swing(plot, positive, negative):
+    time = plot["time"]
+    value = voltage(plot, positive) - (voltage(plot, negative) if negative else 0)
+    window = time >= time[-1] - WINDOW
+    return float(np.max(np.abs(value[window] - np.mean(value[window]))))
 
 
 def _node(plot, node):
@@ -202,22 +216,6 @@ def startup():
     emit("settle_ns", settle * 1e9, "ns after the end of the supply ramp")
 
 
-def bias_loop():
-    folder = run_folder()
-    plot = last_plot(folder / "bias_loop.raw", "ac")
-    frequency = plot["frequency"].real
-    gain = plot["loop_gain"] if "loop_gain" in plot else None
-    if gain is None:
-        raise MeasurementError("the bias_loop bench wrote no loop_gain vector")
-    reference = read(folder / "bias_state.raw")[-1]
-    iref = float(np.real(reference["iref"][0]))
-    if iref <= 0:
-        raise MeasurementError("the bias reference carries no current")
-    print(f"reference current {iref * 1e6:.2f} uA; unity-gain frequency {unity_frequency(frequency, gain) / 1e6:.2f} MHz")
-    emit("iref_ua", iref * 1e6, "uA")
-    emit("phase_margin_deg", phase_margin(frequency, gain), "deg")
-
-
 BENCHES = {
     "conversion": conversion,
     "isolation": isolation,
@@ -226,7 +224,6 @@ BENCHES = {
     "headroom": headroom,
     "noise": noise,
     "startup": startup,
-    "bias_loop": bias_loop,
 }
 
 

@@ -9,9 +9,10 @@ aboard-mixer bias start-up, whole chain
 .param tmax   = {max(0.2n, trise/2000)}
 .csparam tstop = {tstop}
 .csparam tmax  = {tmax}
+.csparam supply = {vdd}
 
-* op takes the DC value, the transient the ramp
-Vcc     vcc  0    dc {vdd} pwl(0 0 {tdelay} 0 {tdelay + trise} {vdd})
+* No DC value, because ngspice would start the transient from it
+Vcc     vcc  0    pwl(0 0 {tdelay} 0 {tdelay + trise} {vdd})
 Rrf     rf   0    50
 Rlo     lo   0    50
 Rif     if   0    50
@@ -25,13 +26,14 @@ Xdut    rf lo if vcc 0 aboard_mixer
 set num_threads=1
 set filetype=binary
 
-* running state at full supply
-op
-write running.raw i(vcc)
-
 * supply ramp from 0 V
 save i(vcc)
 tran 0.1n $&tstop 0 $&tmax
 write startup.raw i(vcc)
+
+* running state at full supply
+alter @vcc[pwl] = [ 0 $&supply 1 $&supply ]
+op
+write running.raw i(vcc)
 .endc
 .end

@@ -8,25 +8,26 @@
 * Reference core
 * ------------------------------------------------------------------------------
 
-* PMOS unit w=10u l=0.5u carries one reference current (100 uA), short for a
-* light vp node
-Xcore_pa   pa    vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u
-Xcore_pb   pb    vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u
+* mirror heads
+Xcore_pa   pa    vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u          ; 100 uA unit, short for a light vp
+Xcore_pb   pb    vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u          ; 100 uA unit
 
-* 1.76 V drops keep the PMOS VDS under 1.3 V at 3.6 V
-Xcore_ra   pa    na    vss  rppd w=1u l=68.23u b=0
-Xcore_rb   pb    nb    vss  rppd w=1u l=68.23u b=0
+* drops that keep the heads under 1.3 V at 3.6 V
+Xcore_ra   pa    na    vss   rppd w=1u l=68.23u b=0                  ; 17.6 k, 1.76 V
+Xcore_rb   pb    nb    vss   rppd w=1u l=68.23u b=0                  ; 17.6 k, 1.76 V
 
 * VBE/R share
-* r2a is 5 % longer, so with both HBTs still off na sits above nb and the
-* amplifier raises the current rather than resting there.
-Xcore_r2a  na    vss   vss  rppd w=1u l=39.04u b=0
-Xcore_r2b  nb    vss   vss  rppd w=1u l=37.17u b=0
+* r2a is 5 % longer than r2b. With both HBTs still off, na then sits above nb
+* and the amplifier raises the current instead of resting there.
+Xcore_r2a  na    vss   vss   rppd w=1u l=39.04u b=0                  ; 10.1 k
+Xcore_r2b  nb    vss   vss   rppd w=1u l=37.17u b=0                  ; 9.6 k, sets the TC with r1
 
 * delta-VBE/R share, 1:8
-Xcore_q1   na    na    vss   vss  npn13G2
-Xcore_r1   nb    nq    vss  rppd w=1u l=12.36u b=0
-Xcore_q2a  nq    nq    vss   vss  npn13G2
+* r2b/r1 leaves a TC near -600 ppm/K, which offsets the rppd sheet spread of
+* the corners, because fast rppd comes with 85 C and slow rppd with -40 C.
+Xcore_q1   na    na    vss   vss  npn13G2                            ; 1x
+Xcore_r1   nb    nq    vss   rppd w=1u l=12.36u b=0                  ; 3.25 k, 18 uA PTAT share
+Xcore_q2a  nq    nq    vss   vss  npn13G2                            ; 8x, eight instances
 Xcore_q2b  nq    nq    vss   vss  npn13G2
 Xcore_q2c  nq    nq    vss   vss  npn13G2
 Xcore_q2d  nq    nq    vss   vss  npn13G2
@@ -39,42 +40,42 @@ Xcore_q2h  nq    nq    vss   vss  npn13G2
 * Error amplifier
 * ------------------------------------------------------------------------------
 
-* resistor tail, so the amplifier runs before the reference does
-Xamp_rt    vcc   tail  vss  rppd w=0.5u l=92.28u b=0
-Xamp_pa    da    na    tail  tail sg13_lv_pmos w=16u l=1u
+* input stage on a resistor tail, so it runs before the reference does
+Xamp_rt    vcc   tail  vss   rppd w=0.5u l=92.28u b=0                ; 47 k, 40 uA
+Xamp_pa    da    na    tail  tail sg13_lv_pmos w=16u l=1u            ; long for gain and offset
 Xamp_pb    vo    nb    tail  tail sg13_lv_pmos w=16u l=1u
-Xamp_na    da    da    vss   vss  sg13_lv_nmos w=2u l=1u
+Xamp_na    da    da    vss   vss  sg13_lv_nmos w=2u l=1u             ; 20 uA load
 Xamp_nb    vo    da    vss   vss  sg13_lv_nmos w=2u l=1u
 
 * dominant pole
-Xamp_cc    vo    vss   cap_cmim w=18u l=18u
+Xamp_cc    vo    vss   cap_cmim w=20u l=20u                          ; 0.6 pF, 60 deg at 46 MHz
 
-* second stage, 10x the load so that it carries 200 uA at balance, into two
-* PMOS units for a fast vp node
-Xamp_no    no    vo    vss   vss  sg13_lv_nmos w=20u l=1u
-Xamp_ro    vp    no    vss  rppd w=1u l=35.15u b=0
-Xamp_pd    vp    vp    vcc   vcc  sg13_lv_pmos w=20u l=0.5u ng=2
+* second stage
+Xamp_no    no    vo    vss   vss  sg13_lv_nmos w=30u l=1u            ; 15x load, 300 uA at balance
+Xamp_ro    vp    no    vss   rppd w=1u l=23.35u b=0                  ; 6.1 k, holds VDS under 1.3 V
+Xamp_pd    vp    vp    vcc   vcc  sg13_lv_pmos w=30u l=0.5u ng=3     ; three units for a fast vp node
 
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
 
-* divider keeps the start gate under 1.3 V at 3.6 V
-Xstart_ru  vcc   start vss  rppd w=0.5u l=236u b=0
-Xstart_rd  start vss   vss  rppd w=0.5u l=117.9u b=0
-* released by na, which rises with the core well before vgt has charged
-Xstart_ns  start na    vss   vss  sg13_lv_nmos w=4u l=0.5u
-Xstart_nd  da    start vss   vss  sg13_lv_nmos w=2u l=0.5u
+* The start gate is released by na, which rises with the core long before
+* the tail gates have charged.
+Xstart_ru  vcc   start vss   rppd w=0.5u l=236u b=0                  ; 120 k
+Xstart_rd  start vss   vss   rppd w=0.5u l=117.9u b=0                ; 60 k, gate under 1.3 V at 3.6 V
+Xstart_ns  start na    vss   vss  sg13_lv_nmos w=4u l=0.5u           ; outruns the 25 uA divider
+Xstart_nd  da    start vss   vss  sg13_lv_nmos w=2u l=0.5u           ; takes the load current, vo rises
 
 * ------------------------------------------------------------------------------
 * Tail gates
 * ------------------------------------------------------------------------------
 
-* The cascode gate sits a fixed rppd drop (0.27 V) above the mirror gate, so
-* one feed charges both and the mirror drains stay near 0.22 V.
+* The cascode gate sits a fixed rppd drop of 0.27 V above the mirror gate.
+* One feed then charges both lines, and the mirror drains sit at 0.23 to 0.24 V
+* under a 0.44 V tail top.
 
-* vgt and vgc for the tails, eight units
-Xgt_pa     gtp   vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u
+* vgt and vgc, eight units
+Xgt_pa     gtp   vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u          ; eight 100 uA units
 Xgt_pb     gtp   vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u
 Xgt_pc     gtp   vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u
 Xgt_pd     gtp   vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u
@@ -82,9 +83,9 @@ Xgt_pe     gtp   vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u
 Xgt_pf     gtp   vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u
 Xgt_pg     gtp   vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u
 Xgt_ph     gtp   vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u
-Xgt_rp     gtp   vgc   vss  rppd w=1u l=8.39u b=0
-Xgt_rs     vgc   vgt   vss  rppd w=2u l=2.34u b=0
-Xgt_ca     vgt   vgc   gtm   vss  sg13_lv_nmos w=8u l=0.5u
+Xgt_rp     gtp   vgc   vss   rppd w=1u l=8.39u b=0                   ; 2.2 k, 1.78 V
+Xgt_rs     vgc   vgt   vss   rppd w=2u l=2.34u b=0                   ; 338, 0.27 V
+Xgt_ca     vgt   vgc   gtm   vss  sg13_lv_nmos w=8u l=0.5u           ; tail unit cascode
 Xgt_cb     vgt   vgc   gtm   vss  sg13_lv_nmos w=8u l=0.5u
 Xgt_cc     vgt   vgc   gtm   vss  sg13_lv_nmos w=8u l=0.5u
 Xgt_cd     vgt   vgc   gtm   vss  sg13_lv_nmos w=8u l=0.5u
@@ -92,7 +93,7 @@ Xgt_ce     vgt   vgc   gtm   vss  sg13_lv_nmos w=8u l=0.5u
 Xgt_cf     vgt   vgc   gtm   vss  sg13_lv_nmos w=8u l=0.5u
 Xgt_cg     vgt   vgc   gtm   vss  sg13_lv_nmos w=8u l=0.5u
 Xgt_ch     vgt   vgc   gtm   vss  sg13_lv_nmos w=8u l=0.5u
-Xgt_ma     gtm   vgt   vss   vss  sg13_lv_nmos w=8u l=0.5u
+Xgt_ma     gtm   vgt   vss   vss  sg13_lv_nmos w=8u l=0.5u           ; tail unit mirror
 Xgt_mb     gtm   vgt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 Xgt_mc     gtm   vgt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 Xgt_md     gtm   vgt   vss   vss  sg13_lv_nmos w=8u l=0.5u
@@ -101,84 +102,105 @@ Xgt_mf     gtm   vgt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 Xgt_mg     gtm   vgt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 Xgt_mh     gtm   vgt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 
-* vgt decoupling, 5 pF
-Xgt_c1     vgt   vss   cap_cmim w=41u l=41u
-Xgt_c2     vgt   vss   cap_cmim w=41u l=41u
+* vgt decoupling
+Xgt_c1     vgt   vss   cap_cmim w=41u l=41u                          ; 2.5 pF, reference noise
+Xgt_c2     vgt   vss   cap_cmim w=41u l=41u                          ; 2.5 pF
 
-* internal gates for the cell's own sinks, one unit, lightly loaded so that
-* they are up before the 10 pF of tail gates
-Xig_p      igp   vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u
-Xig_rp     igp   igc   vss  rppd w=1u l=69.01u b=0
-Xig_rs     igc   igt   vss  rppd w=1u l=10.24u b=0
-Xig_c      igt   igc   igm   vss  sg13_lv_nmos w=8u l=0.5u
+* internal gates for the cell's own sinks
+* One lightly loaded unit, so that the replicas run before the 10 pF of tail
+* gates has charged.
+Xig_p      igp   vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u          ; one unit
+Xig_rp     igp   igc   vss   rppd w=1u l=69.01u b=0                  ; 17.8 k, 1.78 V
+Xig_rs     igc   igt   vss   rppd w=1u l=10.24u b=0                  ; 2.7 k, 0.27 V
+Xig_c      igt   igc   igm   vss  sg13_lv_nmos w=8u l=0.5u           ; tail unit
 Xig_m      igm   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 
 * ------------------------------------------------------------------------------
 * Balun base levels
 * ------------------------------------------------------------------------------
 
-* vbrf replica, 0.74 V at 200 uA; the low replica impedance lets the follower
-* gate recover quickly from the pull-down
-Xrf_rdrop  vcc   rfp   vss  rppd w=1u l=14.13u b=0
-Xrf_prep   rfg   rfg   rfp   rfp  sg13_lv_pmos w=60u l=0.5u ng=6
-Xrf_rs     rfg   rfs   vss  rppd w=1u l=20.16u b=0
-Xrf_nsa    rfs   igc   rfm   vss  sg13_lv_nmos w=8u l=0.5u
+* vbrf replica
+Xrf_rdrop  vcc   rfp   vss   rppd w=1u l=14.13u b=0                  ; 3.7 k, 0.74 V at 200 uA
+Xrf_prep   rfg   rfg   rfp   rfp  sg13_lv_pmos w=60u l=0.5u ng=6     ; 3.3 uA/um, as the follower
+Xrf_rs     rfg   rfs   vss   rppd w=1u l=20.16u b=0                  ; 5.25 k, sink top and cascode gate
+Xrf_nsa    rfs   igc   rfm   vss  sg13_lv_nmos w=8u l=0.5u           ; two tail units
 Xrf_nsb    rfs   igc   rfm   vss  sg13_lv_nmos w=8u l=0.5u
 Xrf_nma    rfm   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 Xrf_nmb    rfm   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 
-* vbrf follower, 300 uA at the replica density
-* A cascode and a diode replace a drain resistor, so the follower can sink
-* milliamps while the decoupling settles.
-Xrf_rtop   vcc   vbrf  vss  rppd w=2u l=18.84u b=0
-Xrf_pf     rfd   rfg   vbrf  vbrf sg13_lv_pmos w=90u l=0.5u ng=9
-Xrf_pc     rfk   rfs   rfd   rfd  sg13_lv_pmos w=30u l=0.5u ng=3
-Xrf_nd     rfk   rfk   vss   vss  sg13_lv_nmos w=4u l=0.5u
+* vbrf follower
+* A cascode and a diode take the place of a drain resistor, so the follower
+* can sink milliamps while the balun decoupling settles at start-up.
+Xrf_rtop   vcc   vbrf  vss   rppd w=2u l=18.84u b=0                  ; 2.47 k, 300 uA
+Xrf_pf     rfd   rfg   vbrf  vbrf sg13_lv_pmos w=90u l=0.5u ng=9     ; 300 uA at the replica density
+Xrf_pc     rfk   rfs   rfd   rfd  sg13_lv_pmos w=30u l=0.5u ng=3     ; splits the drop
+Xrf_nd     rfk   rfk   vss   vss  sg13_lv_nmos w=4u l=0.5u           ; 0.75 V at 300 uA
+
+* vbrf pull-up helper
+* The follower only sinks, and the balun decoupling to vss would charge
+* through rtop alone. The NMOS pulls vbrf up at power-up and is held off
+* (VGS -0.2 to -0.45 V) by the copy of the follower current once vbrf has
+* settled.
+Xrf_nh     vcc   rfh   vbrf  vss  sg13_lv_nmos w=60u l=0.13u ng=3    ; milliamps at power-up
+Xrf_rh     vcc   rfh   vss   rppd w=0.5u l=117.9u b=0                ; 60 k, 20 uA
+Xrf_pca    rfc   rfc   vcc   vcc  sg13_lv_pmos w=20u l=0.5u          ; two diodes hold the helper gate
+Xrf_pcb    rfh   rfh   rfc   rfc  sg13_lv_pmos w=20u l=0.5u          ; within 1.3 V of vcc
+Xrf_rx     rfh   rfx   vss   rppd w=0.5u l=42.06u b=0                ; 21.5 k, keeps ns2 under 1.3 V
+Xrf_ns2    rfx   rfk   vss   vss  sg13_lv_nmos w=1.6u l=1u           ; 1/5 of nd, 60 uA
 
 * vblo replica
-Xlo_rdrop  vcc   lop   vss  rppd w=1u l=14.13u b=0
+Xlo_rdrop  vcc   lop   vss   rppd w=1u l=14.13u b=0                  ; as vbrf
 Xlo_prep   log   log   lop   lop  sg13_lv_pmos w=60u l=0.5u ng=6
-Xlo_rs     log   los   vss  rppd w=1u l=20.16u b=0
+Xlo_rs     log   los   vss   rppd w=1u l=20.16u b=0
 Xlo_nsa    los   igc   lom   vss  sg13_lv_nmos w=8u l=0.5u
 Xlo_nsb    los   igc   lom   vss  sg13_lv_nmos w=8u l=0.5u
 Xlo_nma    lom   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 Xlo_nmb    lom   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 
 * vblo follower
-Xlo_rtop   vcc   vblo  vss  rppd w=2u l=18.84u b=0
+Xlo_rtop   vcc   vblo  vss   rppd w=2u l=18.84u b=0                  ; as vbrf
 Xlo_pf     lod   log   vblo  vblo sg13_lv_pmos w=90u l=0.5u ng=9
 Xlo_pc     lok   los   lod   lod  sg13_lv_pmos w=30u l=0.5u ng=3
 Xlo_nd     lok   lok   vss   vss  sg13_lv_nmos w=4u l=0.5u
+
+* vblo pull-up helper
+Xlo_nh     vcc   loh   vblo  vss  sg13_lv_nmos w=60u l=0.13u ng=3    ; as vbrf
+Xlo_rh     vcc   loh   vss   rppd w=0.5u l=117.9u b=0
+Xlo_pca    loc   loc   vcc   vcc  sg13_lv_pmos w=20u l=0.5u
+Xlo_pcb    loh   loh   loc   loc  sg13_lv_pmos w=20u l=0.5u
+Xlo_rx     loh   lox   vss   rppd w=0.5u l=42.06u b=0
+Xlo_ns2    lox   lok   vss   vss  sg13_lv_nmos w=1.6u l=1u
 
 * ------------------------------------------------------------------------------
 * Follower base levels
 * ------------------------------------------------------------------------------
 
-* vbp, 0.70 V drop
-Xbp_rdrop  vcc   bpb   vss  rppd w=1u l=26.97u b=0
-Xbp_rs     bpb   bps   vss  rppd w=1u l=62u b=0
-Xbp_ns     bps   igc   bpm   vss  sg13_lv_nmos w=8u l=0.5u
+* vbp drop
+Xbp_rdrop  vcc   bpb   vss   rppd w=1u l=28.70u b=0                  ; 7.45 k, 0.74 V, RF pair VCB >= 0 at -40 C
+Xbp_rs     bpb   bps   vss   rppd w=1u l=62u b=0                     ; 16 k, keeps the sink under 1.3 V
+Xbp_ns     bps   igc   bpm   vss  sg13_lv_nmos w=8u l=0.5u           ; tail unit
 Xbp_nm     bpm   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 
-* collector drop holds VCE near 1.2 V and the collector under the base
-Xbp_rc     vcc   bpc   vss  rppd w=1u l=10.24u b=0
-Xbp_q      bpc   bpb   bpe   vss  npn13G2
-Xbp_rser   bpe   vbp   vss  rppd w=2u l=1.28u b=0
-Xbp_re     bpe   bpt   vss  rppd w=1u l=30.9u b=0
-Xbp_nfc    bpt   igc   bpn   vss  sg13_lv_nmos w=8u l=0.5u
-Xbp_nfm    bpn   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
+* vbp follower
+Xbp_rc     vcc   bpc   vss   rppd w=1u l=2.82u b=0                   ; 0.8 k, VCE 1.3 V at -40 C
+Xbp_q      bpc   bpb   bpe   vss  npn13G2                            ; 400 uA, near the quad's density
+Xbp_rser   bpe   vbp   vss   rppd w=2u l=1.28u b=0                   ; 200, damps the load decoupling
+Xbp_re     bpe   bpt   vss   rppd w=1u l=7.45u b=0                   ; 2 k, keeps the sink under 1.3 V
+Xbp_nfc    bpt   igc   bpn   vss  sg13_lv_nmos w=32u l=0.5u ng=4     ; 4 units, slews the coupling caps at start-up
+Xbp_nfm    bpn   igt   vss   vss  sg13_lv_nmos w=32u l=0.5u ng=4
 
-* vbce, same as vbp
-Xce_rdrop  vcc   ceb   vss  rppd w=1u l=26.97u b=0
-Xce_rs     ceb   ces   vss  rppd w=1u l=62u b=0
+* vbce drop
+Xce_rdrop  vcc   ceb   vss   rppd w=1u l=25.80u b=0                  ; 6.7 k, offsets the follower's higher VBE
+Xce_rs     ceb   ces   vss   rppd w=1u l=62u b=0
 Xce_ns     ces   igc   cem   vss  sg13_lv_nmos w=8u l=0.5u
 Xce_nm     cem   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 
-Xce_rc     vcc   cec   vss  rppd w=1u l=10.24u b=0
+* vbce follower
+Xce_rc     vcc   cec   vss   rppd w=1u l=2.82u b=0                   ; 0.8 k, 460 uA with the CE base
 Xce_q      cec   ceb   cee   vss  npn13G2
-Xce_rser   cee   vbce  vss  rppd w=2u l=1.28u b=0
-Xce_re     cee   cet   vss  rppd w=1u l=30.9u b=0
-Xce_nfc    cet   igc   cen   vss  sg13_lv_nmos w=8u l=0.5u
-Xce_nfm    cen   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
+Xce_rser   cee   vbce  vss   rppd w=2u l=1.28u b=0
+Xce_re     cee   cet   vss   rppd w=1u l=7.45u b=0
+Xce_nfc    cet   igc   cen   vss  sg13_lv_nmos w=32u l=0.5u ng=4
+Xce_nfm    cen   igt   vss   vss  sg13_lv_nmos w=32u l=0.5u ng=4
 
 .ends bias

@@ -29,25 +29,15 @@ Xq2d    cn    bn    en    vss npn13G2
 Xrdeg   ep    en    vss rppd w=4u l=2.65u b=0     $ 190 ohm, 95 ohm a side
 
 * ------------------------------------------------------------------------------
-* Gate line filters
-* ------------------------------------------------------------------------------
-* vgt and vgc are shared by every block. The local RC keeps signal coupled
-* through the sink gate capacitance off the other blocks' sinks.
-Xrft    vgt   gt    vss rppd w=1u l=7.4u b=0      $ 2 kohm
-Xcft    gt    vss   cap_cmim w=36u l=36u          $ 2 pF, 4 ns keeps start-up short
-Xrfc    vgc   gc    vss rppd w=1u l=7.4u b=0
-Xcfc    gc    vss   cap_cmim w=36u l=36u
-
-* ------------------------------------------------------------------------------
 * Emitter sinks, 2 mA each
 * ------------------------------------------------------------------------------
 * The cascode drain capacitance bypasses the degeneration at 8 GHz. The
 * cascode is 3/4 of the mirror width to flatten the gain, and smaller still
 * would starve the mirror of drain voltage.
-Xmtp    tp    gt    vss   vss sg13_lv_nmos w=160u l=0.5u ng=20   $ 20 units
-Xmcp    ep    gc    tp    vss sg13_lv_nmos w=120u l=0.5u ng=15
-Xmtn    tn    gt    vss   vss sg13_lv_nmos w=160u l=0.5u ng=20
-Xmcn    en    gc    tn    vss sg13_lv_nmos w=120u l=0.5u ng=15
+Xmtp    tp    vgt  vss   vss sg13_lv_nmos w=160u l=0.5u ng=20   $ 20 units
+Xmcp    ep    vgc  tp    vss sg13_lv_nmos w=120u l=0.5u ng=15
+Xmtn    tn    vgt  vss   vss sg13_lv_nmos w=160u l=0.5u ng=20
+Xmcn    en    vgc  tn    vss sg13_lv_nmos w=120u l=0.5u ng=15
 
 * ------------------------------------------------------------------------------
 * Switching quad

@@ -37,20 +37,10 @@ Xcdeg4  dega  vss   cap_cmim w=75u l=75u
 Xcdeg5  dega  vss   cap_cmim w=75u l=75u
 
 * ------------------------------------------------------------------------------
-* Gate line filters
-* ------------------------------------------------------------------------------
-* The CE emitter carries the full IF swing onto the cascode gate. The local RC
-* keeps it off the Gilbert sinks, which share vgt and vgc.
-Xrft    vgt   gt    vss rppd w=1u l=7.4u b=0      $ 2 kohm
-Xcft    gt    vss   cap_cmim w=36u l=36u          $ 2 pF, 4 ns keeps start-up short
-Xrfc    vgc   gc    vss rppd w=1u l=7.4u b=0
-Xcfc    gc    vss   cap_cmim w=36u l=36u
-
-* ------------------------------------------------------------------------------
 * CE sink, 6 mA
 * ------------------------------------------------------------------------------
-Xmt     tail  gt    vss   vss sg13_lv_nmos w=480u l=0.5u ng=60   $ 60 units
-Xmc     cee   gc    tail  vss sg13_lv_nmos w=480u l=0.5u ng=60
+Xmt     tail  vgt  vss   vss sg13_lv_nmos w=480u l=0.5u ng=60   $ 60 units
+Xmc     cee   vgc  tail  vss sg13_lv_nmos w=480u l=0.5u ng=60
 
 * ------------------------------------------------------------------------------
 * Output

@@ -23,7 +23,7 @@ Xdec5     vb   vss       cap_cmim w=75u l=75u
 * ------------------------------------------------------------------------------
 * The load midpoint is bypassed to vcc, so that tail common-mode current at
 * the LO frequency does not reach the quad bases.
-Xcm       vcc  top  vss  rppd     w=6u  l=2.23u   b=0   ; 108 ohm, rest of the 0.70 V drop
+Xcm       vcc  top  vss  rppd     w=6u  l=1.93u   b=0   ; 95 ohm, rest of the 0.70 V drop with the bias cell tails
 Xloadp    top  outp vss  rppd     w=4u  l=1.73u   b=0   ; 130 ohm, swing against peak VBC
 Xloadn    top  outn vss  rppd     w=4u  l=1.73u   b=0
 Xtopdec1  vcc  top       cap_cmim w=75u l=75u   ; 17 pF, load midpoint to vcc

@@ -1,6 +1,6 @@
 bias_dc   DC levels and currents of the bias cell
 * ==============================================================================
-* bias_dc.sp   DC levels of the bias cell, from a settled transient
+* bias_dc.sp   DC levels of the bias cell from a settled transient
 * ==============================================================================
 
 .include /work/main/bench/design/corners/tt.spice
@@ -15,37 +15,65 @@ Xload vgt vgc vbrf vblo vbp vbce vcc 0 bias_load
 
 .control
 set num_threads=1
+
+* A self-biased loop can land in its zero state in a bare .op, so the levels
+* are read at the end of a 2 us transient.
 save all @n.xbias.xcore_pa.nsg13_lv_pmos[ids]
 tran 0.5n 2u uic
-let idd     = -i(vcc)
-let vdd_end = v(vcc)[length(v(vcc))-1]
-meas tran idd_ma    avg idd from=1.9u to=2u
-meas tran vgt_v     find v(vgt) at=2u
-meas tran vgc_v     find v(vgc) at=2u
-meas tran ilow_ua   find i(v.xload.vlow) at=2u
-meas tran ihigh_ua  find i(v.xload.vhigh) at=2u
-meas tran vbrf_v    find v(vbrf) at=2u
-meas tran vblo_v    find v(vblo) at=2u
-meas tran vbp_v     find v(vbp) at=2u
-meas tran vbce_v    find v(vbce) at=2u
-meas tran na_v      find v(xbias.na) at=2u
-meas tran nb_v      find v(xbias.nb) at=2u
-meas tran vp_v      find v(xbias.vp) at=2u
-meas tran vo_v      find v(xbias.vo) at=2u
-meas tran start_v   find v(xbias.start) at=2u
-meas tran iref_ua   find @n.xbias.xcore_pa.nsg13_lv_pmos[ids] at=2u
-meas tran vmd_low_v  find v(xload.lowmid) at=2u
-meas tran vmd_high_v find v(xload.highmid) at=2u
-let vbe_bp = v(xbias.bpb)-v(xbias.bpe)
-let vce_bp = v(xbias.bpc)-v(xbias.bpe)
-let vce_ce = v(xbias.cec)-v(xbias.cee)
-meas tran vbebp_v   find vbe_bp at=2u
-meas tran vcebp_v   find vce_bp at=2u
-meas tran vcece_v   find vce_ce at=2u
-print idd_ma*1e3 vgt_v vgc_v ilow_ua*1e6 ihigh_ua*1e6
-print vdd_end-vbrf_v vdd_end-vblo_v vdd_end-vbp_v vdd_end-vbce_v
-print na_v nb_v vp_v vo_v start_v iref_ua*1e6
-print vmd_low_v vmd_high_v
-print vdd_end-vbp_v-vbebp_v vbebp_v vcebp_v vcece_v
+
+* ------------------------------------------------------------------------------
+* Levels
+* ------------------------------------------------------------------------------
+
+let idd      = -i(vcc)
+let ilow     = -i(v.xload.vlow)
+let ihigh    = -i(v.xload.vhigh)
+let drop_rf  = v(vcc) - v(vbrf)
+let drop_lo  = v(vcc) - v(vblo)
+let vbe_bp   = v(xbias.bpb) - v(xbias.bpe)
+let vbe_ce   = v(xbias.ceb) - v(xbias.cee)
+let drop_bp  = v(vcc) - v(vbp) - vbe_bp
+let drop_ce  = v(vcc) - v(vbce) - vbe_ce
+let vce_bp   = v(xbias.bpc) - v(xbias.bpe)
+let vce_ce   = v(xbias.cec) - v(xbias.cee)
+
+meas tran idd_ma     avg  idd  from=1.9u to=2u
+meas tran iref_a     find @n.xbias.xcore_pa.nsg13_lv_pmos[ids] at=2u
+meas tran vgt_v      find v(vgt)  at=2u
+meas tran vgc_v      find v(vgc)  at=2u
+meas tran tail_low   find ilow    at=2u
+meas tran tail_high  find ihigh   at=2u
+meas tran drain_low  find v(xload.lowmid)  at=2u
+meas tran drain_high find v(xload.highmid) at=2u
+meas tran vbrf_drop  find drop_rf at=2u
+meas tran vblo_drop  find drop_lo at=2u
+meas tran vbp_drop   find drop_bp at=2u
+meas tran vbce_drop  find drop_ce at=2u
+meas tran vbe_vbp    find vbe_bp  at=2u
+meas tran vbe_vbce   find vbe_ce  at=2u
+meas tran vce_vbp    find vce_bp  at=2u
+meas tran vce_vbce   find vce_ce  at=2u
+meas tran na_v       find v(xbias.na) at=2u
+meas tran nb_v       find v(xbias.nb) at=2u
+meas tran start_v    find v(xbias.start) at=2u
+
+* ------------------------------------------------------------------------------
+* Report
+* ------------------------------------------------------------------------------
+
+let idd_ma     = idd_ma*1e3
+let iref_ua    = iref_a*1e6
+let tail_low   = tail_low*1e6
+let tail_high  = tail_high*1e6
+echo "supply mA, reference uA, unit tail uA at 0.44 V and 1.3 V tops"
+print idd_ma iref_ua tail_low tail_high
+echo "tail gates and unit mirror drains, V"
+print vgt_v vgc_v drain_low drain_high
+echo "VCC - vbrf, VCC - vblo, VCC - vbp - VBE, VCC - vbce - VBE, V"
+print vbrf_drop vblo_drop vbp_drop vbce_drop
+echo "follower VBE and VCE, V"
+print vbe_vbp vbe_vbce vce_vbp vce_vbce
+echo "core nodes and start gate, V"
+print na_v nb_v start_v
 .endc
 .end

@@ -26,10 +26,10 @@ Vhigh      hightop vss 1.3
 * Base levels
 * ------------------------------------------------------------------------------
 
-* balun decoupling returns to vcc, base currents of the balun pairs
-Crf        vbrf vcc 30p
+* balun decoupling as drawn in the balun cells, base currents of the pairs
+Crf        vbrf vss 42p
 Irf        vbrf vss 10u
-Clo        vblo vcc 30p
+Clo        vblo vss 42p
 Ilo        vblo vss 10u
 
 * RF pair and IF CE base feeds, load-side decoupling

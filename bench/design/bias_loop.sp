@@ -19,9 +19,9 @@ save all @n.xbias.xcore_pa.nsg13_lv_pmos[ids]
 tran 0.5n 2u uic
 let last = length(time) - 1
 
-* nodeset from the settled transient
+* nodeset
 echo "* nodeset from the settled transient" > bias_loop_nodeset.inc
-foreach node pa pb na nb nq tail da no vp start gtp gtm igp igc igt igm rfp rfg rfs rfm rfd rfk lop log los lom lod lok bpb bps bpm bpc bpe bpt bpn ceb ces cem cec cee cet cen
+foreach node pa pb na nb nq tail da no vp start gtp gtm igp igc igt igm rfp rfg rfs rfm rfd rfk rfh rfx rfc lop log los lom lod lok loh lox loc bpb bps bpm bpc bpe bpt bpn ceb ces cem cec cee cet cen
   let value = v(xbias.$node)[last]
   echo ".nodeset v(xbias.$node)=$&value" >> bias_loop_nodeset.inc
 end
@@ -35,15 +35,18 @@ foreach node vgt vgc vbrf vblo vbp vbce
 end
 let value = v(xbias.vo)[last]
 echo ".nodeset v(vo)=$&value v(vgate)=$&value" >> bias_loop_nodeset.inc
+
+* reference current
 let iref_tran = @n.xbias.xcore_pa.nsg13_lv_pmos[ids]
 let iref_tran = iref_tran[last]
 echo "reference current in the transient: $&iref_tran A"
 
-* open-loop copy of the cell: the second-stage gate leaves vo for its own port
-* ngspice takes '>' for itself, so the copies are edited in place
+* The open-loop copy moves the second-stage gate off vo onto its own port.
+* ngspice takes '>' for itself, so the copies are edited in place.
 shell cp /work/main/bench/design/corners/tt.spice bias_loop_corner.spice
 shell cp /work/main/cells/bias.spice bias_open.spice
 shell sed -i -e "s/^.subckt bias /.subckt bias_open vo vgate /" -e "s/^Xamp_no *no *vo /Xamp_no no vgate /" -e "s/^.ends bias/.ends bias_open/" bias_open.spice
+
 source /work/main/bench/design/bias_loop_ac.sp
 .endc
 .end

@@ -16,12 +16,13 @@ Vcc   vcc 0 {vdd}
 Xbias vo vgate vgt vgc vbrf vblo vbp vbce vcc 0 bias_open
 Xload vgt vgc vbrf vblo vbp vbce vcc 0 bias_load
 
-* break: DC through the inductor, AC from the source
+* loop break
+* The inductor closes the loop at DC, and the source drives the gate at AC.
 Lbreak vo    vgate 1e6
 Cinj   vgate inj   1
 Vinj   inj   0     dc 0 ac 1
 
-* gate load that the break takes off vo
+* stand-in for the gate load that the break takes off vo
 Xgate  gated vo 0 0 sg13_lv_nmos w=10u l=1u
 Vgated gated 0 1.0
 
@@ -42,7 +43,8 @@ meas ac phase_ugf  find phase at=ugf_hz
 let pm = 180 + phase_ugf
 meas ac f180_hz    when phase=-180
 meas ac gain_180   find gain at=f180_hz
+let gain_margin_db = -gain_180
 echo "reference current $iref uA"
-print pm ugf_hz gain_dc_db
+print pm ugf_hz gain_dc_db gain_margin_db
 .endc
 .end

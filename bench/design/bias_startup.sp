@@ -19,8 +19,10 @@ Xload vgt vgc vbrf vblo vbp vbce vcc 0 bias_load
 .control
 set num_threads=1
 
-* settled value: average of the last 100 ns
-* settle time: last time the supply current is off by 2 % or more
+* Three ramps: 10 ns, 10 us, and 10 ns after 1 us at 0 V. The final value is
+* the average of the last 100 ns, and the settle time runs from the end of the
+* ramp to the last sample that is 2 % or more off. A final state below 2 mA or
+* a tail below 80 uA is the zero-current state and is flagged by running = 0.
 foreach case 1 2 3
   if $case = 1
     alterparam trise=10n
@@ -43,6 +45,7 @@ foreach case 1 2 3
     tran 0.05n 3u 0 0.1n uic
     let tend = 1.01u
   end
+
   let idd   = -i(vcc)
   let itail = -i(v.xload.vlow)
   let tstop = time[length(time)-1]
@@ -50,12 +53,14 @@ foreach case 1 2 3
   meas tran idd_final   avg idd   from=$&tfrom to=$&tstop
   meas tran tail_final  avg itail from=$&tfrom to=$&tstop
   let off    = abs(idd - idd_final) ge 0.02*idd_final
-  let tlast  = vecmax(time*off)
-  let settle = tlast - tend
+  let late   = vecmax(time*off) - tend
+  let settle = abs(late*(late gt 0))
   let offt   = abs(itail - tail_final) ge 0.02*tail_final
-  let tailst = vecmax(time*offt) - tend
+  let latet  = vecmax(time*offt) - tend
+  let tailst = abs(latet*(latet gt 0))
+  let running = (idd_final gt 2m)*(tail_final gt 80u)
   echo "case $case: ramp end $&tend s"
-  print idd_final*1e3 tail_final*1e6 settle*1e9 tailst*1e9
+  print idd_final*1e3 tail_final*1e6 settle*1e9 tailst*1e9 running
 end
 .endc
 .end
