@@ -1,12 +1,14 @@
 # ==============================================================================
 # bias_loop.py   bias loop gain about a settled state
 # ==============================================================================
-"""Loop gain of the bias regulation loop, whole chain, by voltage injection.
+"""Loop gain of the bias regulation loop, whole chain, by injection.
 
 A test copy of the bias subcircuit, taken from the netlist that signoff
-supplies, gets a series source between the error amplifier's output and the
-gate that it drives. The source is 0 V at DC, so the copy settles exactly as
-the cell does. A transient from a supply ramp gives the running state, which
+supplies, gets a series voltage source between the error amplifier's output
+and the gate that it drives, and a current source into that output. Both are
+0 at DC, so the copy settles exactly as the cell does. The loop gain combines
+the voltage and the current injection (Middlebrook), because the amplifier
+output and the gate have comparable impedances near the crossover. A transient from a supply ramp gives the running state, which
 is set by .nodeset for the .ac run, and the reference current is printed
 beside the phase margin.
 """
@@ -41,6 +43,7 @@ def break_loop(netlist):
         elif tokens and tokens[0].lower().startswith(".ends"):
             if inside and done:
                 result.append("Vloop_inject loop_gate " + LOOP_NODE + " dc 0 ac 1")
+                result.append("Iloop_inject vss " + LOOP_NODE + " dc 0 ac 0")
             inside = False
         elif inside and tokens and tokens[0].lower() == LOOP_DEVICE:
             # MOS: d g s b; the gate moves to the injection node
@@ -53,6 +56,21 @@ def break_loop(netlist):
     if not done:
         raise MeasurementError(f"the bias subcircuit has no {LOOP_DEVICE} to open the loop at")
     return "\n".join(result) + "\n"
+
+
+def combined_loop_gain(return_voltage, forward_voltage, forward_current):
+    """Loop gain from Middlebrook's voltage and current injections.
+
+    return_voltage, forward_voltage  node voltages on both sides of the series
+                                     source, under voltage injection
+    forward_current                  current from the forward side into the
+                                     series source, under 1 A of current
+                                     injection into the return side
+    """
+    voltage_ratio = -np.asarray(return_voltage) / np.asarray(forward_voltage)
+    into_forward = -np.asarray(forward_current)
+    current_ratio = (1 - into_forward) / into_forward
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
 def deck(title, header, netlist, top, body):
@@ -121,8 +139,11 @@ op
 let iref = @{REFERENCE_DEVICE}[ids]
 write bias_state.raw iref i(vcc)
 ac dec 40 1k 10G
-let loop_gain = -v(xdut.xbias.{LOOP_NODE}) / v(xdut.xbias.loop_gate)
-write bias_loop.raw loop_gain
+write loop_voltage.raw v(xdut.xbias.{LOOP_NODE}) v(xdut.xbias.loop_gate)
+alter @v.xdut.xbias.vloop_inject[acmag] = 0
+alter @i.xdut.xbias.iloop_inject[acmag] = 1
+ac dec 40 1k 10G
+write loop_current.raw all
 .endc"""))
         state = read(folder / "bias_state.raw")[-1]
         iref = abs(float(np.real(state["iref"][0])))
@@ -130,9 +151,12 @@ write bias_loop.raw loop_gain
         if iref < 10e-6 or supply < 5e-3:
             raise MeasurementError(
                 f"the state is not running (reference {iref * 1e6:.2f} uA, supply {supply * 1e3:.2f} mA)")
-        plot = last_plot(folder / "bias_loop.raw", "ac")
-        frequency = plot["frequency"].real
-        gain = plot["loop_gain"]
+        voltage = last_plot(folder / "loop_voltage.raw", "ac")
+        current = last_plot(folder / "loop_current.raw", "ac")
+        frequency = voltage["frequency"].real
+        gain = combined_loop_gain(
+            voltage[f"v(xdut.xbias.{LOOP_NODE})"], voltage["v(xdut.xbias.loop_gate)"],
+            current["i(v.xdut.xbias.vloop_inject)"])
         print(f"running state: reference current {iref * 1e6:.2f} uA, supply current {supply * 1e3:.2f} mA")
         print(f"loop gain at {frequency[0]:.3g} Hz: {20 * np.log10(abs(gain[0])):.1f} dB; "
               f"unity-gain frequency {unity_frequency(frequency, gain) / 1e6:.3f} MHz")

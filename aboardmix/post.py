@@ -158,7 +158,7 @@ def noise():
     tran = last_plot(folder / "noise_gain.raw", "tran")
 
     # load and if_balun noise is counted at the IF alone
-    load_and_output = ("xdut.xif_balun.", "xdut.xcore.xload")
+    load_and_output = ("xdut.xif_balun.", "xdut.xcore.xrl")
     rf_device = float(np.real(rf_spectrum["onoise_spectrum"][0])) ** 2
     rf_device -= _contributions(rf_spectrum, load_and_output)
     if_device = _contributions(if_spectrum, load_and_output)

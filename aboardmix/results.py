@@ -1,0 +1,87 @@
+# ==============================================================================
+# results.py   table of results from a signoff run
+# ==============================================================================
+"""Prints the README's table of results from a signoff run's values.csv.
+
+Every row of the limits file gets its limit, its worst figure at each corner
+that ran and its status. The worst is the lowest figure against a minimum and
+the highest against a maximum.
+"""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+from . import MeasurementError
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+
+
+def worst(values, minimum):
+    if not values:
+        return None
+    return min(values) if minimum else max(values)
+
+
+def table(limits_path, values_path):
+    limits = tomllib.loads(Path(limits_path).read_text())
+    path = Path(values_path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    rows = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise MeasurementError(f"{path} lacks the columns row, where, value and netlist")
+        for record in reader:
+            corner = record["where"].split()[0]
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise MeasurementError(f"{path}: {record['value']!r} is not a number") from None
+            rows.setdefault(record["row"], {}).setdefault(corner, []).append((value, record["netlist"]))
+
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Status | From |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for spec in limits.get("spec", []):
+        name = spec["name"]
+        minimum = "min" in spec
+        bound = spec["min"] if minimum else spec["max"]
+        limit = f"{'>=' if minimum else '<='} {bound:g} {spec.get('unit', '')}".rstrip()
+        found = rows.get(name, {})
+        cells, met, sources = [], True, set()
+        for corner in CORNERS:
+            pairs = found.get(corner, [])
+            figure = worst([value for value, _ in pairs], minimum)
+            sources.update(netlist for _, netlist in pairs)
+            if figure is None:
+                cells.append("not run")
+                continue
+            cells.append(f"{figure:.4g}")
+            met &= figure >= bound if minimum else figure <= bound
+        if not found:
+            status = "no figure"
+        else:
+            status = "met" if met else "missed"
+        if spec.get("stretch"):
+            status += " (stretch)"
+        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {status} | {', '.join(sorted(sources)) or '-'} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python3 -m aboardmix.results LIMITS.toml VALUES.csv", file=sys.stderr)
+        return 2
+    try:
+        print(table(*argv))
+    except (MeasurementError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

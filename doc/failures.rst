@@ -1,0 +1,132 @@
+..
+   ==============================================================================
+   failures.rst   design failures met, with cause and fix
+   ==============================================================================
+
+Design failures
+===============
+
+Each failure below was met in a simulation of the block or of the whole chain.
+It is kept with its cause and the fix that was made.
+
+1 Input side
+------------
+
+1.1 Tail currents 15 % high
+   The 480 um tail of the rf_balun in 24 fingers gave 6.9 mA, not 6 mA, because
+   wider fingers carry more current per micron than the 8 um unit. Fix: fingers
+   of about 12 um (ng = 40 and ng = 27), giving 6.08 mA and 4.05 mA.
+
+1.2 RF noise figure 9.8 dB with four devices a side
+   The base resistance of four npn13G2 a side made 55 % of the output noise.
+   Fix: eight devices a side and 10 ohm of degeneration a side, giving 12.9 dB
+   of balun gain and 7.9 dB noise figure for the match and balun alone.
+
+1.3 LO imbalance of 0.9 to 2.3 dB
+   The tail's common-mode current reached the unbypassed common-mode load
+   through the cascode drain capacitance. Fix: 17 pF from the load midpoint to
+   VCC, leaving 0.3 to 0.8 dB.
+
+1.4 lo_balun base-collector junction 0.37 V forward at a peak (slow_cold)
+   The base swing adds to the collector swing. Fix: the driven base sits on a
+   25 ohm tap of the 80 ohm termination, with 130 ohm loads, at the cost of LO
+   amplitude (0.15 to 0.23 V a side).
+
+1.5 rf_balun collectors 5 mV forward at DC (slow_cold)
+   The +9 % rppd of the slow corner raised the load drop. Fix: a design drop of
+   0.68 V.
+
+1.6 S11 of -9.5 dB at 7.5 GHz with a 1.2 nH match inductor
+   Fix: 0.5 nH.
+
+2 Gilbert cell and IF balun
+---------------------------
+
+2.1 Gain rising 1.2 to 2.1 dB from 1 to 8 GHz
+   The drain capacitance of full-width sink cascodes bypasses the degeneration.
+   Fix: cascodes at 3/4 of the mirror width.
+
+2.2 IF port at 63 ohm
+   The CC output resistance is about 14 ohm, not 1/gm. Fix: 36 ohm series
+   resistor and 81 ohm CE degeneration, set by simulation.
+
+2.3 Push-pull unbalanced by the CE input coupling
+   2.4 pF against the base bias resistor left a phase error. Fix: 8.4 pF.
+
+2.4 IF CC and CE peak VCE of 1.47 to 1.56 V at slow_cold
+   Causes were a 50 mV drop across a 5 kohm base resistor, the CC collector at
+   VCC - 0.30 V and LO-sum ripple passing a 1 GHz load pole. Fix: 2.5 kohm base
+   resistor, CC collector at VCC - 0.40 V, load pole at 0.7 GHz.
+
+2.5 Common-mode IF coupling through the shared gate lines
+   With the ideal bias stand-in the CE emitter swing reached vgc through the
+   cascode gate capacitance and added about 0.9 dB of false gain. A local
+   2 kohm, 2 pF filter on vgt and vgc in both cells removed it. With the bias
+   cell in place the same filters held the tail gates back at start-up (see
+   4.1), and the chain gain with and without them differed by 0.1 dB at tt
+   and slow_cold, so the filters were removed.
+
+3 Bias
+------
+
+3.1 Start-up never released
+   The vgt sense device could not pull the start gate down. Fix: a stronger
+   sense device on the core node na.
+
+3.2 Tails 16 % high at fast_hot with a zero-TC current
+   The corner set pairs fast rppd with 85 C. Fix: a reference current TC of
+   about -610 ppm/K.
+
+3.3 Loop phase margin 29 degrees at 37 MHz
+   Thirteen PMOS gates put a pole near 30 MHz on the PMOS gate line. Fix:
+   shorter units and 0.6 pF of compensation.
+
+3.4 False half-current state for over 30 ns
+   With both core HBTs off, the balanced amplifier held the core at about
+   50 uA. Fix: r2a 5 % longer than r2b.
+
+3.5 Start device on the second stage collapsed the loop
+   It released before the amplifier output had slewed. Fix: the start-up acts
+   only by stealing the amplifier load current.
+
+3.6 131 ns start-up into the balun decoupling
+   The vbrf and vblo followers can only sink, so the 42 pF of each balun
+   charged through the top resistor. Fix: an NMOS pull-up helper, held off at
+   DC by a copy of the follower current.
+
+3.7 RF pair base-collector junction 0.115 V forward at DC (slow_cold)
+   The vbp follower ran at 120 uA, far below the quad's current density, and
+   the lo_balun collectors sat at VCC - 0.79 V with the bias cell's tails.
+   Fix: vbp follower at 400 uA with a 0.74 V drop, and a 95 ohm common-mode
+   load in the lo_balun. The junction is now 0.03 to 0.05 V reverse at DC.
+
+4 Whole chain
+-------------
+
+4.1 Start-up of 158 ns at tt and 76 ns at slow_cold
+   The vbp and vbce followers slewed the Gilbert and IF coupling capacitors
+   with 100 uA, and the local gate filters of 2.5 held vgt 20 mV low until
+   80 ns. Fix: 400 uA follower sinks and no local gate filters, giving 32 ns at
+   tt and 44 ns at slow_cold.
+
+5 Benches
+---------
+
+5.1 Start-up ramp that never started from 0 V
+   ngspice starts a transient from a source's DC value where it has one, so a
+   supply written with both a DC value and a PWL ramp began at VCC. Fix: the
+   supply carries the PWL alone, and the running state is found afterwards.
+
+5.2 .save list that emptied .noise
+   A `.save` list suppressed the noise vectors. Fix: save the noise spectra
+   by name, or save all.
+
+5.3 Source resistor at the wrong noise temperature
+   The `temp` instance parameter of a resistor gave 317 K instead of 290 K.
+   Fix: a noiseless source resistor and the 290 K term in the arithmetic.
+
+5.4 Bias loop phase margin of 101 degrees from voltage injection alone
+   Near the 30 MHz crossover the error amplifier's output impedance and the
+   gate it drives are comparable, so the voltage ratio alone read the margin
+   far too high. Fix: the bench combines voltage and current injection, which
+   gives 72 to 80 degrees.

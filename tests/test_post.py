@@ -1,0 +1,89 @@
+# ==============================================================================
+# test_post.py   bench figures from synthetic raw files
+# ==============================================================================
+import numpy as np
+import pytest
+
+from aboardmix import MeasurementError, post
+from aboardmix.bias_loop import break_loop
+from aboardmix.rawfile import Plot
+from aboardmix.spectrum import available_emf
+
+
+def binary_raw(path, name, names, columns):
+    header = (f"Title: test\nDate: none\nPlotname: {name}\nFlags: real\n"
+              f"No. Variables: {len(names)}\nNo. Points: {len(columns[0])}\nVariables:\n")
+    header += "".join(f"\t{index}\t{item}\tvoltage\n" for index, item in enumerate(names))
+    path.write_bytes(header.encode() + "Binary:\n".encode()
+                     + np.column_stack(columns).astype("<f8").tobytes())
+
+
+def test_conversion_gain_from_tones(tmp_path):
+    time = np.arange(0, 20e-9, 1e-12)
+    emf = available_emf(-30.0)
+    # IF at twice the EMF over 2 into 50 ohm: +6.02 dB
+    source = emf * np.sin(2 * np.pi * 5e9 * time)
+    output = emf * np.sin(2 * np.pi * 200e6 * time + 0.3)
+    binary_raw(tmp_path / "c.raw", "Transient Analysis", ["time", "v(if)", "v(rfs)"], [time, output, source])
+    assert post.conversion_gain(tmp_path / "c.raw", 5e9) == pytest.approx(6.0206, abs=0.01)
+    binary_raw(tmp_path / "d.raw", "Transient Analysis", ["time", "v(if)", "v(rfs)"], [time, output / 4, source])
+    assert post.conversion_gain(tmp_path / "d.raw", 5e9) == pytest.approx(-6.0206, abs=0.01)
+
+
+def test_noise_contributions_pick_device_totals():
+    plot = Plot("noise", {
+        "onoise_spectrum": np.array([5e-9]),
+        "onoise_q.xdut.xif_balun.xq1a.qnpn13g2": np.array([3e-9]),
+        "onoise_q.xdut.xif_balun.xq1a.qnpn13g2_ic": np.array([2e-9]),
+        "onoise_n.xdut.xcore.xrlp.nr1": np.array([1e-9]),
+        "onoise_n.xdut.xcore.xrlp.nr1_body thermal noise": np.array([1e-9]),
+        "onoise_q.xdut.xcore.xq1a.qnpn13g2": np.array([4e-9]),
+    })
+    total = post._contributions(plot, ("xdut.xif_balun.", "xdut.xcore.xrl"))
+    assert total == pytest.approx(9e-18 + 1e-18)
+    with pytest.raises(MeasurementError, match="xdut.xnone"):
+        post._contributions(plot, ("xdut.xif_balun.", "xdut.xnone"))
+
+
+BIAS = """\
+* cells
+.subckt bias vgt vgc vcc vss
+Xamp_pa    da    na    tail  tail sg13_lv_pmos w=16u l=1u
+Xamp_no    no    vo    vss   vss  sg13_lv_nmos w=30u l=1u         ; second stage
+.ends bias
+.subckt other a b
+Xamp_no    a     vo    b     b    sg13_lv_nmos w=1u l=1u
+.ends other
+"""
+
+
+def test_loop_break_touches_the_bias_alone():
+    opened = break_loop(BIAS)
+    assert "Xamp_no no loop_gate vss vss sg13_lv_nmos" in opened
+    assert "Vloop_inject loop_gate vo dc 0 ac 1\nIloop_inject vss vo dc 0 ac 0\n.ends bias" in opened
+    assert "Xamp_no    a     vo    b" in opened
+    with pytest.raises(MeasurementError, match="no xamp_no"):
+        break_loop(BIAS.replace("Xamp_no    no", "Xamp_nx    no"))
+    with pytest.raises(MeasurementError, match="gate on vo"):
+        break_loop(BIAS.replace("Xamp_no    no    vo", "Xamp_no    no    vp"))
+
+
+def test_combined_injection_recovers_a_loaded_loop():
+    # forward transconductance g into a node with driver and load admittances
+    from aboardmix.bias_loop import combined_loop_gain
+    frequency = np.logspace(3, 9, 61)
+    s = 2j * np.pi * frequency
+    g = 2e-3 / (1 + s / 2e6)
+    driver = 1e-6 + s * 0.6e-12
+    load = s * 0.5e-12
+    true = g / (driver + load)
+    # voltage injection: v_return = -(g + Y_L) v_forward / Y_S, with v_forward = 1
+    forward_voltage = np.ones_like(s)
+    return_voltage = -(g + load) / driver
+    # current injection of 1 A: the share into the load side flows out of the series source
+    node = 1 / (driver + load + g)
+    forward_current = -(load * node)
+    gain = combined_loop_gain(return_voltage, forward_voltage, forward_current)
+    assert np.allclose(gain, true, rtol=1e-9)
+    # voltage injection alone is off when the two sides are comparable
+    assert not np.allclose(-return_voltage / forward_voltage, true, rtol=0.05)
