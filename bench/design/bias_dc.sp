@@ -3,9 +3,9 @@ bias_dc   DC levels and currents of the bias cell
 * bias_dc.sp   DC levels of the bias cell from a settled transient
 * ==============================================================================
 
-.include /work/main/bench/design/corners/tt.spice
-.include /work/main/cells/bias.spice
-.include /work/main/bench/design/bias_load.spice
+.include corners/tt.spice
+.include ../../cells/bias.spice
+.include bias_load.spice
 
 .option method=gear reltol=1e-4
 

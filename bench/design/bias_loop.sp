@@ -3,9 +3,9 @@ bias_loop   loop gain of the bias regulation loop, settled-state part
 * bias_loop.sp   settles the bias cell, then runs the open-loop deck
 * ==============================================================================
 
-.include /work/main/bench/design/corners/tt.spice
-.include /work/main/cells/bias.spice
-.include /work/main/bench/design/bias_load.spice
+.include corners/tt.spice
+.include ../../cells/bias.spice
+.include bias_load.spice
 
 .option method=gear reltol=1e-4
 
@@ -43,10 +43,10 @@ echo "reference current in the transient: $&iref_tran A"
 
 * The open-loop copy moves the second-stage gate off vo onto its own port.
 * ngspice takes '>' for itself, so the copies are edited in place.
-shell cp /work/main/bench/design/corners/tt.spice bias_loop_corner.spice
-shell cp /work/main/cells/bias.spice bias_open.spice
+shell cp corners/tt.spice bias_loop_corner.spice
+shell cp ../../cells/bias.spice bias_open.spice
 shell sed -i -e "s/^.subckt bias /.subckt bias_open vo vgate /" -e "s/^Xamp_no *no *vo /Xamp_no no vgate /" -e "s/^.ends bias/.ends bias_open/" bias_open.spice
 
-source /work/main/bench/design/bias_loop_ac.sp
+source bias_loop_ac.sp
 .endc
 .end

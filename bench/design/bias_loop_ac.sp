@@ -7,7 +7,7 @@ bias_loop_ac   open-loop deck of the bias regulation loop
 
 .include bias_loop_corner.spice
 .include bias_open.spice
-.include /work/main/bench/design/bias_load.spice
+.include bias_load.spice
 .include bias_loop_nodeset.inc
 
 .option method=gear reltol=1e-4

@@ -3,9 +3,9 @@ bias_noise   tail current noise from the bias cell, settled-state part
 * bias_noise.sp   settles the bias cell, then runs the noise deck
 * ==============================================================================
 
-.include /work/main/bench/design/corners/tt.spice
-.include /work/main/cells/bias.spice
-.include /work/main/bench/design/bias_load.spice
+.include corners/tt.spice
+.include ../../cells/bias.spice
+.include bias_load.spice
 
 .option method=gear reltol=1e-4
 
@@ -38,7 +38,7 @@ let gate = v(vgt)[last]
 let cascode = v(vgc)[last]
 echo ".param vgt_dc=$&gate vgc_dc=$&cascode" >> bias_noise_nodeset.inc
 
-shell cp /work/main/bench/design/corners/tt.spice bias_noise_corner.spice
-source /work/main/bench/design/bias_noise_ac.sp
+shell cp corners/tt.spice bias_noise_corner.spice
+source bias_noise_ac.sp
 .endc
 .end

@@ -6,8 +6,8 @@ bias_noise_ac   noise of a unit tail on the bias cell and on ideal gates
 * the nodeset of the settled transient.
 
 .include bias_noise_corner.spice
-.include /work/main/cells/bias.spice
-.include /work/main/bench/design/bias_load.spice
+.include ../../cells/bias.spice
+.include bias_load.spice
 .include bias_noise_nodeset.inc
 
 .option method=gear reltol=1e-4

@@ -3,9 +3,9 @@ bias_startup   supply ramps of 10 ns and 10 us into the bias cell
 * bias_startup.sp   start-up time of the bias cell after a supply ramp
 * ==============================================================================
 
-.include /work/main/bench/design/corners/tt.spice
-.include /work/main/cells/bias.spice
-.include /work/main/bench/design/bias_load.spice
+.include corners/tt.spice
+.include ../../cells/bias.spice
+.include bias_load.spice
 
 .option method=gear reltol=1e-4
 

@@ -2,10 +2,10 @@ core_conv: Gilbert cell and IF balun conversion gain, compression and headroom
 * ==============================================================================
 * core_conv.sp   conversion gain, compression, peak VCE
 * ==============================================================================
-.include /work/main/bench/design/corners/tt.spice
-.include /work/main/bench/design/bias_standin.spice
-.include /work/main/cells/gilbert_core.spice
-.include /work/main/cells/if_balun.spice
+.include corners/tt.spice
+.include bias_standin.spice
+.include ../../cells/gilbert_core.spice
+.include ../../cells/if_balun.spice
 .option method=gear reltol=1e-4
 
 .param frf=5e9

@@ -2,10 +2,10 @@ core_dc: Gilbert cell and IF balun operating point
 * ==============================================================================
 * core_dc.sp   Gilbert and IF balun DC levels and currents
 * ==============================================================================
-.include /work/main/bench/design/corners/tt.spice
-.include /work/main/bench/design/bias_standin.spice
-.include /work/main/cells/gilbert_core.spice
-.include /work/main/cells/if_balun.spice
+.include corners/tt.spice
+.include bias_standin.spice
+.include ../../cells/gilbert_core.spice
+.include ../../cells/if_balun.spice
 .option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------

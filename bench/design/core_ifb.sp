@@ -2,9 +2,9 @@ core_ifb: IF balun differential and common-mode gain, output impedance
 * ==============================================================================
 * core_ifb.sp   IF balun small-signal gain and port impedance
 * ==============================================================================
-.include /work/main/bench/design/corners/tt.spice
-.include /work/main/bench/design/bias_standin.spice
-.include /work/main/cells/if_balun.spice
+.include corners/tt.spice
+.include bias_standin.spice
+.include ../../cells/if_balun.spice
 .option method=gear reltol=1e-4
 
 .param adiff=1

@@ -2,10 +2,10 @@ core_lo: Gilbert cell and IF balun LO feedthrough, RF off
 * ==============================================================================
 * core_lo.sp   LO feedthrough at the IF port
 * ==============================================================================
-.include /work/main/bench/design/corners/tt.spice
-.include /work/main/bench/design/bias_standin.spice
-.include /work/main/cells/gilbert_core.spice
-.include /work/main/cells/if_balun.spice
+.include corners/tt.spice
+.include bias_standin.spice
+.include ../../cells/gilbert_core.spice
+.include ../../cells/if_balun.spice
 .option method=gear reltol=1e-4
 
 .param flo=5e9
