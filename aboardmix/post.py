@@ -26,7 +26,7 @@ from .transient import largest_difference, settle_time
 IF_HZ = 200e6
 WINDOW = 10e-9
 LOAD = 50.0
-RAMP_DELAY = 1e-9
+RAMP_DELAY = 1e-9          # tdelay of bench/startup.sp
 
 
 def run_folder():
