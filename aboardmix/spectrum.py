@@ -9,7 +9,6 @@ import numpy as np
 
 from . import MeasurementError
 
-BOLTZMANN = 1.380649e-23
 
 
 def dbm(amplitude, resistance):
