@@ -122,7 +122,7 @@ write settle.raw all
         settled = last_plot(folder / "settle.raw", "tran")
         nodeset = []
         for name in settled.names():
-            match = re.fullmatch(r"v\((.+)\)", name) or (re.fullmatch(r"([^()]+)", name) if name != "time" else None)
+            match = re.fullmatch(r"v\((.+)\)", name)
             if match and "#" not in match.group(1):
                 nodeset.append(f".nodeset v({match.group(1)})={settled[name][-1]:.6g}")
         if not nodeset:

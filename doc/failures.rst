@@ -129,4 +129,8 @@ It is kept with its cause and the fix that was made.
    Near the 30 MHz crossover the error amplifier's output impedance and the
    gate it drives are comparable, so the voltage ratio alone read the margin
    far too high. Fix: the bench combines voltage and current injection, which
-   gives 72 to 80 degrees.
+   gives 72 to 80 degrees. The block-level design bench, which opened the loop
+   with an inductor and loaded the amplifier with a replica gate at a fixed
+   drain, read 62.8 degrees at 45.8 MHz because the replica lacks the real
+   gate's Miller capacitance. It was removed, and the whole-chain bench is the
+   one loop bench.
