@@ -5,7 +5,7 @@
 CONFIG  := signoff/aboard_mixer.toml
 PYTHON  ?= python3
 
-.PHONY: check test signoff demo results design lock clean
+.PHONY: check test signoff demo results design lock clean layout
 
 # ------------------------------------------------------------------------------
 # Test command
@@ -46,3 +46,15 @@ design:
 	cp -r bench/design/. build/design/
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/design/
 	cd build/design && PDK=ihp-sg13g2 ngspice -b $(DECK).sp
+
+# ------------------------------------------------------------------------------
+# Drawn blocks, written to build/gds
+# ------------------------------------------------------------------------------
+DRAWN      := rf_balun gilbert_core
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PY) layout/$*.py $@
