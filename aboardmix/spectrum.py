@@ -10,7 +10,6 @@ import numpy as np
 from . import MeasurementError
 
 
-
 def dbm(amplitude, resistance):
     """Power in dBm of a sine of this peak amplitude in this resistance."""
     if resistance <= 0:
@@ -25,11 +24,15 @@ def available_emf(power_dbm, resistance=50.0):
     return 2 * math.sqrt(2 * resistance * 1e-3 * 10 ** (power_dbm / 10))
 
 
-def tone_amplitudes(time, value, frequencies, window, step=None):
+def tone_amplitudes(time, value, frequencies, window):
     """Peak amplitudes of the given tones in the last `window` seconds.
 
-    Every tone must fit the window a whole number of times, so that the
-    rectangular window leaks nothing between the grid's bins.
+    Each amplitude is the Fourier coefficient of the waveform taken as
+    piecewise linear between its own time points, integrated exactly over
+    the window. Nothing is resampled, so tones above the IF (the RF and LO
+    feedthrough, their sum) cannot fold onto it. Every tone must fit the
+    window a whole number of times, so that the window leaks nothing between
+    tones on the 1 / window grid.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -41,26 +44,32 @@ def tone_amplitudes(time, value, frequencies, window, step=None):
         raise MeasurementError("the time vector goes backwards")
     stop = time[-1]
     start = stop - window
-    if start < time[0] - 1e-15:
+    if window <= 0 or start < time[0] - 1e-15:
         raise MeasurementError(f"the waveform ({time[-1] - time[0]:.3g} s) is shorter than the window")
 
-    highest = max(frequencies)
-    if step is None:
-        step = 1 / (8 * highest)
-    samples = int(round(window / step))
-    grid = start + np.arange(samples) * (window / samples)
-    resampled = np.interp(grid, time, value)
-    spectrum = np.fft.rfft(resampled) / samples
+    # window cut at its start, between two time points
+    first = int(np.searchsorted(time, start, side="right"))
+    edge = np.interp(start, time, value)
+    time = np.concatenate([[start], time[first:]])
+    value = np.concatenate([[edge], value[first:]])
+    if time.size < 4:
+        raise MeasurementError("the window holds fewer than 4 time points")
 
+    step = np.diff(time)
+    rise = np.diff(value)
+    middle = time[:-1] + step / 2
     amplitudes = []
     for frequency in frequencies:
         cycles = frequency * window
-        index = int(round(cycles))
-        if abs(cycles - index) > 1e-6 * max(1.0, cycles):
+        if frequency <= 0 or abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
             raise MeasurementError(f"{frequency:.6g} Hz does not fit the {window:.3g} s window")
-        if index == 0 or index >= samples // 2:
-            raise MeasurementError(f"{frequency:.6g} Hz lies outside the resampled band")
-        amplitudes.append(2 * abs(spectrum[index]))
+        omega = 2 * np.pi * frequency
+        ends = (value[0] * np.exp(-1j * omega * time[0])
+                - value[-1] * np.exp(-1j * omega * time[-1])) / (1j * omega)
+        # np.sinc(x) is sin(pi x) / (pi x)
+        slopes = np.sum(rise * np.exp(-1j * omega * middle) * np.sinc(omega * step / (2 * np.pi)))
+        integral = ends - 1j * slopes / omega
+        amplitudes.append(float(2 * abs(integral) / window))
     return amplitudes
 
 

@@ -3,6 +3,7 @@
 * ==============================================================================
 
 .subckt rf_match pad out vss
+.param lser = 0.5n
 
 * ------------------------------------------------------------------------------
 * DC block, 25 pF
@@ -17,6 +18,6 @@ Xblk3     pad  mid  cap_cmim w=75u l=75u
 * The kit has no inductor model, so the loss is a series resistor. 0.5 nH
 * cancels part of the balun input capacitance near 8 GHz, and more inductance
 * costs S11 at the top of the band.
-Lser      mid  lr   0.5n
-Rser      lr   out  0.157
+Lser      mid  lr   {lser}
+Rser      lr   out  {6.2832 * 5e9 * lser / 10}   ; 1.57 ohm, Q = 10 at 5 GHz
 .ends rf_match

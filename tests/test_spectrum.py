@@ -22,7 +22,47 @@ def test_amplitudes_of_two_tones():
     assert high == pytest.approx(0.02, rel=1e-2)
 
 
-def test_uneven_time_steps_are_resampled():
+def mixer_output(seed=7):
+    """IF tone of 10 mV beside RF, LO and sum tones 20 times larger, on an
+    uneven grid of 0.3 to 2 ps steps as ngspice writes them."""
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(0.3e-12, 2e-12, size=20000)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= 20e-9]
+    time = np.append(time, 20e-9)
+    value = (0.01 * np.cos(2 * np.pi * 200e6 * time + 0.4)
+             + 0.2 * np.sin(2 * np.pi * 4.8e9 * time)
+             + 0.2 * np.cos(2 * np.pi * 5.0e9 * time + 1.0)
+             + 0.2 * np.sin(2 * np.pi * 9.8e9 * time + 2.0) + 1.2)
+    return time, value
+
+
+def test_if_tone_beside_strong_rf_lo_and_sum():
+    time, value = mixer_output()
+    (amplitude,) = tone_amplitudes(time, value, [200e6], window=10e-9)
+    assert 20 * np.log10(amplitude / 0.01) == pytest.approx(0.0, abs=0.05)
+    low, rf, total = tone_amplitudes(time, value, [200e6, 5e9, 9.8e9], window=10e-9)
+    assert low == pytest.approx(amplitude, rel=1e-12)
+    assert rf == pytest.approx(0.2, rel=2e-3)
+    assert total == pytest.approx(0.2, rel=5e-3)
+
+
+def test_half_amplitude_reads_6_db_lower():
+    time, value = mixer_output()
+    (full,) = tone_amplitudes(time, value, [200e6], window=10e-9)
+    value = value - 0.005 * np.cos(2 * np.pi * 200e6 * time + 0.4)
+    (half,) = tone_amplitudes(time, value, [200e6], window=10e-9)
+    assert 20 * np.log10(full / half) == pytest.approx(6.02, abs=0.05)
+
+
+def test_window_start_between_time_points():
+    time, value = mixer_output(seed=11)
+    assert not np.any(np.isclose(time, 10e-9, rtol=0, atol=1e-16))
+    (amplitude,) = tone_amplitudes(time, value, [200e6], window=10e-9)
+    assert amplitude == pytest.approx(0.01, rel=5e-3)
+
+
+def test_uneven_time_steps():
     time = np.sort(np.concatenate([np.linspace(0, 20e-9, 9000), np.linspace(5e-9, 6e-9, 300)]))
     time = np.unique(time)
     value = 0.3 * np.sin(2 * np.pi * 200e6 * time)
@@ -34,6 +74,16 @@ def test_tone_off_grid_fails():
     time, value = two_tones()
     with pytest.raises(MeasurementError, match="does not fit"):
         tone_amplitudes(time, value, [250e6 + 1e6], window=10e-9)
+    with pytest.raises(MeasurementError, match="does not fit"):
+        tone_amplitudes(time, value, [0.0], window=10e-9)
+
+
+def test_time_going_backwards_fails():
+    time, value = two_tones()
+    time = time.copy()
+    time[200], time[201] = time[201], time[200]
+    with pytest.raises(MeasurementError, match="backwards"):
+        tone_amplitudes(time, value, [200e6], window=10e-9)
 
 
 def test_short_or_garbled_waveform_fails():
