@@ -4,26 +4,39 @@
 
 CONFIG  := signoff/aboard_mixer.toml
 PYTHON  ?= python3
+PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: check test signoff demo results design lock clean layout
+.PHONY: check test signoff demo results design lock clean layout setup
 
 # ------------------------------------------------------------------------------
 # Test command
 # ------------------------------------------------------------------------------
-check: test signoff
+check: setup test signoff
 
-test:
+# Python packages pinned in pyproject.toml, installed once per checkout
+setup: build/setup.stamp
+
+build/setup.stamp: pyproject.toml
+	$(PIP) -e ".[test]"
+	mkdir -p build && touch $@
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn blocks first, so that the whole mixer's verdict is the last line
+BLOCKS  := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: setup layout
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
-	signoff run $(CONFIG)
+	@status=0; for config in $(BLOCKS) $(CONFIG); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Main job: whole chain, RF 5 GHz, typical corner
 # ------------------------------------------------------------------------------
-demo:
+demo: setup layout
 	signoff sim $(CONFIG) conversion --corner tt --at frf=5e9
 	signoff sim $(CONFIG) current --corner tt
 

@@ -48,7 +48,7 @@ Xamp_na    da    da    vss   vss  sg13_lv_nmos w=2u l=1u             ; 20 uA loa
 Xamp_nb    vo    da    vss   vss  sg13_lv_nmos w=2u l=1u
 
 * dominant pole
-Xamp_cc    vo    vss   cap_cmim w=20u l=20u                          ; 0.6 pF, 60 deg at 46 MHz
+Xamp_cc    vo    vss   cap_cmim w=14u l=14u                          ; 0.3 pF, 65 deg, slews vo in 5 ns at start-up
 
 * second stage
 Xamp_no    no    vo    vss   vss  sg13_lv_nmos w=30u l=1u            ; 15x load, 300 uA at balance
@@ -105,6 +105,12 @@ Xgt_mh     gtm   vgt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 * vgt decoupling
 Xgt_c1     vgt   vss   cap_cmim w=41u l=41u                          ; 2.5 pF, reference noise
 Xgt_c2     vgt   vss   cap_cmim w=41u l=41u                          ; 2.5 pF
+
+* vgc start-up kick
+* About 16 pF of cascode gates would charge through the 338 ohm offset
+* resistor for 20 ns after the core runs. The supply ramp lifts vgc, and
+* through the offset resistor vgt, before the core has started.
+Xgt_k      vcc   vgc   cap_cmim w=50u l=50u                          ; 3.75 pF
 
 * internal gates for the cell's own sinks
 * One lightly loaded unit, so that the replicas run before the 10 pF of tail
