@@ -9,6 +9,7 @@ run folder is $SIGNOFF_DIR, and its row conditions arrive as $SIGNOFF_<NAME>.
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -20,10 +21,9 @@ from .netlist import hbts
 from .noise import dsb_noise_figure_db
 from .rawfile import last_plot, read
 from .sparams import worst_s11_db
-from .spectrum import dbm, tone_amplitudes
+from .spectrum import conversion_gain_db, dbm, isolation_db, tone_amplitudes
 from .transient import largest_difference, settle_time
 
-IF_HZ = 200e6
 WINDOW = 10e-9
 LOAD = 50.0
 RAMP_DELAY = 1e-9          # tdelay of bench/startup.sp
@@ -37,13 +37,32 @@ def run_folder():
 
 
 def condition(name):
+    """A row condition ($SIGNOFF_<NAME>), else a plain number that the deck sets with .param."""
     value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    where = f"SIGNOFF_{name.upper()}"
     if value is None:
-        raise MeasurementError(f"the condition SIGNOFF_{name.upper()} is not set")
+        value = deck_parameter(name)
+        where = f".param {name} of the deck"
     try:
         return float(value)
     except ValueError:
-        raise MeasurementError(f"SIGNOFF_{name.upper()} = {value!r} is not a number") from None
+        raise MeasurementError(f"{where} = {value!r} is not a number") from None
+
+
+def deck_parameter(name, deck=None):
+    """Last value given to `name` by a .param line of the deck as it ran."""
+    deck = run_folder() / "run.sp" if deck is None else Path(deck)
+    if not deck.is_file():
+        raise MeasurementError(f"the deck {deck} is missing")
+    pattern = re.compile(rf"(?:^|\s){re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE)
+    found = None
+    for line in deck.read_text(errors="replace").splitlines():
+        if line.lower().startswith(".param"):
+            for match in pattern.finditer(line[len(".param"):]):
+                found = match.group(1)
+    if found is None:
+        raise MeasurementError(f"neither SIGNOFF_{name.upper()} nor a .param {name} of the deck is set")
+    return found
 
 
 def voltage(plot, node):
@@ -69,22 +88,22 @@ def source_dbm(plot, node, frequency):
 # Benches
 # ------------------------------------------------------------------------------
 
-def conversion_gain(path, frf):
+def conversion_gain(path, frf, fif):
     plot = last_plot(path, "tran")
-    (amplitude,) = tone_amplitudes(plot["time"], voltage(plot, "if"), [IF_HZ], WINDOW)
-    return dbm(amplitude, LOAD) - source_dbm(plot, "rfs", frf)
+    (amplitude,) = tone_amplitudes(plot["time"], voltage(plot, "if"), [fif], WINDOW)
+    return conversion_gain_db(amplitude, source_dbm(plot, "rfs", frf), LOAD)
 
 
 def conversion():
-    frf = condition("frf")
-    emit("gain_db", conversion_gain(run_folder() / "conversion.raw", frf), "dB, schematic, whole chain")
+    gain = conversion_gain(run_folder() / "conversion.raw", condition("frf"), condition("fif"))
+    emit("gain_db", gain, "dB, whole chain")
 
 
 def isolation():
-    flo = 5e9
+    flo = condition("flo")
     plot = last_plot(run_folder() / "isolation.raw", "tran")
     (leak,) = tone_amplitudes(plot["time"], voltage(plot, "if"), [flo], WINDOW)
-    emit("lo_if_db", source_dbm(plot, "los", flo) - dbm(leak, LOAD), "dB, LO 5 GHz")
+    emit("lo_if_db", isolation_db(leak, source_dbm(plot, "los", flo), LOAD), f"dB, LO {flo / 1e9:g} GHz")
 
 
 def s11():
@@ -97,17 +116,18 @@ def s11():
 
 def compression():
     folder = run_folder()
+    frf, fif = condition("frf"), condition("fif")
     files = sorted(folder.glob("compression_*"))
     if len(files) < 3:
         raise MeasurementError(f"the compression sweep wrote {len(files)} runs, fewer than 3")
     power, gain = [], []
     for path in files:
         plot = last_plot(path, "tran")
-        power.append(source_dbm(plot, "rfs", 5e9))
-        gain.append(conversion_gain(path, 5e9))
+        power.append(source_dbm(plot, "rfs", frf))
+        gain.append(conversion_gain(path, frf, fif))
     for level, value in sorted(zip(power, gain)):
         print(f"sweep: {level:7.2f} dBm  gain {value:6.2f} dB")
-    emit("ip1db_dbm", input_p1db(power, gain), "dBm, RF 5 GHz")
+    emit("ip1db_dbm", input_p1db(power, gain), f"dBm, RF {frf / 1e9:g} GHz")
 
 
 def headroom():
@@ -164,9 +184,9 @@ def noise():
     if_device = _contributions(if_spectrum, load_and_output)
     gain_squared = float(np.abs(voltage(ac, "xdut.if_p")[0] - voltage(ac, "xdut.if_n")[0]) ** 2)
 
-    (amplitude,) = tone_amplitudes(tran["time"], voltage(tran, "if"), [IF_HZ], WINDOW)
-    (emf,) = tone_amplitudes(tran["time"], voltage(tran, "rfs"), [5e9], WINDOW)
-    print(f"held-switched RF-to-IF .ac gain at 5 GHz: {10 * math.log10(gain_squared):.2f} dB "
+    (amplitude,) = tone_amplitudes(tran["time"], voltage(tran, "if"), [condition("fif")], WINDOW)
+    (emf,) = tone_amplitudes(tran["time"], voltage(tran, "rfs"), [condition("frf")], WINDOW)
+    print(f"held-switched RF-to-IF .ac gain at {condition('frf') / 1e9:g} GHz: {10 * math.log10(gain_squared):.2f} dB "
           "(differential core output over source EMF)")
     print(f"conversion gain from the transient: {20 * math.log10(amplitude / emf):.2f} dB (IF over source EMF)")
     print("estimate from .noise with the quad held switched; quad switching noise and "
@@ -174,13 +194,6 @@ def noise():
     emit("held_gain_db", 10 * math.log10(gain_squared), "dB, held-switched core output over source EMF")
     emit("nf_dsb_db", dsb_noise_figure_db(rf_device, gain_squared, if_device, amplitude / emf),
          "dB, DSB estimate from .noise")
-
-
-def _named(plots, name):
-    for plot in plots:
-        if plot.name.lower().startswith(name):
-            return plot
-    raise MeasurementError(f"the noise bench wrote no {name} plot")
 
 
 def _contributions(plot, prefixes):

@@ -30,12 +30,6 @@ class Plot:
         return list(self.vectors)
 
 
-def _header_value(line, field):
-    if not line.lower().startswith(field.lower() + ":"):
-        raise MeasurementError(f"expected the field {field!r}, found {line[:40]!r}")
-    return line.split(":", 1)[1].strip()
-
-
 def read(path):
     """Return the plots of a raw file in the order written."""
     path = Path(path)

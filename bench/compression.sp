@@ -8,7 +8,9 @@ aboard-mixer input compression, whole chain
 .param prf   = -30
 .param plo   = -5
 .param frf   = 5e9
-.param flo   = 4.8e9
+.param fif   = 200e6
+.param flo   = {frf - fif}
+.csparam frf = {frf}
 .param rf_ac = 0
 .option method=gear reltol=1e-4
 
@@ -20,7 +22,7 @@ save v(if) v(rfs)
 * eight levels, dBm
 foreach level -30 -22 -19 -17 -15 -13 -11 -9
   let emf = 2 * sqrt(2 * 50 * 1m * 10^($level / 10))
-  alter @vrf[sin] = [ 0 $&emf 5e9 ]
+  alter @vrf[sin] = [ 0 $&emf $&frf ]
   tran 1p 20n 0 2p
   write compression_$level v(if) v(rfs)
 end

@@ -8,7 +8,8 @@ aboard-mixer supply current, whole chain
 .param prf   = -200
 .param plo   = -5
 .param frf   = 5e9
-.param flo   = 4.8e9
+.param fif   = 200e6
+.param flo   = {frf - fif}
 .param rf_ac = 0
 .option method=gear reltol=1e-4
 

@@ -7,8 +7,9 @@ aboard-mixer LO-to-IF isolation, whole chain
 
 .param prf   = -200
 .param plo   = -5
-.param frf   = 5.2e9
 .param flo   = 5e9
+.param fif   = 200e6
+.param frf   = {flo + fif}
 .param rf_ac = 0
 .option method=gear reltol=1e-4
 

@@ -8,7 +8,11 @@ aboard-mixer noise figure estimate, whole chain
 .param prf   = -30
 .param plo   = -5
 .param frf   = 5e9
-.param flo   = 4.8e9
+.param fif   = 200e6
+.param flo   = {frf - fif}
+.csparam frf = {frf}
+.csparam flo = {flo}
+.csparam fif = {fif}
 .param rf_ac = 1
 .option method=gear reltol=1e-4
 
@@ -27,17 +31,17 @@ tran 1p 20n 0 2p
 write noise_gain.raw v(if) v(rfs)
 
 * quad held switched, LO source still
-alter @vlo[sin] = [ 0 0 4.8e9 ]
+alter @vlo[sin] = [ 0 0 $&flo ]
 alter ihold dc = 12m
 save all
 op
 let lo_hold_v = v(xdut.lo_p) - v(xdut.lo_n)
 print lo_hold_v
-ac lin 1 5e9 5e9
+ac lin 1 $&frf $&frf
 write noise_ac.raw v(xdut.if_p) v(xdut.if_n)
-noise v(xdut.if_p, xdut.if_n) vrf lin 1 5e9 5e9 1
+noise v(xdut.if_p, xdut.if_n) vrf lin 1 $&frf $&frf 1
 write noise_rf.raw all
-noise v(if) vrf lin 1 200e6 200e6 1
+noise v(if) vrf lin 1 $&fif $&fif 1
 write noise_if.raw all
 .endc
 .end

@@ -25,9 +25,33 @@ def test_conversion_gain_from_tones(tmp_path):
     source = emf * np.sin(2 * np.pi * 5e9 * time)
     output = emf * np.sin(2 * np.pi * 200e6 * time + 0.3)
     binary_raw(tmp_path / "c.raw", "Transient Analysis", ["time", "v(if)", "v(rfs)"], [time, output, source])
-    assert post.conversion_gain(tmp_path / "c.raw", 5e9) == pytest.approx(6.0206, abs=0.01)
+    assert post.conversion_gain(tmp_path / "c.raw", 5e9, 200e6) == pytest.approx(6.0206, abs=0.01)
     binary_raw(tmp_path / "d.raw", "Transient Analysis", ["time", "v(if)", "v(rfs)"], [time, output / 4, source])
-    assert post.conversion_gain(tmp_path / "d.raw", 5e9) == pytest.approx(-6.0206, abs=0.01)
+    assert post.conversion_gain(tmp_path / "d.raw", 5e9, 200e6) == pytest.approx(-6.0206, abs=0.01)
+
+
+def test_deck_parameter_takes_the_last_plain_value(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run\n.param frf=5e9\n.param fif   = 200e6\n.param flo   = {frf - fif}\n"
+                    "Vrf rfs 0 sin(0 1 {frf})\n.param frf=8000000000.0 signoff_spare0=0\n")
+    assert float(post.deck_parameter("frf", deck)) == 8e9
+    assert float(post.deck_parameter("fif", deck)) == 200e6
+    assert post.deck_parameter("flo", deck) == "{frf"
+
+
+def test_condition_falls_back_to_the_deck(tmp_path, monkeypatch):
+    (tmp_path / "run.sp").write_text(".param fif = 200e6\n.param flo = {frf - fif}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FRF", "3e9")
+    assert post.condition("frf") == 3e9
+    assert post.condition("fif") == 200e6
+    with pytest.raises(MeasurementError, match="not a number"):
+        post.condition("flo")
+    with pytest.raises(MeasurementError, match="prf"):
+        post.condition("prf")
+    (tmp_path / "run.sp").unlink()
+    with pytest.raises(MeasurementError, match="missing"):
+        post.condition("fif")
 
 
 def test_noise_contributions_pick_device_totals():
