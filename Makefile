@@ -46,8 +46,10 @@ lock:
 clean:
 	rm -rf build
 
+# schematic columns from 'make schematic', extracted ones from the last whole run
 results:
-	$(PYTHON) -m aboardmix.results signoff/aboard_mixer.limits.toml build/signoff/aboard_mixer/spec/values.csv
+	$(PYTHON) -m aboardmix.results signoff/aboard_mixer.limits.toml \
+	  build/schematic/spec/values.csv build/signoff/aboard_mixer/spec/values.csv
 
 # ------------------------------------------------------------------------------
 # Single-block design benches, run in a copy under build/design
@@ -71,3 +73,36 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PY) layout/$*.py $@
+
+# ------------------------------------------------------------------------------
+# Records outside CI, written to doc/records
+# ------------------------------------------------------------------------------
+# Each record keeps signoff's own lines of the run, failures too, under a head
+# that names the target, the commit and the date.
+BENCHES    := conversion noise s11 compression isolation current startup headroom bias_loop
+CROSSINGS  := ss_3v6_cold,ff_3v0_hot,ss_3v0_hot,ss_fast_passives_cold,ff_slow_passives_hot
+RECORD      = { echo "Made by 'make $@' at commit $$(git rev-parse --short HEAD) on $$(date -u +%F)."; \
+                echo; echo '```'; cat $(1); echo '```'; } > doc/records/$@.md
+
+.PHONY: crossings startup-mismatch schematic
+
+crossings: setup layout
+	mkdir -p build/crossings doc/records
+	signoff sim bench/records/crossings.toml conversion --corner $(CROSSINGS) --at frf=5e9 \
+	  --out build/crossings/conversion > build/crossings/conversion.log 2>&1; \
+	  echo "exit status $$?" >> build/crossings/conversion.log
+	signoff sim bench/records/crossings.toml s11 noise current startup headroom bias_loop \
+	  --corner $(CROSSINGS) --out build/crossings/others > build/crossings/others.log 2>&1; \
+	  echo "exit status $$?" >> build/crossings/others.log
+	$(call RECORD,build/crossings/conversion.log build/crossings/others.log)
+
+startup-mismatch: setup layout
+	mkdir -p build doc/records
+	signoff sim bench/records/startup_mismatch.toml startup --corner tt,slow_cold \
+	  --out build/startup_mismatch > build/startup_mismatch.log 2>&1; \
+	  echo "exit status $$?" >> build/startup_mismatch.log
+	$(call RECORD,build/startup_mismatch.log)
+
+# every bench on the schematics, for the schematic columns of the results
+schematic: setup
+	signoff sim $(CONFIG) $(BENCHES) --schematic --out build/schematic

@@ -4,8 +4,9 @@
 """Prints the README's table of results from a signoff run's values.csv.
 
 Every row of the limits file gets its limit, its worst figure at each corner
-that ran and its status. The worst is the lowest figure against a minimum and
-the highest against a maximum.
+that ran in each run given, and its status in the last run. The worst is the
+lowest figure against a minimum and the highest against a maximum. Each run's
+columns are headed by the netlists that its values.csv names.
 """
 
 import csv
@@ -24,9 +25,8 @@ def worst(values, minimum):
     return min(values) if minimum else max(values)
 
 
-def table(limits_path, values_path):
-    limits = tomllib.loads(Path(limits_path).read_text())
-    path = Path(values_path)
+def _read(path):
+    path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
     rows = {}
@@ -41,39 +41,53 @@ def table(limits_path, values_path):
             except ValueError:
                 raise MeasurementError(f"{path}: {record['value']!r} is not a number") from None
             rows.setdefault(record["row"], {}).setdefault(corner, []).append((value, record["netlist"]))
+    return rows
 
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Status | From |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+
+def table(limits_path, *values_paths):
+    """One group of corner columns for each run; the status is that of the last run."""
+    if not values_paths:
+        raise MeasurementError("a table needs the values of one run or more")
+    limits = tomllib.loads(Path(limits_path).read_text())
+    runs = [_read(path) for path in values_paths]
+    labels = []
+    for run in runs:
+        sources = sorted({netlist for row in run.values() for pairs in row.values() for _, netlist in pairs})
+        labels.append("/".join(sources) or "no figure")
+
+    heads = [f"{corner} ({label})" for label in labels for corner in CORNERS]
+    lines = ["| Row | Limit | " + " | ".join(heads) + " | Status |",
+             "|---|---|" + "---|" * len(heads) + "---|"]
     for spec in limits.get("spec", []):
         name = spec["name"]
         minimum = "min" in spec
         bound = spec["min"] if minimum else spec["max"]
         limit = f"{'>=' if minimum else '<='} {bound:g} {spec.get('unit', '')}".rstrip()
-        found = rows.get(name, {})
-        cells, met, sources = [], True, set()
-        for corner in CORNERS:
-            pairs = found.get(corner, [])
-            figure = worst([value for value, _ in pairs], minimum)
-            sources.update(netlist for _, netlist in pairs)
-            if figure is None:
-                cells.append("not run")
-                continue
-            cells.append(f"{figure:.4g}")
-            met &= figure >= bound if minimum else figure <= bound
+        cells = []
+        for run in runs:
+            found = run.get(name, {})
+            met = True
+            for corner in CORNERS:
+                figure = worst([value for value, _ in found.get(corner, [])], minimum)
+                if figure is None:
+                    cells.append("not run")
+                    continue
+                cells.append(f"{figure:.4g}")
+                met &= figure >= bound if minimum else figure <= bound
         if not found:
             status = "no figure"
         else:
             status = "met" if met else "missed"
         if spec.get("stretch"):
             status += " (stretch)"
-        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {status} | {', '.join(sorted(sources)) or '-'} |")
+        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {status} |")
     return "\n".join(lines)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m aboardmix.results LIMITS.toml VALUES.csv", file=sys.stderr)
+    if len(argv) < 2:
+        print("usage: python3 -m aboardmix.results LIMITS.toml VALUES.csv [VALUES.csv ...]", file=sys.stderr)
         return 2
     try:
         print(table(*argv))

@@ -1,5 +1,5 @@
 * ==============================================================================
-* bias.spice   zero-TC reference, tail gates and base levels
+* bias.spice   rppd-referenced current, tail gates and base levels
 * ==============================================================================
 
 .subckt bias vgt vgc vbrf vblo vbp vbce vcc vss
@@ -23,8 +23,9 @@ Xcore_r2a  na    vss   vss   rppd w=1u l=39.04u b=0                  ; 10.1 k
 Xcore_r2b  nb    vss   vss   rppd w=1u l=37.17u b=0                  ; 9.6 k, sets the TC with r1
 
 * delta-VBE/R share, 1:8
-* r2b/r1 leaves a TC near -600 ppm/K, which offsets the rppd sheet spread of
-* the corners, because fast rppd comes with 85 C and slow rppd with -40 C.
+* r2b/r1 leaves a TC of -615 ppm/K (101.7, 97.8 and 94.2 uA at -40, 27 and
+* 85 C, tt), which offsets the rppd sheet spread of the corners, because fast
+* rppd comes with 85 C and slow rppd with -40 C.
 Xcore_q1   na    na    vss   vss  npn13G2                            ; 1x
 Xcore_r1   nb    nq    vss   rppd w=1u l=12.36u b=0                  ; 3.25 k, 18 uA PTAT share
 Xcore_q2a  nq    nq    vss   vss  npn13G2                            ; 8x, eight instances

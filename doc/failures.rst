@@ -37,7 +37,17 @@ It is kept with its cause and the fix that was made.
    0.68 V.
 
 1.6 S11 of -9.5 dB at 7.5 GHz with a 1.2 nH match inductor
-   Fix: 0.5 nH.
+   The inductor's 57 ohm of reactance at 7.5 GHz more than cancels the
+   capacitance of the balun input and the pad, so the port turns inductive at
+   the top of the band. A rerun with the lossy inductor of 1.7 reads
+   87 + j28 ohm at 7.5 GHz and -9.2 dB at 8 GHz. Fix: 0.5 nH (75 - j5 ohm,
+   -12.0 dB worst, at 1 GHz).
+
+1.7 Matching inductors at Q = 100
+   Both matches gave their 0.5 nH a series resistance of 0.157 ohm, a tenth
+   of the loss for Q = 10 at 5 GHz. Fix: the cell computes the resistance from
+   its inductance (2 pi x 5 GHz x L / 10, 1.57 ohm). At tt the gain at 5 GHz
+   fell from 8.21 to 8.11 dB and the worst S11 rose from -12.3 to -12.0 dB.
 
 2 Gilbert cell and IF balun
 ---------------------------
@@ -100,6 +110,24 @@ It is kept with its cause and the fix that was made.
    Fix: vbp follower at 400 uA with a 0.74 V drop, and a 95 ohm common-mode
    load in the lo_balun. The junction is now 0.03 to 0.05 V reverse at DC.
 
+3.8 Start-up of 44 ns at slow_cold
+   The error amplifier slewed its 0.6 pF compensation from a 40 uA tail for
+   about 10 ns before the core ran, and then about 16 pF of cascode gates on
+   vgc charged through the 338 ohm offset resistor for 20 ns more. Fix: 0.3 pF
+   of compensation (phase margin 65 to 75 deg) and 3.75 pF from vcc to vgc, so
+   that a fast supply ramp lifts the gate lines before the core has started.
+   The 10 ns ramp now settles in 20.7, 23.1 and 22.1 ns at tt, slow_cold and
+   fast_hot.
+
+3.9 Slow supply ramps at slow_cold (open)
+   A 1 us ramp settles 75 ns after its end at slow_cold (125 ns before 3.8),
+   and a 100 ns ramp 44 ns. While VCC is below 3.0 V the reference heads lack
+   drain voltage, the amplifier output winds up to 1.2 V, and it takes about
+   80 ns to come back once the supply is full. An NMOS clamp on the amplifier
+   output leaked at the operating point and moved the reference by 2 %. A
+   doubled amplifier tail gave 50 ns at 1 us but 32 ns at the 10 ns ramp.
+   Neither was kept, and the case stands in signoff/pending.
+
 4 Whole chain
 -------------
 
@@ -134,3 +162,13 @@ It is kept with its cause and the fix that was made.
    drain, read 62.8 degrees at 45.8 MHz because the replica lacks the real
    gate's Miller capacitance. It was removed, and the whole-chain bench is the
    one loop bench.
+
+5.5 Tone fit folded the mixing products onto the IF
+   The fit resampled the IF at 8 times the highest tone it was asked for,
+   1.6 GS/s for the IF alone, so the RF + LO sum and the RF and LO feedthrough
+   folded onto the 200 MHz bin. At tt and RF 5 GHz it read 8.61 dB where the
+   raw points give 8.21 dB. Fix: each amplitude is the Fourier integral of the
+   waveform taken as piecewise linear between its own time points, with no
+   resampling. A test tone of 10 mV beside tones 20 times larger at 4.8, 5.0
+   and 9.8 GHz, on an uneven grid, now reads within 0.001 dB. The old fit read
+   it 31.9 dB high.

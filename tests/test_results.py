@@ -45,7 +45,20 @@ def test_max_row_takes_highest(tmp_path):
     text = write(tmp_path, ["current,tt,23.7,mA,schematic\n"])
     line = next(row for row in text.splitlines() if row.startswith("| current "))
     assert "| 23.7 | not run | not run | met |" in line
-    assert "| model | <= 1 | not run | not run | not run | no figure | - |" in text
+    assert "| model | <= 1 | not run | not run | not run | no figure |" in text
+
+
+def test_schematic_and_extracted_columns(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "a.csv").write_text("row,where,value,unit,netlist\ngain,tt,8.0,dB,schematic\n")
+    (tmp_path / "b.csv").write_text("row,where,value,unit,netlist\ngain,tt,2.0,dB,extracted\n")
+    text = table(tmp_path / "limits.toml", tmp_path / "a.csv", tmp_path / "b.csv")
+    assert "tt (schematic)" in text and "tt (extracted)" in text
+    line = next(row for row in text.splitlines() if row.startswith("| gain "))
+    assert "| 8 | not run | not run | 2 | not run | not run | missed |" in line
+    text = table(tmp_path / "limits.toml", tmp_path / "b.csv", tmp_path / "a.csv")
+    line = next(row for row in text.splitlines() if row.startswith("| gain "))
+    assert "| 2 | not run | not run | 8 | not run | not run | met |" in line
 
 
 def test_missing_or_garbled_values_fail(tmp_path):
