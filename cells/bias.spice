@@ -53,6 +53,13 @@ Xamp_cc    vo    vss   cap_cmim w=14u l=14u                          ; 0.3 pF, 6
 
 * second stage
 Xamp_no    no    vo    vss   vss  sg13_lv_nmos w=30u l=1u            ; 15x load, 300 uA at balance
+
+* windup clamp
+* Below 3.0 V at -40 C the reference heads run out of drain voltage and vo
+* would climb to 1.2 V, then take 80 ns to return after a slow supply ramp.
+* The clamp holds vo within a threshold of the collapsed second-stage drain
+* and is off (VGS near 0.2 V) at the operating point.
+Xamp_cl    vo    vo    no    vss  sg13_lv_nmos w=1u l=1u             ; off in regulation
 Xamp_ro    vp    no    vss   rppd w=1u l=23.35u b=0                  ; 6.1 k, holds VDS under 1.3 V
 Xamp_pd    vp    vp    vcc   vcc  sg13_lv_pmos w=30u l=0.5u ng=3     ; three units for a fast vp node
 

@@ -119,14 +119,17 @@ It is kept with its cause and the fix that was made.
    The 10 ns ramp now settles in 20.7, 23.1 and 22.1 ns at tt, slow_cold and
    fast_hot.
 
-3.9 Slow supply ramps at slow_cold (open)
-   A 1 us ramp settles 75 ns after its end at slow_cold (125 ns before 3.8),
+3.9 Slow supply ramps at slow_cold
+   A 1 us ramp settled 75 ns after its end at slow_cold (125 ns before 3.8),
    and a 100 ns ramp 44 ns. While VCC is below 3.0 V the reference heads lack
-   drain voltage, the amplifier output winds up to 1.2 V, and it takes about
-   80 ns to come back once the supply is full. An NMOS clamp on the amplifier
-   output leaked at the operating point and moved the reference by 2 %. A
-   doubled amplifier tail gave 50 ns at 1 us but 32 ns at the 10 ns ramp.
-   Neither was kept, and the case stands in signoff/pending.
+   drain voltage, the amplifier output winds up to 1.2 V, and it took about
+   80 ns to come back once the supply was full. An NMOS clamp from vo to
+   ground leaked at the operating point and moved the reference by 2 %, and a
+   doubled amplifier tail cost 9 ns at the 10 ns ramp. Fix: a diode-connected
+   NMOS from vo to the second-stage drain, which conducts only once that
+   drain has collapsed. Ramps of 10 ns, 100 ns, 1 us and 10 us now settle in
+   31 ns or less at the three corners and five crossings, and the loop keeps
+   56.6 deg or more there.
 
 4 Whole chain
 -------------
