@@ -65,6 +65,19 @@ def deck_parameter(name, deck=None):
     return found
 
 
+def netlist_source(folder=None):
+    """'schematic', or 'extracted' with the cells that the run took from their layout."""
+    cells = (run_folder() if folder is None else Path(folder)) / "cells.spice"
+    if not cells.is_file():
+        raise MeasurementError(f"the run's cell netlist {cells} is missing")
+    drawn = []
+    for line in cells.read_text(errors="replace").splitlines():
+        match = re.match(r"\*\s*(\w+), extracted", line)
+        if match:
+            drawn.append(match.group(1))
+    return f"extracted {', '.join(drawn)}" if drawn else "schematic"
+
+
 def voltage(plot, node):
     for key in (f"v({node})", node):
         if key in plot:
@@ -96,7 +109,7 @@ def conversion_gain(path, frf, fif):
 
 def conversion():
     gain = conversion_gain(run_folder() / "conversion.raw", condition("frf"), condition("fif"))
-    emit("gain_db", gain, "dB, whole chain")
+    emit("gain_db", gain, f"dB, whole chain, {netlist_source()}")
 
 
 def isolation():
@@ -140,12 +153,18 @@ def headroom():
         bases.append(_node(plot, base))
         emitters.append(_node(plot, emitter))
     peak, index = largest_difference(collectors, emitters)
-    forward, forward_index = largest_difference(bases, collectors)
-    dc_vcb = [float(c[0] - b[0]) for c, b in zip(collectors, bases)]
+
+    # diode-connected devices have no base-collector junction to guard
+    junctions = [number for number, (_, collector, base, _) in enumerate(devices) if collector != base]
+    if not junctions:
+        raise MeasurementError("every HBT of the run is diode-connected")
+    forward, forward_index = largest_difference([bases[n] for n in junctions],
+                                                [collectors[n] for n in junctions])
+    dc_vcb = [float(collectors[n][0] - bases[n][0]) for n in junctions]
     lowest = int(np.argmin(dc_vcb))
-    print(f"HBTs probed: {len(devices)}")
-    print(f"largest VCE in {devices[index][0]}; largest forward VBC in {devices[forward_index][0]}; "
-          f"smallest VCB at DC in {devices[lowest][0]}")
+    print(f"HBTs probed: {len(devices)}, of which {len(devices) - len(junctions)} diode-connected")
+    print(f"largest VCE in {devices[index][0]}; largest forward VBC in {devices[junctions[forward_index]][0]}; "
+          f"smallest VCB at DC in {devices[junctions[lowest]][0]}")
     for label, positive, negative in (("rf_balun output", "xdut.rf_p", "xdut.rf_n"),
                                       ("quad base drive", "xdut.lo_p", "xdut.lo_n"),
                                       ("Gilbert output", "xdut.if_p", "xdut.if_n")):
@@ -154,7 +173,7 @@ def headroom():
     print(f"swing, IF port: {_swing(plot, 'if', None):.3f} V peak")
     emit("vbc_peak_v", forward, "V, largest forward base-collector voltage")
     emit("vcb_dc_min_v", dc_vcb[lowest], "V, smallest collector-base voltage at DC")
-    emit("vce_max_v", peak, "V, schematic")
+    emit("vce_max_v", peak, f"V, {netlist_source(folder)}")
 
 
 def _swing(plot, positive, negative):

@@ -54,6 +54,57 @@ def test_condition_falls_back_to_the_deck(tmp_path, monkeypatch):
         post.condition("fif")
 
 
+def test_netlist_source_from_the_cells_of_the_run(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* The cells of bench conversion\n* rf_match\n.subckt rf_match a b\n.ends\n")
+    assert post.netlist_source(tmp_path) == "schematic"
+    cells.write_text("* The cells of bench conversion\n* gilbert_core, extracted by Magic\n"
+                     ".subckt gilbert_core a\n.ends\n* rf_balun, extracted by Magic\n* bias\n")
+    assert post.netlist_source(tmp_path) == "extracted gilbert_core, rf_balun"
+    cells.unlink()
+    with pytest.raises(MeasurementError, match="missing"):
+        post.netlist_source(tmp_path)
+
+
+HEADROOM_DECK = """headroom test
+.subckt pair c b e vss
+Xq1 c b e vss npn13G2
+Xq2 b b e vss npn13G2
+.ends pair
+Xdut a b e 0 pair
+"""
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1].split()[0])
+            for line in text.splitlines() if " = " in line}
+
+
+def test_headroom_skips_diodes_and_takes_the_worst_junction(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 20e-9, 2001)
+    # collector 1.4 to 1.6 V under a 1.55 V base: 0.15 V forward at a peak and
+    # 0.05 V reverse at DC; the diode's VCB of 0 is left out
+    collector = 1.5 + 0.1 * np.sin(2 * np.pi * 1e9 * time)
+    base = np.full_like(time, 1.55)
+    emitter = np.full_like(time, 0.7)
+    names = ["time", "v(a)", "v(b)", "v(e)", "v(xdut.rf_p)", "v(xdut.rf_n)", "v(xdut.lo_p)", "v(xdut.lo_n)",
+             "v(xdut.if_p)", "v(xdut.if_n)", "v(xdut.xif_balun.node)", "v(if)"]
+    (tmp_path / "run.sp").write_text(HEADROOM_DECK)
+    (tmp_path / "cells.spice").write_text("* The cells\n* pair\n")
+    binary_raw(tmp_path / "headroom.raw", "Transient Analysis", names,
+               [time, collector, base, emitter] + [np.zeros_like(time)] * 8)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.headroom()
+    printed = figures(capsys.readouterr().out)
+    assert printed["vbc_peak_v"] == pytest.approx(0.15, abs=1e-3)
+    assert printed["vcb_dc_min_v"] == pytest.approx(1.5 - 1.55, abs=1e-6)
+    assert printed["vce_max_v"] == pytest.approx(0.9, abs=1e-3)
+
+    (tmp_path / "run.sp").write_text(HEADROOM_DECK.replace("Xq1 c b e", "Xq1 b b e"))
+    with pytest.raises(MeasurementError, match="diode-connected"):
+        post.headroom()
+
+
 def test_noise_contributions_pick_device_totals():
     plot = Plot("noise", {
         "onoise_spectrum": np.array([5e-9]),
