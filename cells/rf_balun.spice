@@ -17,9 +17,10 @@ Xdec5     vb   vss       cap_cmim w=75u l=75u
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
-* The collectors sit at VCC - 0.68 V, 20 mV above the plan, so that the
-* junctions stay reverse biased at the slow corner with an ideal bias current.
-Xcm       vcc  top  vss  rppd     w=8u  l=1.47u   b=0   ; 56 ohm, rest of the 0.68 V drop
+* The load drop is 0.68 V at tt, 65 mV less than the vbrf drop, because the
+* bias current and rppd spreads move the two apart. The reference-side VCB
+* then stays at 30 mV or more at ss, 3.0 V, -40 C with fast passives.
+Xcm       vcc  top  vss  rppd     w=8u  l=1.20u   b=0   ; 48 ohm, rest of the drop
 Xloadp    top  outp vss  rppd     w=4u  l=1.43u   b=0   ; 110 ohm, 13 dB over 25 ohm a side
 Xloadn    top  outn vss  rppd     w=4u  l=1.43u   b=0
 
