@@ -15,10 +15,11 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
+	for block in $(DRAWN); do signoff run signoff/$$block.toml || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Main job: whole chain, RF 5 GHz, typical corner
@@ -50,7 +51,8 @@ design:
 # ------------------------------------------------------------------------------
 # Drawn blocks, written to build/gds
 # ------------------------------------------------------------------------------
-DRAWN      := rf_balun gilbert_core
+# Every layout script but the plot script draws one block of its own name.
+DRAWN      := $(filter-out plot,$(basename $(notdir $(wildcard layout/*.py))))
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
 layout: $(DRAWN:%=build/gds/%.gds)
