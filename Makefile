@@ -65,7 +65,8 @@ design:
 # ------------------------------------------------------------------------------
 # Drawn blocks, written to build/gds
 # ------------------------------------------------------------------------------
-DRAWN      := rf_balun gilbert_core
+# Every layout script but the plot script draws one block of its own name.
+DRAWN      := $(filter-out plot,$(basename $(notdir $(wildcard layout/*.py))))
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
 layout: $(DRAWN:%=build/gds/%.gds)
