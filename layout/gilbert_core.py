@@ -1,0 +1,388 @@
+# ==============================================================================
+# gilbert_core.py   Gilbert cell layout from the kit's PCells
+# ==============================================================================
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# ------------------------------------------------------------------------------
+# Device sizes
+# ------------------------------------------------------------------------------
+SIZES = {
+    "hbt":      ("npn13G2", {}),
+    "ccouple":  ("cmim",    {"w": "52u",  "l": "52u"}),
+    "rbias":    ("rppd",    {"w": "1u",   "l": "7.5u",  "b": 0}),
+    "rdeg":     ("rppd",    {"w": "4u",   "l": "2.65u", "b": 0}),
+    "tail":     ("nmos",    {"w": "160u", "l": "0.5u",  "ng": 20}),
+    "cascode":  ("nmos",    {"w": "120u", "l": "0.5u",  "ng": 15}),
+    "rload":    ("rppd",    {"w": "4u",   "l": "4.5u",  "b": 0}),
+    "cload":    ("cmim",    {"w": "22u",  "l": "22u"}),
+    "tap":      ("ptap1",   {"w": "0.78u", "l": "20u"}),
+}
+
+# ------------------------------------------------------------------------------
+# Floorplan, in um
+# ------------------------------------------------------------------------------
+PITCH      = 7.1        # HBT pitch in a row, pSD apart by 0.4
+RF_GAP     = 4.0        # RF row centre to the first HBT, beside Xrdeg
+MOS_GAP    = 1.0        # centre line to the sinks
+Y_RF       = 0.0
+Y_QUAD_B   = 13.0
+Y_QUAD_A   = 23.4
+Y_CASCODE  = -18.0
+Y_TAIL     = -28.8
+WIRE       = 0.6
+STUB       = 0.4
+
+# Tracks are Metal3 lines, keyed by band and net.
+TRACKS = {
+    ("rf_c", "cp"):    5.0,
+    ("rf_c", "cn"):    6.2,
+    ("quad_b_b", "lop"):  7.6,
+    ("quad_b_b", "lon"):  8.8,
+    ("quad_b_c", "outp"): Y_QUAD_B + 4.0,
+    ("quad_b_c", "outn"): Y_QUAD_B + 5.2,
+    ("quad_a_b", "lop"):  Y_QUAD_B + 6.4,
+    ("quad_a_b", "lon"):  Y_QUAD_B + 6.4,
+    ("quad_a_c", "outn"): Y_QUAD_A + 4.0,
+    ("quad_a_c", "outp"): Y_QUAD_A + 5.2,
+    ("rf_e", "ep"):    -4.5,
+    ("rf_e", "en"):    -5.7,
+    ("rf_b", "bp"):    -6.9,
+    ("rf_b", "bn"):    -8.1,
+}
+
+# Each HBT is (collector, base, emitter), as in the schematic.
+RF_ROW = ["q1a", "q2a", "q1b", "q2b", None, "q2c", "q1c", "q2d", "q1d"]
+QUAD_A = ["q3a", "q5a", "q6a", "q4a"]
+QUAD_B = ["q4b", "q6b", "q5b", "q3b"]
+HBT_NETS = {
+    "q1": ("cp", "bp", "ep"),
+    "q2": ("cn", "bn", "en"),
+    "q3": ("outp", "lop", "cp"),
+    "q4": ("outn", "lon", "cp"),
+    "q5": ("outn", "lop", "cn"),
+    "q6": ("outp", "lon", "cn"),
+}
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("gilbert_core")
+cells = {}
+
+
+def layer(name, purpose=None):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype if purpose is None else purpose)
+
+
+def grid(value, step=0.005):
+    return round(value / step) * step
+
+
+def box(name, x1, y1, x2, y2):
+    x1, y1, x2, y2 = (grid(value) for value in (x1, y1, x2, y2))
+    top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def hwire(name, y, x1, x2, width=WIRE):
+    box(name, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vwire(name, x, y1, y2, width=WIRE):
+    box(name, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+def label(name, x, y, text):
+    top.shapes(layer(name, 25)).insert(db.DText(text, db.DTrans(x, y)))
+
+
+def via(x, y, bottom, upper, columns=2, rows=2):
+    """Cut arrays and landing pads from one metal to a higher one."""
+    low, high = METALS.index(bottom), METALS.index(upper)
+    x, y = grid(x, 0.01), grid(y, 0.01)
+    for level in range(low, high):
+        cut = CUTS[level]
+        size, space, inner, outer = (0.42, 0.42, 0.1, 0.42) if cut == "TopVia1" else (0.19, 0.22, 0.1, 0.1)
+        pitch = size + space
+        width = columns * size + (columns - 1) * space
+        height = rows * size + (rows - 1) * space
+        for column in range(columns):
+            for row in range(rows):
+                cx = x - width / 2 + column * pitch
+                cy = y - height / 2 + row * pitch
+                box(cut, cx, cy, cx + size, cy + size)
+        for metal, enclosure in ((METALS[level], inner), (METALS[level + 1], outer)):
+            least = 1.64 if metal == "TopMetal1" else 0.5
+            half_w = max(width / 2 + enclosure, least / 2)
+            half_h = max(height / 2 + enclosure, least / 2)
+            box(metal, x - half_w, y - half_h, x + half_w, y + half_h)
+
+
+def device(kind):
+    if kind not in cells:
+        pcell, params = SIZES[kind]
+        cells[kind] = layout.create_cell(pcell, "SG13_dev", params)
+    return cells[kind]
+
+
+def place(kind, x, y, rotation=0, mirror=False):
+    """Places a PCell and returns its transform, for the terminal boxes."""
+    trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
+    top.insert(db.DCellInstArray(device(kind).cell_index(), trans))
+    return trans
+
+
+def metal_boxes(kind, name, trans=None):
+    region = db.Region(device(kind).begin_shapes_rec(layer(name))).merged()
+    boxes = [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
+    if trans is not None:
+        boxes = [trans * b for b in boxes]
+    return sorted(boxes, key=lambda b: (b.center().y, b.center().x))
+
+
+track_points = {}
+
+
+def reach(band, net, x):
+    track_points.setdefault((band, net), []).append(x)
+    return TRACKS[(band, net)]
+
+
+# ------------------------------------------------------------------------------
+# HBT rows
+# ------------------------------------------------------------------------------
+# Collector strip on top, base strip below, emitter on Metal2 in the middle.
+hbt_m1 = metal_boxes("hbt", "Metal1")
+COLLECTOR, BASE = hbt_m1[-1], hbt_m1[0]
+EMITTER = metal_boxes("hbt", "Metal2")[0]
+
+
+def hbt(name, x, y, collector_band, base_band, emitter):
+    """One npn13G2, collector stub up at the outer end, base stub down at the inner end."""
+    collector, base, emitter_net = HBT_NETS[name[:2]]
+    side = -1 if x < 0 else 1
+    place("hbt", x, y)
+
+    cx = x + side * (COLLECTOR.right - STUB / 2 - 0.05)
+    ty = reach(collector_band, collector, cx)
+    vwire("Metal1", cx, y + COLLECTOR.center().y, ty, STUB)
+    via(cx, ty, "Metal1", "Metal3", 1, 1)
+
+    bx = x - side * (BASE.right - STUB / 2)
+    ty = reach(base_band, base, bx)
+    vwire("Metal1", bx, y + BASE.center().y, ty, STUB)
+    via(bx, ty, "Metal1", "Metal3", 1, 1)
+
+    if emitter == "down":
+        ty = reach("rf_e", emitter_net, x)
+        vwire("Metal2", x, y + EMITTER.bottom + WIRE / 2, ty)
+        via(x, ty, "Metal2", "Metal3", 1, 2)
+    else:
+        via(x, y + EMITTER.center().y, "Metal2", "Metal4")
+
+
+rf_x = [(index - 4) * PITCH + (RF_GAP - PITCH / 2) * (1 if index > 4 else -1)
+        for index in range(len(RF_ROW))]
+for name, x in zip(RF_ROW, rf_x):
+    if name:
+        hbt(name, x, Y_RF, "rf_c", "rf_b", "down")
+
+quad_x = [(column - 1.5) * PITCH for column in range(4)]
+for column, x in enumerate(quad_x):
+    hbt(QUAD_B[column], x, Y_QUAD_B, "quad_b_c", "quad_b_b", "column")
+    hbt(QUAD_A[column], x, Y_QUAD_A, "quad_a_c", "quad_a_b", "column")
+    # both rows of a column share their emitter net
+    net = HBT_NETS[QUAD_A[column][:2]][2]
+    ty = reach("rf_c", net, x)
+    vwire("Metal4", x, ty, Y_QUAD_A, 0.8)
+    via(x, ty, "Metal3", "Metal4", 2, 1)
+
+# ------------------------------------------------------------------------------
+# Degeneration between the RF halves
+# ------------------------------------------------------------------------------
+rdeg_body = metal_boxes("rdeg", "Metal1")
+rdeg_span = rdeg_body[-1].top + rdeg_body[0].bottom
+trans = place("rdeg", rdeg_span / 2, Y_RF - float(SIZES["rdeg"][1]["w"][:-1]) / 2, 90)
+for terminal, net in zip(sorted(metal_boxes("rdeg", "Metal1", trans), key=lambda b: b.center().x), ("ep", "en")):
+    tx = terminal.center().x
+    ty = reach("rf_e", net, tx)
+    vwire("Metal1", tx, terminal.bottom + STUB / 2, ty, terminal.width())
+    via(tx, ty, "Metal1", "Metal3", 1, 2)
+
+# ------------------------------------------------------------------------------
+# Emitter sinks, cascode over mirror, mirrored about the centre line
+# ------------------------------------------------------------------------------
+GATE_Y = 8.18            # poly finger ends above the active area
+TAIL_W = device("tail").dbbox().width()
+CASCODE_W = device("cascode").dbbox().width()
+
+
+def sink(kind, side, y, even_net, odd_net, gate_net):
+    """One nmos with a poly gate strap on top, even strips down, odd strips to Metal2."""
+    trans = place(kind, side * MOS_GAP, y, 180 if side < 0 else 0, side < 0)
+    strips = sorted(metal_boxes(kind, "Metal1", trans), key=lambda b: abs(b.center().x))
+    fingers = [b for b in sorted(metal_boxes(kind, "GatPoly", trans), key=lambda b: b.center().x)]
+    left, right = min(b.left for b in strips), max(b.right for b in strips)
+
+    box("GatPoly", fingers[0].left, y + GATE_Y, fingers[-1].right, y + GATE_Y + 0.5)
+    for finger in fingers:
+        fx = finger.center().x
+        box("Cont", fx - 0.08, y + GATE_Y + 0.17, fx + 0.08, y + GATE_Y + 0.33)
+    gate_y = y + GATE_Y + 0.25
+    box("Metal1", left, gate_y - 0.15, right, gate_y + 0.15)
+
+    for index, strip in enumerate(strips):
+        sx = strip.center().x
+        if index % 2 == 0:
+            box("Metal1", strip.left, y - 1.0, strip.right, y)
+        else:
+            box("Metal1", sx - 0.15, y + 6.35, sx + 0.15, y + 7.65)
+            for vy in (6.5, 7.0, 7.5):
+                box("Via1", sx - 0.095, y + vy - 0.095, sx + 0.095, y + vy + 0.095)
+    box("Metal1", left, y - 1.6, right, y - 1.0)
+    box("Metal2", left - 0.2, y + 6.3, right + 0.2, y + 7.7)
+    return left, right, gate_y
+
+
+for side, drain in ((-1, "ep"), (1, "en")):
+    tail_left, tail_right, vgt_y = sink("tail", side, Y_TAIL, "vss", "tp", "vgt")
+    casc_left, casc_right, vgc_y = sink("cascode", side, Y_CASCODE, "tp", drain, "vgc")
+
+    # tail drains up to the cascode sources
+    for fraction in (0.15, 0.5, 0.85):
+        sx = casc_left + fraction * (casc_right - casc_left)
+        vwire("Metal2", sx, Y_TAIL + 7.0, Y_CASCODE - 1.3)
+        via(sx, Y_CASCODE - 1.3, "Metal1", "Metal2", 1, 1)
+
+    # cascode drains up to the RF emitter track
+    for fraction in (0.2, 0.5, 0.8):
+        sx = casc_left + fraction * (casc_right - casc_left)
+        ty = reach("rf_e", drain, sx)
+        via(sx, Y_CASCODE + 7.0, "Metal2", "Metal4")
+        vwire("Metal4", sx, Y_CASCODE + 7.0, ty, 0.8)
+        via(sx, ty, "Metal3", "Metal4", 2, 1)
+
+# gate straps cross the centre line
+hwire("Metal1", vgt_y, -MOS_GAP - 0.5, MOS_GAP + 0.5, 0.3)
+hwire("Metal1", vgc_y, -MOS_GAP - 0.5, MOS_GAP + 0.5, 0.3)
+label("Metal1", 0, vgt_y, "vgt")
+label("Metal1", 0, vgc_y, "vgc")
+
+# ------------------------------------------------------------------------------
+# Base bias resistors beside the cascodes
+# ------------------------------------------------------------------------------
+rbias_terminals = metal_boxes("rbias", "Metal1")
+vbp_y = Y_CASCODE - 0.8
+for side, net in ((-1, "bp"), (1, "bn")):
+    x = side * (MOS_GAP + CASCODE_W + 2.5)
+    trans = place("rbias", x - 0.5, Y_CASCODE)
+    low, high = [trans * b for b in rbias_terminals]
+    tx = low.center().x
+    ty = reach("rf_b", net, tx)
+    vwire("Metal1", tx, high.center().y, ty, 0.8)
+    via(tx, ty, "Metal1", "Metal3", 2, 1)
+    box("Metal1", low.left, vbp_y - 0.3, low.right, low.top)
+    via(tx, vbp_y, "Metal1", "Metal3", 2, 1)
+hwire("Metal3", vbp_y, -(MOS_GAP + CASCODE_W + 2.5), MOS_GAP + CASCODE_W + 2.5)
+label("Metal3", 0, vbp_y, "vbp")
+
+# ------------------------------------------------------------------------------
+# Supply ground and substrate ties
+# ------------------------------------------------------------------------------
+vss_y = Y_TAIL - 1.3
+hwire("Metal1", vss_y, -(MOS_GAP + TAIL_W), MOS_GAP + TAIL_W)
+label("Metal1", 0, vss_y, "vss")
+for side in (-1, 1):
+    place("tap", side * (MOS_GAP + TAIL_W + 1.1) - 0.39, vss_y - 0.5)
+    box("Metal1", side * (MOS_GAP + TAIL_W), vss_y - 0.3, side * (MOS_GAP + TAIL_W + 1.1), vss_y + 0.3)
+
+# ------------------------------------------------------------------------------
+# RF coupling capacitors, top plate on the RF port
+# ------------------------------------------------------------------------------
+CCOUPLE = 52.0
+for side, net, port in ((-1, "bp", "rfp"), (1, "bn", "rfn")):
+    inner = side * (rf_x[-1] + 7.5)
+    origin = inner if side > 0 else inner - CCOUPLE
+    place("ccouple", origin, -36.0)
+    ty = TRACKS[("rf_b", net)]
+    tab = inner - side * 0.6
+    box("Metal5", tab, ty - 0.6, inner - side * 2.4, ty + 0.6)
+    via(inner - side * 1.9, ty, "Metal3", "Metal5")
+    reach("rf_b", net, inner - side * 1.9)
+    label("TopMetal1", origin + CCOUPLE / 2, -36.0 + CCOUPLE / 2, port)
+
+# ------------------------------------------------------------------------------
+# Loads and IF outputs
+# ------------------------------------------------------------------------------
+# The LO lines and the outputs turn up on Metal4 beyond the quad's ends.
+LO_X, OUT_X = 2.0 * PITCH + 1.5, 2.0 * PITCH + 3.0
+CLOAD = 22.0
+y_load = Y_QUAD_A + 7.5
+vcc_y = y_load + 6.5
+rload_terminals = metal_boxes("rload", "Metal1")
+rload_w = float(SIZES["rload"][1]["w"][:-1])
+for side, lo, out in ((-1, "lop", "outp"), (1, "lon", "outn")):
+    lx, ox = side * LO_X, side * OUT_X
+    low_y = reach("quad_b_b", lo, lx)
+    high_y = reach("quad_a_b", lo, lx)
+    vwire("Metal4", lx, low_y, high_y, 0.8)
+    via(lx, low_y, "Metal3", "Metal4", 2, 1)
+    via(lx, high_y, "Metal3", "Metal4", 2, 1)
+    label("Metal3", lx, low_y, lo)
+
+    b_y = reach("quad_b_c", out, ox)
+    a_y = reach("quad_a_c", out, ox)
+    via(ox, b_y, "Metal3", "Metal4", 2, 1)
+    via(ox, a_y, "Metal3", "Metal4", 2, 1)
+
+    trans = place("rload", ox - rload_w / 2, y_load)
+    low, high = [trans * b for b in rload_terminals]
+    out_y = low.bottom - 0.6
+    box("Metal1", low.left, out_y - 0.3, low.right, low.top)
+    vwire("Metal4", ox, b_y, out_y, 0.8)
+    via(ox, out_y, "Metal1", "Metal5")
+    label("Metal4", ox, (b_y + a_y) / 2, out)
+
+    vwire("Metal1", ox, high.center().y, vcc_y, 0.8)
+    via(ox, vcc_y, "Metal1", "Metal3", 2, 1)
+
+    # capacitor beyond the resistor, bottom plate tab to the output, top plate tab to the rail
+    inner = ox + side * (rload_w / 2 + 2.0)
+    origin = inner if side > 0 else inner - CLOAD
+    place("cload", origin, y_load - 2.0)
+    box("Metal5", inner - side * 0.6, out_y - 0.35, ox, out_y + 0.35)
+    island = ox + side * 1.0
+    box("TopMetal1", inner + side * 1.29, vcc_y - 1.0, island - side * 0.9, vcc_y + 1.0)
+    box("Metal5", island - 0.85, vcc_y - 0.7, island + 0.85, vcc_y + 0.7)
+    via(island, vcc_y, "Metal5", "TopMetal1", 1, 1)
+    via(island, vcc_y, "Metal3", "Metal5")
+
+hwire("Metal3", vcc_y, -(OUT_X + 1.0), OUT_X + 1.0, 1.0)
+label("Metal3", 0, vcc_y, "vcc")
+
+# ------------------------------------------------------------------------------
+# Tracks
+# ------------------------------------------------------------------------------
+for (band, net), points in track_points.items():
+    hwire("Metal3", TRACKS[(band, net)], min(points), max(points))
+
+layout.write(sys.argv[1])
