@@ -23,6 +23,7 @@ SIZES = {
     "rload":    ("rppd",    {"w": "4u",   "l": "4.5u",  "b": 0}),
     "cload":    ("cmim",    {"w": "22u",  "l": "22u"}),
     "tap":      ("ptap1",   {"w": "0.78u", "l": "20u"}),
+    "dummy_tap": ("ptap1",  {"w": "0.78u", "l": "2u"}),
 }
 
 # ------------------------------------------------------------------------------
@@ -200,11 +201,23 @@ def hbt(name, x, y, collector_band, base_band, emitter):
         via(x, y + EMITTER.center().y, "Metal2", "Metal4")
 
 
+def dummy(x, y):
+    """An npn13G2 at a row end, shorted on Metal1 and tied to the substrate beside it."""
+    side = -1 if x < 0 else 1
+    place("hbt", x, y)
+    box("Metal1", x - BASE.right, y + BASE.bottom, x + BASE.right, y + COLLECTOR.top)
+    tap_x = x + side * (device("hbt").dbbox().right + 0.8)
+    place("dummy_tap", tap_x - 0.39, y - 1.0)
+    hwire("Metal1", y, x, tap_x)
+
+
 rf_x = [(index - 4) * PITCH + (RF_GAP - PITCH / 2) * (1 if index > 4 else -1)
         for index in range(len(RF_ROW))]
 for name, x in zip(RF_ROW, rf_x):
     if name:
         hbt(name, x, Y_RF, "rf_c", "rf_b", "down")
+for side in (-1, 1):
+    dummy(side * (rf_x[-1] + PITCH), Y_RF)
 
 quad_x = [(column - 1.5) * PITCH for column in range(4)]
 for column, x in enumerate(quad_x):
@@ -215,6 +228,9 @@ for column, x in enumerate(quad_x):
     ty = reach("rf_c", net, x)
     vwire("Metal4", x, ty, Y_QUAD_A, 0.8)
     via(x, ty, "Metal3", "Metal4", 2, 1)
+for side in (-1, 1):
+    dummy(side * 2.5 * PITCH, Y_QUAD_B)
+    dummy(side * 2.5 * PITCH, Y_QUAD_A)
 
 # ------------------------------------------------------------------------------
 # Degeneration between the RF halves
@@ -303,7 +319,7 @@ for side, net in ((-1, "bp"), (1, "bn")):
     box("Metal1", low.left, vbp_y - 0.3, low.right, low.top)
     via(tx, vbp_y, "Metal1", "Metal3", 2, 1)
 hwire("Metal3", vbp_y, -(MOS_GAP + CASCODE_W + 2.5), MOS_GAP + CASCODE_W + 2.5)
-label("Metal3", 0, vbp_y, "vbp")
+label("Metal3", -(MOS_GAP + CASCODE_W + 2.5), vbp_y, "vbp")
 
 # ------------------------------------------------------------------------------
 # Supply ground and substrate ties
@@ -320,7 +336,7 @@ for side in (-1, 1):
 # ------------------------------------------------------------------------------
 CCOUPLE = 52.0
 for side, net, port in ((-1, "bp", "rfp"), (1, "bn", "rfn")):
-    inner = side * (rf_x[-1] + 7.5)
+    inner = side * (rf_x[-1] + PITCH + 7.5)
     origin = inner if side > 0 else inner - CCOUPLE
     place("ccouple", origin, -36.0)
     ty = TRACKS[("rf_b", net)]
@@ -334,7 +350,7 @@ for side, net, port in ((-1, "bp", "rfp"), (1, "bn", "rfn")):
 # Loads and IF outputs
 # ------------------------------------------------------------------------------
 # The LO lines and the outputs turn up on Metal4 beyond the quad's ends.
-LO_X, OUT_X = 2.0 * PITCH + 1.5, 2.0 * PITCH + 3.0
+LO_X, OUT_X = 2.5 * PITCH + 5.5, 2.5 * PITCH + 7.0
 CLOAD = 22.0
 y_load = Y_QUAD_A + 7.5
 vcc_y = y_load + 6.5

@@ -72,7 +72,7 @@ def main(gds, png):
     axes.set_title(f"{cell.name}, {bbox.width():.1f} um x {bbox.height():.1f} um", fontsize=9)
     axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
     figure.tight_layout()
-    figure.savefig(png, dpi=110)
+    figure.savefig(png, dpi=150)
 
 
 if __name__ == "__main__":

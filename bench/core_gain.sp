@@ -1,0 +1,27 @@
+aboard-mixer Gilbert core conversion gain inside the whole chain
+* ==============================================================================
+* core_gain.sp   Gilbert core gain, RF pair inputs to core outputs
+* ==============================================================================
+.include $ROOT/top/aboard_mixer.spice
+.include $ROOT/bench/ports.spice
+.include $ROOT/cells/rf_match.spice
+.include $ROOT/cells/rf_balun.spice
+.include $ROOT/cells/lo_match.spice
+.include $ROOT/cells/lo_balun.spice
+.include $ROOT/cells/if_balun.spice
+.include $ROOT/cells/bias.spice
+
+.param prf   = -30
+.param plo   = -5
+.param flo   = {frf - 200e6}
+.param rf_ac = 0
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set filetype=binary
+save v(xdut.rf_p) v(xdut.rf_n) v(xdut.if_p) v(xdut.if_n)
+tran 1p 20n 0 2p
+write core_gain.raw v(xdut.rf_p) v(xdut.rf_n) v(xdut.if_p) v(xdut.if_n)
+.endc
+.end
