@@ -7,61 +7,61 @@ import sys
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+import klayout.db as db
+import sg13g2_pycell_lib  # registers the SG13_dev library
 
 # ------------------------------------------------------------------------------
 # Device sizes
 # ------------------------------------------------------------------------------
 SIZES = {
     "hbt":      ("npn13G2", {}),
-    "ccouple":  ("cmim",    {"w": "52u",  "l": "52u"}),
-    "rbias":    ("rppd",    {"w": "1u",   "l": "7.5u",  "b": 0}),
-    "rdeg":     ("rppd",    {"w": "4u",   "l": "2.65u", "b": 0}),
-    "tail":     ("nmos",    {"w": "160u", "l": "0.5u",  "ng": 20}),
-    "cascode":  ("nmos",    {"w": "120u", "l": "0.5u",  "ng": 15}),
-    "rload":    ("rppd",    {"w": "4u",   "l": "4.5u",  "b": 0}),
-    "cload":    ("cmim",    {"w": "22u",  "l": "22u"}),
+    "ccouple":  ("cmim",    {"w": "52u",   "l": "52u"}),
+    "rbias":    ("rppd",    {"w": "1u",    "l": "7.5u",  "b": 0}),
+    "rdeg":     ("rppd",    {"w": "4u",    "l": "2.65u", "b": 0}),
+    "tail":     ("nmos",    {"w": "160u",  "l": "0.5u",  "ng": 20}),
+    "cascode":  ("nmos",    {"w": "120u",  "l": "0.5u",  "ng": 15}),
+    "rload":    ("rppd",    {"w": "4u",    "l": "4.5u",  "b": 0}),
+    "cload":    ("cmim",    {"w": "22u",   "l": "22u"}),
     "tap":      ("ptap1",   {"w": "0.78u", "l": "20u"}),
-    "dummy_tap": ("ptap1",  {"w": "0.78u", "l": "2u"}),
+    "dummytap": ("ptap1",   {"w": "0.78u", "l": "2u"}),
 }
 
 # ------------------------------------------------------------------------------
 # Floorplan, in um
 # ------------------------------------------------------------------------------
-PITCH      = 7.1        # HBT pitch in a row, pSD apart by 0.4
-RF_GAP     = 4.0        # RF row centre to the first HBT, beside Xrdeg
-MOS_GAP    = 1.0        # centre line to the sinks
-Y_RF       = 0.0
-Y_QUAD_B   = 13.0
-Y_QUAD_A   = 23.4
-Y_CASCODE  = -18.0
-Y_TAIL     = -28.8
-WIRE       = 0.6
-STUB       = 0.4
+PITCH        = 7.1      # HBT pitch in a row, pSD apart by 0.4
+RF_INNER     = 7.55     # centre line to the inner RF HBTs, room for Xrdeg
+MOS_GAP      = 1.0      # centre line to the sinks
+Y_RF         = 0.0
+Y_QUAD_LOWER = 13.0
+Y_QUAD_UPPER = 23.4
+Y_CASCODE    = -18.0
+Y_TAIL       = -28.8
+WIRE         = 0.6
+STUB         = 0.4
 
 # Tracks are Metal3 lines, keyed by band and net.
 TRACKS = {
-    ("rf_c", "cp"):    5.0,
-    ("rf_c", "cn"):    6.2,
-    ("quad_b_b", "lop"):  7.6,
-    ("quad_b_b", "lon"):  8.8,
-    ("quad_b_c", "outp"): Y_QUAD_B + 4.0,
-    ("quad_b_c", "outn"): Y_QUAD_B + 5.2,
-    ("quad_a_b", "lop"):  Y_QUAD_B + 6.4,
-    ("quad_a_b", "lon"):  Y_QUAD_B + 6.4,
-    ("quad_a_c", "outn"): Y_QUAD_A + 4.0,
-    ("quad_a_c", "outp"): Y_QUAD_A + 5.2,
-    ("rf_e", "ep"):    -4.5,
-    ("rf_e", "en"):    -5.7,
-    ("rf_b", "bp"):    -6.9,
-    ("rf_b", "bn"):    -8.1,
+    ("rf_collector",    "cp"):   5.0,
+    ("rf_collector",    "cn"):   6.2,
+    ("lower_base",      "lop"):  7.6,
+    ("lower_base",      "lon"):  8.8,
+    ("lower_collector", "outp"): Y_QUAD_LOWER + 4.0,
+    ("lower_collector", "outn"): Y_QUAD_LOWER + 5.2,
+    ("upper_base",      "lop"):  Y_QUAD_LOWER + 6.4,
+    ("upper_base",      "lon"):  Y_QUAD_LOWER + 6.4,
+    ("upper_collector", "outn"): Y_QUAD_UPPER + 4.0,
+    ("upper_collector", "outp"): Y_QUAD_UPPER + 5.2,
+    ("rf_emitter",      "ep"):   -4.5,
+    ("rf_emitter",      "en"):   -5.7,
+    ("rf_base",         "bp"):   -6.9,
+    ("rf_base",         "bn"):   -8.1,
 }
 
-# Each HBT is (collector, base, emitter), as in the schematic.
-RF_ROW = ["q1a", "q2a", "q1b", "q2b", None, "q2c", "q1c", "q2d", "q1d"]
-QUAD_A = ["q3a", "q5a", "q6a", "q4a"]
-QUAD_B = ["q4b", "q6b", "q5b", "q3b"]
+# Rows from left to right. Each HBT is (collector, base, emitter), as in the schematic.
+RF_ROW     = ["q1a", "q2a", "q1b", "q2b", "q2c", "q1c", "q2d", "q1d"]
+QUAD_UPPER = ["q3a", "q5a", "q6a", "q4a"]
+QUAD_LOWER = ["q4b", "q6b", "q5b", "q3b"]
 HBT_NETS = {
     "q1": ("cp", "bp", "ep"),
     "q2": ("cn", "bn", "en"),
@@ -138,6 +138,10 @@ def via(x, y, bottom, upper, columns=2, rows=2):
             box(metal, x - half_w, y - half_h, x + half_w, y + half_h)
 
 
+def um(kind, key):
+    return float(SIZES[kind][1][key].rstrip("u"))
+
+
 def device(kind):
     if kind not in cells:
         pcell, params = SIZES[kind]
@@ -152,7 +156,7 @@ def place(kind, x, y, rotation=0, mirror=False):
     return trans
 
 
-def metal_boxes(kind, name, trans=None):
+def boxes_of(kind, name, trans=None):
     region = db.Region(device(kind).begin_shapes_rec(layer(name))).merged()
     boxes = [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
     if trans is not None:
@@ -172,9 +176,9 @@ def reach(band, net, x):
 # HBT rows
 # ------------------------------------------------------------------------------
 # Collector strip on top, base strip below, emitter on Metal2 in the middle.
-hbt_m1 = metal_boxes("hbt", "Metal1")
+hbt_m1 = boxes_of("hbt", "Metal1")
 COLLECTOR, BASE = hbt_m1[-1], hbt_m1[0]
-EMITTER = metal_boxes("hbt", "Metal2")[0]
+EMITTER = boxes_of("hbt", "Metal2")[0]
 
 
 def hbt(name, x, y, collector_band, base_band, emitter):
@@ -194,7 +198,7 @@ def hbt(name, x, y, collector_band, base_band, emitter):
     via(bx, ty, "Metal1", "Metal3", 1, 1)
 
     if emitter == "down":
-        ty = reach("rf_e", emitter_net, x)
+        ty = reach("rf_emitter", emitter_net, x)
         vwire("Metal2", x, y + EMITTER.bottom + WIRE / 2, ty)
         via(x, ty, "Metal2", "Metal3", 1, 2)
     else:
@@ -207,40 +211,39 @@ def dummy(x, y):
     place("hbt", x, y)
     box("Metal1", x - BASE.right, y + BASE.bottom, x + BASE.right, y + COLLECTOR.top)
     tap_x = x + side * (device("hbt").dbbox().right + 0.8)
-    place("dummy_tap", tap_x - 0.39, y - 1.0)
+    place("dummytap", tap_x - 0.39, y - 1.0)
     hwire("Metal1", y, x, tap_x)
 
 
-rf_x = [(index - 4) * PITCH + (RF_GAP - PITCH / 2) * (1 if index > 4 else -1)
-        for index in range(len(RF_ROW))]
+half_row = [RF_INNER + index * PITCH for index in range(len(RF_ROW) // 2)]
+rf_x = [-x for x in reversed(half_row)] + half_row
 for name, x in zip(RF_ROW, rf_x):
-    if name:
-        hbt(name, x, Y_RF, "rf_c", "rf_b", "down")
+    hbt(name, x, Y_RF, "rf_collector", "rf_base", "down")
 for side in (-1, 1):
     dummy(side * (rf_x[-1] + PITCH), Y_RF)
 
 quad_x = [(column - 1.5) * PITCH for column in range(4)]
 for column, x in enumerate(quad_x):
-    hbt(QUAD_B[column], x, Y_QUAD_B, "quad_b_c", "quad_b_b", "column")
-    hbt(QUAD_A[column], x, Y_QUAD_A, "quad_a_c", "quad_a_b", "column")
+    hbt(QUAD_LOWER[column], x, Y_QUAD_LOWER, "lower_collector", "lower_base", "column")
+    hbt(QUAD_UPPER[column], x, Y_QUAD_UPPER, "upper_collector", "upper_base", "column")
     # both rows of a column share their emitter net
-    net = HBT_NETS[QUAD_A[column][:2]][2]
-    ty = reach("rf_c", net, x)
-    vwire("Metal4", x, ty, Y_QUAD_A, 0.8)
+    net = HBT_NETS[QUAD_UPPER[column][:2]][2]
+    ty = reach("rf_collector", net, x)
+    vwire("Metal4", x, ty, Y_QUAD_UPPER, 0.8)
     via(x, ty, "Metal3", "Metal4", 2, 1)
 for side in (-1, 1):
-    dummy(side * 2.5 * PITCH, Y_QUAD_B)
-    dummy(side * 2.5 * PITCH, Y_QUAD_A)
+    dummy(side * 2.5 * PITCH, Y_QUAD_LOWER)
+    dummy(side * 2.5 * PITCH, Y_QUAD_UPPER)
 
 # ------------------------------------------------------------------------------
 # Degeneration between the RF halves
 # ------------------------------------------------------------------------------
-rdeg_body = metal_boxes("rdeg", "Metal1")
+rdeg_body = boxes_of("rdeg", "Metal1")
 rdeg_span = rdeg_body[-1].top + rdeg_body[0].bottom
-trans = place("rdeg", rdeg_span / 2, Y_RF - float(SIZES["rdeg"][1]["w"][:-1]) / 2, 90)
-for terminal, net in zip(sorted(metal_boxes("rdeg", "Metal1", trans), key=lambda b: b.center().x), ("ep", "en")):
+trans = place("rdeg", rdeg_span / 2, Y_RF - um("rdeg", "w") / 2, 90)
+for terminal, net in zip(sorted(boxes_of("rdeg", "Metal1", trans), key=lambda b: b.center().x), ("ep", "en")):
     tx = terminal.center().x
-    ty = reach("rf_e", net, tx)
+    ty = reach("rf_emitter", net, tx)
     vwire("Metal1", tx, terminal.bottom + STUB / 2, ty, terminal.width())
     via(tx, ty, "Metal1", "Metal3", 1, 2)
 
@@ -252,11 +255,11 @@ TAIL_W = device("tail").dbbox().width()
 CASCODE_W = device("cascode").dbbox().width()
 
 
-def sink(kind, side, y, even_net, odd_net, gate_net):
-    """One nmos with a poly gate strap on top, even strips down, odd strips to Metal2."""
+def sink(kind, side, y):
+    """One nmos, gate strap on top, even strips down to a Metal1 bar, odd strips to Metal2."""
     trans = place(kind, side * MOS_GAP, y, 180 if side < 0 else 0, side < 0)
-    strips = sorted(metal_boxes(kind, "Metal1", trans), key=lambda b: abs(b.center().x))
-    fingers = [b for b in sorted(metal_boxes(kind, "GatPoly", trans), key=lambda b: b.center().x)]
+    strips = sorted(boxes_of(kind, "Metal1", trans), key=lambda b: abs(b.center().x))
+    fingers = sorted(boxes_of(kind, "GatPoly", trans), key=lambda b: b.center().x)
     left, right = min(b.left for b in strips), max(b.right for b in strips)
 
     box("GatPoly", fingers[0].left, y + GATE_Y, fingers[-1].right, y + GATE_Y + 0.5)
@@ -279,9 +282,10 @@ def sink(kind, side, y, even_net, odd_net, gate_net):
     return left, right, gate_y
 
 
+# mirror from vss to tp, cascode from tp to the emitter node
 for side, drain in ((-1, "ep"), (1, "en")):
-    tail_left, tail_right, vgt_y = sink("tail", side, Y_TAIL, "vss", "tp", "vgt")
-    casc_left, casc_right, vgc_y = sink("cascode", side, Y_CASCODE, "tp", drain, "vgc")
+    _, _, vgt_y = sink("tail", side, Y_TAIL)
+    casc_left, casc_right, vgc_y = sink("cascode", side, Y_CASCODE)
 
     # tail drains up to the cascode sources
     for fraction in (0.15, 0.5, 0.85):
@@ -292,7 +296,7 @@ for side, drain in ((-1, "ep"), (1, "en")):
     # cascode drains up to the RF emitter track
     for fraction in (0.2, 0.5, 0.8):
         sx = casc_left + fraction * (casc_right - casc_left)
-        ty = reach("rf_e", drain, sx)
+        ty = reach("rf_emitter", drain, sx)
         via(sx, Y_CASCODE + 7.0, "Metal2", "Metal4")
         vwire("Metal4", sx, Y_CASCODE + 7.0, ty, 0.8)
         via(sx, ty, "Metal3", "Metal4", 2, 1)
@@ -306,14 +310,14 @@ label("Metal1", 0, vgc_y, "vgc")
 # ------------------------------------------------------------------------------
 # Base bias resistors beside the cascodes
 # ------------------------------------------------------------------------------
-rbias_terminals = metal_boxes("rbias", "Metal1")
+rbias_terminals = boxes_of("rbias", "Metal1")
 vbp_y = Y_CASCODE - 0.8
 for side, net in ((-1, "bp"), (1, "bn")):
     x = side * (MOS_GAP + CASCODE_W + 2.5)
     trans = place("rbias", x - 0.5, Y_CASCODE)
     low, high = [trans * b for b in rbias_terminals]
     tx = low.center().x
-    ty = reach("rf_b", net, tx)
+    ty = reach("rf_base", net, tx)
     vwire("Metal1", tx, high.center().y, ty, 0.8)
     via(tx, ty, "Metal1", "Metal3", 2, 1)
     box("Metal1", low.left, vbp_y - 0.3, low.right, low.top)
@@ -322,7 +326,7 @@ hwire("Metal3", vbp_y, -(MOS_GAP + CASCODE_W + 2.5), MOS_GAP + CASCODE_W + 2.5)
 label("Metal3", -(MOS_GAP + CASCODE_W + 2.5), vbp_y, "vbp")
 
 # ------------------------------------------------------------------------------
-# Supply ground and substrate ties
+# Ground and substrate ties
 # ------------------------------------------------------------------------------
 vss_y = Y_TAIL - 1.3
 hwire("Metal1", vss_y, -(MOS_GAP + TAIL_W), MOS_GAP + TAIL_W)
@@ -334,16 +338,16 @@ for side in (-1, 1):
 # ------------------------------------------------------------------------------
 # RF coupling capacitors, top plate on the RF port
 # ------------------------------------------------------------------------------
-CCOUPLE = 52.0
+CCOUPLE = um("ccouple", "w")
 for side, net, port in ((-1, "bp", "rfp"), (1, "bn", "rfn")):
     inner = side * (rf_x[-1] + PITCH + 7.5)
     origin = inner if side > 0 else inner - CCOUPLE
     place("ccouple", origin, -36.0)
-    ty = TRACKS[("rf_b", net)]
+    ty = TRACKS[("rf_base", net)]
     tab = inner - side * 0.6
     box("Metal5", tab, ty - 0.6, inner - side * 2.4, ty + 0.6)
     via(inner - side * 1.9, ty, "Metal3", "Metal5")
-    reach("rf_b", net, inner - side * 1.9)
+    reach("rf_base", net, inner - side * 1.9)
     label("TopMetal1", origin + CCOUPLE / 2, -36.0 + CCOUPLE / 2, port)
 
 # ------------------------------------------------------------------------------
@@ -351,32 +355,32 @@ for side, net, port in ((-1, "bp", "rfp"), (1, "bn", "rfn")):
 # ------------------------------------------------------------------------------
 # The LO lines and the outputs turn up on Metal4 beyond the quad's ends.
 LO_X, OUT_X = 2.5 * PITCH + 5.5, 2.5 * PITCH + 7.0
-CLOAD = 22.0
-y_load = Y_QUAD_A + 7.5
-vcc_y = y_load + 6.5
-rload_terminals = metal_boxes("rload", "Metal1")
-rload_w = float(SIZES["rload"][1]["w"][:-1])
+CLOAD = um("cload", "w")
+rload_terminals = boxes_of("rload", "Metal1")
+rload_w = um("rload", "w")
+y_load = Y_QUAD_UPPER + 7.5
+vcc_y = y_load + rload_terminals[-1].top + 1.6
 for side, lo, out in ((-1, "lop", "outp"), (1, "lon", "outn")):
     lx, ox = side * LO_X, side * OUT_X
-    low_y = reach("quad_b_b", lo, lx)
-    high_y = reach("quad_a_b", lo, lx)
-    vwire("Metal4", lx, low_y, high_y, 0.8)
-    via(lx, low_y, "Metal3", "Metal4", 2, 1)
-    via(lx, high_y, "Metal3", "Metal4", 2, 1)
-    label("Metal3", lx, low_y, lo)
+    lower = reach("lower_base", lo, lx)
+    upper = reach("upper_base", lo, lx)
+    vwire("Metal4", lx, lower, upper, 0.8)
+    via(lx, lower, "Metal3", "Metal4", 2, 1)
+    via(lx, upper, "Metal3", "Metal4", 2, 1)
+    label("Metal3", lx, lower, lo)
 
-    b_y = reach("quad_b_c", out, ox)
-    a_y = reach("quad_a_c", out, ox)
-    via(ox, b_y, "Metal3", "Metal4", 2, 1)
-    via(ox, a_y, "Metal3", "Metal4", 2, 1)
+    lower = reach("lower_collector", out, ox)
+    upper = reach("upper_collector", out, ox)
+    via(ox, lower, "Metal3", "Metal4", 2, 1)
+    via(ox, upper, "Metal3", "Metal4", 2, 1)
 
     trans = place("rload", ox - rload_w / 2, y_load)
     low, high = [trans * b for b in rload_terminals]
     out_y = low.bottom - 0.6
     box("Metal1", low.left, out_y - 0.3, low.right, low.top)
-    vwire("Metal4", ox, b_y, out_y, 0.8)
+    vwire("Metal4", ox, lower, out_y, 0.8)
     via(ox, out_y, "Metal1", "Metal5")
-    label("Metal4", ox, (b_y + a_y) / 2, out)
+    label("Metal4", ox, (lower + upper) / 2, out)
 
     vwire("Metal1", ox, high.center().y, vcc_y, 0.8)
     via(ox, vcc_y, "Metal1", "Metal3", 2, 1)
