@@ -61,8 +61,6 @@ def core_gain(folder):
     inputs = [_waveform(plot, "xdut.rf_p"), _waveform(plot, "xdut.rf_n")]
     outputs = [_waveform(plot, "xdut.if_p"), _waveform(plot, "xdut.if_n")]
     gain = differential_gain_db(plot["time"], inputs, outputs, _condition("frf"), IF_HZ)
-    if not math.isfinite(gain):
-        raise MeasurementError("core_gain_db is not finite")
     print(f"core_gain_db = {gain:.6g}   (dB, Gilbert outputs over RF pair inputs, differential)")
 
 

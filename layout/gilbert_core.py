@@ -34,7 +34,7 @@ RF_INNER     = 7.55     # centre line to the inner RF HBTs, room for Xrdeg
 MOS_GAP      = 1.0      # centre line to the sinks
 Y_RF         = 0.0
 Y_QUAD_LOWER = 13.0
-Y_QUAD_UPPER = 23.4
+Y_QUAD_UPPER = 24.6
 Y_CASCODE    = -18.0
 Y_TAIL       = -28.8
 WIRE         = 0.6
@@ -49,7 +49,7 @@ TRACKS = {
     ("lower_collector", "outp"): Y_QUAD_LOWER + 4.0,
     ("lower_collector", "outn"): Y_QUAD_LOWER + 5.2,
     ("upper_base",      "lop"):  Y_QUAD_LOWER + 6.4,
-    ("upper_base",      "lon"):  Y_QUAD_LOWER + 6.4,
+    ("upper_base",      "lon"):  Y_QUAD_LOWER + 7.6,
     ("upper_collector", "outn"): Y_QUAD_UPPER + 4.0,
     ("upper_collector", "outp"): Y_QUAD_UPPER + 5.2,
     ("rf_emitter",      "ep"):   -4.5,
