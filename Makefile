@@ -4,9 +4,10 @@
 
 CONFIG  := signoff/aboard_mixer.toml
 PYTHON  ?= python3
+space   := $(subst ,, )
 PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: check test signoff demo results design lock clean layout setup
+.PHONY: check test signoff demo results design lock clean layout layout-plots setup
 
 # ------------------------------------------------------------------------------
 # Test command
@@ -49,7 +50,8 @@ clean:
 # schematic columns from 'make schematic', extracted ones from the last whole run
 results:
 	$(PYTHON) -m aboardmix.results signoff/aboard_mixer.limits.toml \
-	  build/schematic/spec/values.csv build/signoff/aboard_mixer/spec/values.csv
+	  schematic=build/schematic/spec/values.csv \
+	  "extracted $(subst $(space),+,$(DRAWN))=build/signoff/aboard_mixer/spec/values.csv"
 
 # ------------------------------------------------------------------------------
 # Single-block design benches, run in a copy under build/design
@@ -74,6 +76,12 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PY) layout/$*.py $@
+
+# layout pictures for the docs; matplotlib is in python3, not in the kit's Python
+layout-plots: $(DRAWN:%=doc/plots/%_layout.png)
+
+doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
 
 # ------------------------------------------------------------------------------
 # Records outside CI, written to doc/records

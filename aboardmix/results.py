@@ -5,8 +5,11 @@
 
 Every row of the limits file gets its limit, its worst figure at each corner
 that ran in each run given, and its status in the last run. The worst is the
-lowest figure against a minimum and the highest against a maximum. Each run's
-columns are headed by the netlists that its values.csv names.
+lowest figure against a minimum and the highest against a maximum. A run given
+as LABEL=VALUES.csv is headed by its label, otherwise by the netlists that its
+values.csv names. signoff names a run "schematic" while any listed block is
+still simulated from its schematic, so a run with some blocks extracted needs
+its label.
 """
 
 import csv
@@ -49,11 +52,15 @@ def table(limits_path, *values_paths):
     if not values_paths:
         raise MeasurementError("a table needs the values of one run or more")
     limits = tomllib.loads(Path(limits_path).read_text())
-    runs = [_read(path) for path in values_paths]
-    labels = []
-    for run in runs:
-        sources = sorted({netlist for row in run.values() for pairs in row.values() for _, netlist in pairs})
-        labels.append("/".join(sources) or "no figure")
+    runs, labels = [], []
+    for given in values_paths:
+        label, _, path = str(given).rpartition("=")
+        run = _read(path)
+        if not label:
+            label = "/".join(sorted({netlist for row in run.values() for pairs in row.values()
+                                     for _, netlist in pairs})) or "no figure"
+        runs.append(run)
+        labels.append(label)
 
     heads = [f"{corner} ({label})" for label in labels for corner in CORNERS]
     lines = ["| Row | Limit | " + " | ".join(heads) + " | Status |",
@@ -87,7 +94,7 @@ def table(limits_path, *values_paths):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) < 2:
-        print("usage: python3 -m aboardmix.results LIMITS.toml VALUES.csv [VALUES.csv ...]", file=sys.stderr)
+        print("usage: python3 -m aboardmix.results LIMITS.toml [LABEL=]VALUES.csv ...", file=sys.stderr)
         return 2
     try:
         print(table(*argv))

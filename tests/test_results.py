@@ -56,7 +56,8 @@ def test_schematic_and_extracted_columns(tmp_path):
     assert "tt (schematic)" in text and "tt (extracted)" in text
     line = next(row for row in text.splitlines() if row.startswith("| gain "))
     assert "| 8 | not run | not run | 2 | not run | not run | missed |" in line
-    text = table(tmp_path / "limits.toml", tmp_path / "b.csv", tmp_path / "a.csv")
+    text = table(tmp_path / "limits.toml", tmp_path / "b.csv", f"drawn core={tmp_path / 'a.csv'}")
+    assert "tt (drawn core)" in text
     line = next(row for row in text.splitlines() if row.startswith("| gain "))
     assert "| 2 | not run | not run | 8 | not run | not run | met |" in line
 

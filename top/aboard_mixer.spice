@@ -26,7 +26,8 @@ Cpad_vcc    vcc   vss  40f
 * ------------------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------------------
-* Removed for the nets of a block once its extracted layout is simulated.
+* These nets run between blocks, so they stay when a block is simulated from
+* its extracted layout.
 Cwire_rfp   rf_p  vss  15f
 Cwire_rfn   rf_n  vss  15f
 Cwire_lop   lo_p  vss  20f
