@@ -9,6 +9,10 @@ aboard-mixer breakdown headroom, whole chain
 .param plo   = -5
 .param flo   = {frf - 200e6}
 .param rf_ac = 0
+
+* The RF level is restated here so that a run can set prf as a condition
+* (--at prf=0). Rows that leave it alone run at -18 dBm.
+.param rf_emf = {2*sqrt(2*50*1m*pwr(10,prf/10))}
 .option method=gear reltol=1e-4
 
 .control
