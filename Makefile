@@ -64,8 +64,10 @@ build/gds/%.gds: layout/%.py
 # ------------------------------------------------------------------------------
 OVERDRIVE_RUN := signoff sim $(CONFIG) headroom --corner slow_cold,fast_hot --at frf=1e9,8e9 --at prf=-18,-10,0,5
 
+# The sweep runs past the row's RF level on purpose, so a missed vce_breakdown
+# (exit 1) must not stop the record.
 overdrive:
-	$(OVERDRIVE_RUN) -j 2 --out build/overdrive
+	-$(OVERDRIVE_RUN) -j 2 --out build/overdrive
 	{ echo "# $(OVERDRIVE_RUN)"; \
 	  echo "# Whole chain as schematic, LO -5 dBm. Largest VCE and forward VBC over the transient, smallest VCB at DC."; \
 	  echo "corner,frf_hz,prf_dbm,vce_max_v,vce_device,vbc_peak_v,vbc_device,vcb_dc_min_v,vcb_device"; \
