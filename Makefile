@@ -1,4 +1,4 @@
-# ==============================================================================
+# =======================================================================
 # Makefile   aboard-mixer benches, tests and signoff
 # ==============================================================================
 
@@ -7,7 +7,7 @@ PYTHON  ?= python3
 space   := $(subst ,, )
 PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: check test signoff demo results design lock clean layout layout-plots setup
+.PHONY: check test signoff demo results design lock clean layout layout-plots setup overdrive
 
 # ------------------------------------------------------------------------------
 # Test command
@@ -115,3 +115,28 @@ startup-mismatch: setup layout
 # every bench on the schematics, for the schematic columns of the results
 schematic: setup
 	signoff sim $(CONFIG) $(BENCHES) --schematic --out build/schematic
+=======
+# ------------------------------------------------------------------------------
+# Overdrive sweep of the headroom bench, written to doc/records/overdrive.csv
+# ------------------------------------------------------------------------------
+OVERDRIVE_RUN := signoff sim $(CONFIG) headroom --corner slow_cold,fast_hot --at frf=1e9,8e9 --at prf=-18,-10,0,5
+
+# The sweep runs past the row's RF level on purpose, so a missed vce_breakdown
+# (exit 1) must not stop the record.
+overdrive: setup layout
+	mkdir -p doc/records
+	-$(OVERDRIVE_RUN) -j 2 --out build/overdrive
+	{ echo "# $(OVERDRIVE_RUN)"; \
+	  echo "# Whole chain, LO -5 dBm, at commit $$(git rev-parse --short HEAD). Largest VCE and forward VBC over the transient, smallest VCB at DC."; \
+	  echo "corner,frf_hz,prf_dbm,vce_max_v,vce_device,vbc_peak_v,vbc_device,vcb_dc_min_v,vcb_device,netlist"; \
+	  for run in build/overdrive/spec/headroom/*/; do \
+	    where=$$(basename $$run); rest=$${where#*_frf_}; \
+	    awk -v corner=$${where%%_frf_*} -v frf=$${rest%%_prf_*} -v prf=$${rest#*_prf_} \
+	      '/^largest VCE in/ { gsub(";", ""); vce_dev = $$4; vbc_dev = $$9; vcb_dev = $$15 } \
+	       /^vce_max_v/ { vce = $$3; netlist = $$0; sub(/.*[(]V, /, "", netlist); sub(/[)].*/, "", netlist); \
+	                      gsub(", ", "+", netlist) } \
+	       /^vbc_peak_v/ { vbc = $$3 } /^vcb_dc_min_v/ { vcb = $$3 } \
+	       END { print corner "," frf "," prf "," vce "," vce_dev "," vbc "," vbc_dev "," vcb "," vcb_dev "," netlist }' \
+	      $$run/post.log; \
+	  done | sort -t, -k1,1 -k2,2g -k3,3g; } > doc/records/overdrive.csv
+	cat doc/records/overdrive.csv
