@@ -49,6 +49,21 @@ It is kept with its cause and the fix that was made.
    its inductance (2 pi x 5 GHz x L / 10, 1.57 ohm). At tt the gain at 5 GHz
    fell from 8.21 to 8.11 dB and the worst S11 rose from -12.3 to -12.0 dB.
 
+1.8 rf_balun reference-side junction forward at DC
+   The 0.68 V load drop left only 7 mV of VCB at tt, and the spreads of the
+   bias current and the rppd took it at the cold corners: xq2a was 10 mV
+   forward at slow_cold and 27 mV at ss, 3.0 V, -40 C with fast passives. Fix:
+   a 48 ohm common-mode load (56 ohm before), which leaves 31 mV or more at the
+   three corners and five crossings. The gain at 5 GHz moved by 3 mV.
+
+1.9 Quad base-collector junction 0.34 V forward at a peak (slow_cold)
+   Once the IF balun was mended (2.6), the quad set the largest forward VBC at
+   RF -18 dBm: the LO swing at its bases adds to the IF swing at its
+   collectors over a quad VCB of 0.11 V at DC. Fix: lo_balun loads of 100 ohm
+   (130 ohm before) with a 110 ohm common-mode load, so the quad base level is
+   kept and the LO swing falls by a quarter. The peak falls to 0.28 V at
+   slow_cold and ss, 3.6 V, -40 C, for 0.08 dB of gain.
+
 2 Gilbert cell and IF balun
 ---------------------------
 
@@ -75,6 +90,26 @@ It is kept with its cause and the fix that was made.
    cell in place the same filters held the tail gates back at start-up (see
    4.1), and the chain gain with and without them differed by 0.1 dB at tt
    and slow_cold, so the filters were removed.
+
+2.6 IF CE base-collector junction 0.41 V forward at a peak (slow_cold)
+   The CE collector and base move in opposite directions, so its VCB swung by
+   the whole Gilbert differential (0.44 V at RF -18 dBm) over 0.03 V at DC.
+   Fix: the CE base takes about 0.3 of the inn swing from a 0.6 pF over 1.2 pF
+   divider with 400 ohm in series, and the degeneration is cut in proportion
+   to 8.7 ohm with 84 pF. Now 0.25 V at every corner and crossing.
+
+2.7 IF CC VCE of 1.42 to 1.44 V at slow_cold
+   The CC collector sat 0.17 V above its base at DC, above the 1.4 V
+   guaranteed BVCEO at its peak. Fix: a 91 ohm collector resistor (73 ohm
+   before), giving 1.27 V at most.
+
+2.8 IF balun VCE of 1.8 to 2.0 V above compression
+   At RF -10 to +5 dBm the limited Gilbert outputs reach VCC and VCC - 1.24 V.
+   The CE stage could not take its share of the load current, so the CC
+   current fell and its collector rose by 0.32 V. Fix: two antiparallel
+   npn13G2 diodes across the if_balun inputs, off at the -18 dBm swing, 34 pF
+   holding the CC collector, and the divided CE drive of 2.6. The if_balun
+   now peaks at 1.53 V, and the chain at 1.6 V near +7 dBm (the quad).
 
 3 Bias
 ------
@@ -175,3 +210,46 @@ It is kept with its cause and the fix that was made.
    resampling. A test tone of 10 mV beside tones 20 times larger at 4.8, 5.0
    and 9.8 GHz, on an uneven grid, now reads within 0.001 dB. The old fit read
    it 31.9 dB high.
+
+5.6 RF level refused as a condition of the headroom bench
+   signoff found that the deck never used prf, because its scan of the deck
+   reads an expression only up to the first space, and the source EMF was
+   written as {2*sqrt(2*50*1m*pwr(10, prf/10))}. Fix: the headroom deck
+   restates the EMF without spaces. Two conditions also need two --at flags,
+   because --at frf=1e9,prf=-10 is read as a sweep of frf.
+
+6 Layout
+--------
+
+6.1 pSD spacing between the Gilbert HBTs
+   A 7.0 um HBT pitch left the pSD regions 0.30 um apart against the 0.31 um
+   rule (pSD.b, 12 errors). Fix: a 7.1 um pitch.
+
+6.2 Vias off the grid
+   Via centres taken from the PCell geometry (the npn13G2 emitter centre sits
+   at -7.5 nm) fell off the 5 nm grid and made 0.189 um cuts (V2.a, V2.b,
+   V3.a, V3.b). Fix: every box snapped to 5 nm and every via centre to 10 nm.
+
+6.3 Via1 outside the cascode drain bar
+   The Metal2 bar over the gilbert_core cascode drains ended at the outermost
+   strip, so its Via1 stuck out (M2.c1). Fix: the bar runs 0.2 um past the
+   strips.
+
+6.4 Open bases in the rf_balun
+   The base Metal2 riser started 40 nm short of its via stack's pad, which
+   DRC flagged as M2.b and LVS saw as a separate net on each base. Fix: the
+   riser starts inside the pad.
+
+6.5 Quad LO fault no longer caught
+   Once every row simulated the extracted gilbert_core, the quad fault's
+   patch to the schematic changed nothing that was simulated. Fix: the same
+   slip is planted in the layout script's net table, and the upper quad bases
+   run on two tracks, because on one shared track the swapped pair shorted
+   lop to lon instead of swapping them. It is caught by function_tt at
+   -18.5 dB.
+
+6.6 0.35 dB of chain gain lost in the drawn core
+   The extracted core loads the RF pair inputs with about 31 fF of MIM bottom
+   plate on each of bp and bn and 11 fF on rfp and rfn, which the cap_cmim
+   model leaves out. The RF differential at the core input falls from 55.0 to
+   52.6 mV at tt. It is accepted, because every row keeps its margin.
