@@ -115,6 +115,7 @@ startup-mismatch: setup layout
 # every bench on the schematics, for the schematic columns of the results
 schematic: setup
 	signoff sim $(CONFIG) $(BENCHES) --schematic --out build/schematic
+
 # ------------------------------------------------------------------------------
 # Overdrive sweep of the headroom bench, written to doc/records/overdrive.csv
 # ------------------------------------------------------------------------------
