@@ -121,3 +121,17 @@ def hbts(path):
     if not found:
         raise MeasurementError(f"netlist {path} holds no kit HBT")
     return found
+
+
+def resistors_between(path, cell, first, second, model="rppd"):
+    """Instance names of a subcircuit's resistors whose two ends are the given ports.
+
+    The names follow the netlist as simulated, so an extracted cell gives its
+    extractor's names (X17 in place of Xrlp).
+    """
+    subcircuits, _ = read_hierarchy(path)
+    if cell not in subcircuits:
+        raise MeasurementError(f"the netlist has no subcircuit {cell}")
+    ports, instances = subcircuits[cell]
+    ends = {first.lower(), second.lower()}
+    return [name for name, nodes, kind in instances if kind == model and set(nodes[:2]) == ends]

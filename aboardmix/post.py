@@ -17,7 +17,7 @@ import numpy as np
 
 from . import MeasurementError
 from .compression import input_p1db
-from .netlist import hbts
+from .netlist import hbts, resistors_between
 from .noise import dsb_noise_figure_db
 from .rawfile import last_plot, read
 from .sparams import worst_s11_db
@@ -197,7 +197,11 @@ def noise():
     tran = last_plot(folder / "noise_gain.raw", "tran")
 
     # load and if_balun noise is counted at the IF alone
-    load_and_output = ("xdut.xif_balun.", "xdut.xcore.xrl")
+    loads = [f"xdut.xcore.{name}." for side in ("outp", "outn")
+             for name in resistors_between(folder / "run.sp", "gilbert_core", "vcc", side)]
+    if len(loads) != 2:
+        raise MeasurementError(f"expected one Gilbert load resistor a side, found {len(loads)}")
+    load_and_output = ("xdut.xif_balun.", *loads)
     rf_device = float(np.real(rf_spectrum["onoise_spectrum"][0])) ** 2
     rf_device -= _contributions(rf_spectrum, load_and_output)
     if_device = _contributions(if_spectrum, load_and_output)

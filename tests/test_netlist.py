@@ -4,7 +4,7 @@
 import pytest
 
 from aboardmix import MeasurementError
-from aboardmix.netlist import hbts
+from aboardmix.netlist import hbts, resistors_between
 
 CELLS = """\
 .subckt pair inp inn outp outn tail vss
@@ -54,3 +54,29 @@ def test_no_hbt_fails(tmp_path):
     (tmp_path / "run.sp").write_text("title\nR1 a 0 1k\n.end\n")
     with pytest.raises(MeasurementError, match="no kit HBT"):
         hbts(tmp_path / "run.sp")
+
+
+CORE = """title
+.subckt gilbert_core rfp rfn outp outn vcc vss
+Xrlp    vcc   outp  vss rppd w=4u l=4.5u b=0      ; load
+Xrln    outn  vcc   vss rppd w=4u l=4.5u b=0
+Xclp    vcc   outp  cap_cmim w=22u l=22u
+Xrdeg   rfp   rfn   vss rppd w=4u l=2.65u b=0
+.ends gilbert_core
+.subckt other vcc outp vss
+Xr1     vcc   outp  vss rppd w=1u l=1u b=0
+.ends other
+"""
+
+
+def test_resistors_between_ports_by_connection(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(CORE)
+    assert resistors_between(deck, "gilbert_core", "vcc", "outp") == ["xrlp"]
+    assert resistors_between(deck, "gilbert_core", "vcc", "outn") == ["xrln"]
+    assert resistors_between(deck, "gilbert_core", "rfp", "outp") == []
+    extracted = CORE.replace("Xrlp ", "X17 ").replace("Xrln ", "X68 ")
+    deck.write_text(extracted)
+    assert resistors_between(deck, "gilbert_core", "vcc", "outp") == ["x17"]
+    with pytest.raises(MeasurementError, match="no subcircuit"):
+        resistors_between(deck, "if_balun", "vcc", "outp")
