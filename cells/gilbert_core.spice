@@ -26,7 +26,7 @@ Xq2d    cn    bn    en    vss npn13G2
 
 * The degeneration bridges the two emitters and carries no DC, so the sinks
 * keep their 0.44 V at 3.0 V and -40 C.
-Xrdeg   ep    en    vss rppd w=4u l=2.65u b=0     ; 190 ohm, 95 ohm a side
+Xrdeg   ep    en    vss rppd w=4u l=2.35u b=0     ; 170 ohm, 85 ohm a side
 
 * ------------------------------------------------------------------------------
 * Emitter sinks, 2 mA each

@@ -17,7 +17,7 @@ SIZES = {
     "hbt":      ("npn13G2", {}),
     "ccouple":  ("cmim",    {"w": "52u",   "l": "52u"}),
     "rbias":    ("rppd",    {"w": "1u",    "l": "7.5u",  "b": 0}),
-    "rdeg":     ("rppd",    {"w": "4u",    "l": "2.65u", "b": 0}),
+    "rdeg":     ("rppd",    {"w": "4u",    "l": "2.35u", "b": 0}),
     "tail":     ("nmos",    {"w": "160u",  "l": "0.5u",  "ng": 20}),
     "cascode":  ("nmos",    {"w": "120u",  "l": "0.5u",  "ng": 15}),
     "rload":    ("rppd",    {"w": "4u",    "l": "4.5u",  "b": 0}),
