@@ -58,11 +58,13 @@ It is kept with its cause and the fix that was made.
 
 1.9 Quad base-collector junction 0.34 V forward at a peak (slow_cold)
    Once the IF balun was mended (2.6), the quad set the largest forward VBC at
-   RF -18 dBm: the LO swing at its bases adds to the IF swing at its
-   collectors over a quad VCB of 0.11 V at DC. Fix: lo_balun loads of 100 ohm
-   (130 ohm before) with a 110 ohm common-mode load, so the quad base level is
-   kept and the LO swing falls by a quarter. The peak falls to 0.28 V at
-   slow_cold and ss, 3.6 V, -40 C, for 0.08 dB of gain.
+   RF -18 dBm: the LO swing at its bases (0.22 V a side) adds to the IF swing
+   at its collectors over a quad VCB of 0.11 V at DC. Lowering the quad bases
+   instead was tried with vbp lowered by the same 50 mV, and it left the RF
+   pair and the lo_balun forward biased at DC. Fix: lo_balun loads of 90 ohm
+   (130 ohm before) with a 115 ohm common-mode load, so the quad base level is
+   kept and the LO swing falls by a third. With the degeneration of 2.9 the
+   peak is 0.28 V at slow_cold and at ss, 3.6 V, -40 C.
 
 2 Gilbert cell and IF balun
 ---------------------------
@@ -110,6 +112,14 @@ It is kept with its cause and the fix that was made.
    npn13G2 diodes across the if_balun inputs, off at the -18 dBm swing, 34 pF
    holding the CC collector, and the divided CE drive of 2.6. The if_balun
    now peaks at 1.53 V, and the chain at 1.6 V near +7 dBm (the quad).
+
+2.9 Core gain 3.41 dB at fast_hot, under its own 3.5 dB row
+   The resized IF balun (2.6) loads the Gilbert output inn with its CE input
+   divider, and the smaller LO swing of 1.9 switches the quad less completely
+   at 85 C. Each took about 0.23 dB of core gain at fast_hot. Fix: 170 ohm of
+   bridged degeneration (190 ohm before), which gives 3.93 dB at fast_hot and
+   0.4 to 0.6 dB more chain gain, for less input compression and isolation
+   margin.
 
 3 Bias
 ------
