@@ -125,7 +125,7 @@ OVERDRIVE_RUN := signoff sim $(CONFIG) headroom --corner slow_cold,fast_hot --at
 # (exit 1) must not stop the record.
 overdrive: setup layout
 	mkdir -p doc/records
-	-$(OVERDRIVE_RUN) -j 2 --out build/overdrive
+	-$(OVERDRIVE_RUN) --out build/overdrive
 	{ echo "# $(OVERDRIVE_RUN)"; \
 	  echo "# Whole chain, LO -5 dBm, at commit $$(git rev-parse --short HEAD). Largest VCE and forward VBC over the transient, smallest VCB at DC."; \
 	  echo "corner,frf_hz,prf_dbm,vce_max_v,vce_device,vbc_peak_v,vbc_device,vcb_dc_min_v,vcb_device,netlist"; \
