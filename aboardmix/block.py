@@ -7,18 +7,14 @@ Run from the project's root as `python3 -m aboardmix.block core_gain`.
 """
 
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from . import MeasurementError
+from .post import WINDOW, condition, run_folder, voltage
 from .rawfile import last_plot
 from .spectrum import tone_amplitudes
-
-IF_HZ = 200e6
-WINDOW = 10e-9
 
 
 def differential_gain_db(time, input_pair, output_pair, input_hz, output_hz, window=WINDOW):
@@ -35,32 +31,15 @@ def differential_gain_db(time, input_pair, output_pair, input_hz, output_hz, win
     return 20 * math.log10(result / source)
 
 
-def _waveform(plot, node):
-    key = f"v({node})"
-    if key not in plot:
-        raise MeasurementError(f"node {node} is not in plot {plot.name!r}")
-    return plot[key]
-
-
-def _condition(name):
-    value = os.environ.get(f"SIGNOFF_{name.upper()}")
-    if value is None:
-        raise MeasurementError(f"the condition SIGNOFF_{name.upper()} is not set")
-    try:
-        return float(value)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_{name.upper()} = {value!r} is not a number") from None
-
-
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
-def core_gain(folder):
-    plot = last_plot(folder / "core_gain.raw", "tran")
-    inputs = [_waveform(plot, "xdut.rf_p"), _waveform(plot, "xdut.rf_n")]
-    outputs = [_waveform(plot, "xdut.if_p"), _waveform(plot, "xdut.if_n")]
-    gain = differential_gain_db(plot["time"], inputs, outputs, _condition("frf"), IF_HZ)
+def core_gain():
+    plot = last_plot(run_folder() / "core_gain.raw", "tran")
+    inputs = [voltage(plot, "xdut.rf_p"), voltage(plot, "xdut.rf_n")]
+    outputs = [voltage(plot, "xdut.if_p"), voltage(plot, "xdut.if_n")]
+    gain = differential_gain_db(plot["time"], inputs, outputs, condition("frf"), condition("fif"))
     print(f"core_gain_db = {gain:.6g}   (dB, Gilbert outputs over RF pair inputs, differential)")
 
 
@@ -72,11 +51,8 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m aboardmix.block {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR")
     try:
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
-        BENCHES[argv[0]](Path(folder))
+        BENCHES[argv[0]]()
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

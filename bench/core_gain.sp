@@ -13,7 +13,8 @@ aboard-mixer Gilbert core conversion gain inside the whole chain
 
 .param prf   = -30
 .param plo   = -5
-.param flo   = {frf - 200e6}
+.param fif   = 200e6
+.param flo   = {frf - fif}
 .param rf_ac = 0
 .option method=gear reltol=1e-4
 

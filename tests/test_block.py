@@ -33,6 +33,7 @@ def test_core_gain_from_a_raw_file(tmp_path, monkeypatch, capsys):
     time, inputs, outputs = core_waveforms(0.5)
     names = ["time", "v(xdut.rf_p)", "v(xdut.rf_n)", "v(xdut.if_p)", "v(xdut.if_n)"]
     binary_raw(tmp_path / "core_gain.raw", "Transient Analysis", names, [time, *inputs, *outputs])
+    (tmp_path / "run.sp").write_text("* core gain\n.param fif   = 200e6\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_FRF", "5e9")
     assert block.main(["core_gain"]) == 0
@@ -52,6 +53,7 @@ def test_core_gain_fails_without_its_inputs(tmp_path, monkeypatch):
 
     names = ["time", "v(xdut.rf_p)", "v(xdut.if_p)", "v(xdut.if_n)"]
     binary_raw(tmp_path / "core_gain.raw", "Transient Analysis", names, [time, inputs[0], *outputs])
+    (tmp_path / "run.sp").write_text("* core gain\n.param fif   = 200e6\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_FRF", "5e9")
     assert block.main(["core_gain"]) == 1
