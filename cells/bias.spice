@@ -204,7 +204,7 @@ Xbp_nfc    bpt   igc   bpn   vss  sg13_lv_nmos w=32u l=0.5u ng=4     ; 4 units, 
 Xbp_nfm    bpn   igt   vss   vss  sg13_lv_nmos w=32u l=0.5u ng=4
 
 * vbce drop
-Xce_rdrop  vcc   ceb   vss   rppd w=1u l=25.80u b=0                  ; 6.7 k, offsets the follower's higher VBE
+Xce_rdrop  vcc   ceb   vss   rppd w=1u l=27.34u b=0                  ; 7.1 k, vbce 40 mV lower for the IF CE peak VBC
 Xce_rs     ceb   ces   vss   rppd w=1u l=62u b=0
 Xce_ns     ces   igc   cem   vss  sg13_lv_nmos w=8u l=0.5u
 Xce_nm     cem   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u

@@ -23,9 +23,9 @@ Xdec5     vb   vss       cap_cmim w=75u l=75u
 * ------------------------------------------------------------------------------
 * The load midpoint is bypassed to vcc, so that tail common-mode current at
 * the LO frequency does not reach the quad bases.
-Xcm       vcc  top  vss  rppd     w=6u  l=2.40u   b=0   ; 115 ohm, rest of the 0.70 V drop with the bias cell tails
-Xloadp    top  outp vss  rppd     w=4u  l=1.12u   b=0   ; 90 ohm, quad peak VBC under 0.3 V at -40 C
-Xloadn    top  outn vss  rppd     w=4u  l=1.12u   b=0
+Xcm       vcc  top  vss  rppd     w=6u  l=2.52u   b=0   ; 120 ohm, rest of the 0.70 V drop with the bias cell tails
+Xloadp    top  outp vss  rppd     w=4u  l=0.97u   b=0   ; 80 ohm, quad peak VBC under 0.3 V at -40 C
+Xloadn    top  outn vss  rppd     w=4u  l=0.97u   b=0
 Xtopdec1  vcc  top       cap_cmim w=75u l=75u   ; 17 pF, load midpoint to vcc
 Xtopdec2  vcc  top       cap_cmim w=75u l=75u
 

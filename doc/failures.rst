@@ -61,10 +61,12 @@ It is kept with its cause and the fix that was made.
    RF -18 dBm: the LO swing at its bases (0.22 V a side) adds to the IF swing
    at its collectors over a quad VCB of 0.11 V at DC. Lowering the quad bases
    instead was tried with vbp lowered by the same 50 mV, and it left the RF
-   pair and the lo_balun forward biased at DC. Fix: lo_balun loads of 90 ohm
-   (130 ohm before) with a 115 ohm common-mode load, so the quad base level is
-   kept and the LO swing falls by a third. With the degeneration of 2.9 the
-   peak is 0.28 V at slow_cold and at ss, 3.6 V, -40 C.
+   pair and the lo_balun forward biased at DC. Fix: lo_balun loads of 80 ohm
+   (130 ohm before) with a 120 ohm common-mode load, so the quad base level is
+   kept and the LO swing falls by 40 %. 90 ohm loads held the quad at 0.28 V
+   at slow_cold, but not at the ss, 3.0 V, -40 C crossing with fast passives
+   (0.305 V), where the chain gain is highest. With 80 ohm the peak is 0.26 V
+   at slow_cold and 0.29 V at that crossing.
 
 2 Gilbert cell and IF balun
 ---------------------------
@@ -117,9 +119,15 @@ It is kept with its cause and the fix that was made.
    The resized IF balun (2.6) loads the Gilbert output inn with its CE input
    divider, and the smaller LO swing of 1.9 switches the quad less completely
    at 85 C. Each took about 0.23 dB of core gain at fast_hot. Fix: 170 ohm of
-   bridged degeneration (190 ohm before), which gives 3.93 dB at fast_hot and
-   0.4 to 0.6 dB more chain gain, for less input compression and isolation
-   margin.
+   bridged degeneration (190 ohm before), which gives 0.4 to 0.6 dB more chain
+   gain for less input compression and isolation margin. With the 80 ohm
+   lo_balun loads the core gives 3.72 dB at fast_hot.
+
+2.10 IF CE junction 0.32 V forward at a crossing
+   At ss, 3.0 V, -40 C with fast passives the reference current is 21 % high,
+   the chain gain reaches 10 dB, and the IF CE stage saw a 0.27 V collector
+   swing over 18 mV of VCB at DC. Fix: vbce 40 mV lower (7.1 k drop in the
+   bias cell), so that its forward VBC stays under 0.29 V there.
 
 3 Bias
 ------
