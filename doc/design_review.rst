@@ -11,6 +11,9 @@ Design review
 
 The plan was worked through by hand before design started, and its failing
 cases were fixed in the plan. A second reading added the start-up case S1.
+The landed chain was then measured again with independent scripts and the
+plan for the drawn core and the model was reviewed a second time (R14 to
+R24). Cases S2 and S3 were found while that work was done.
 The table below gives each case, its severity, the fix and the bench, test or
 run that covers it. Figures named here come from the schematic runs listed in
 the README.
@@ -48,9 +51,9 @@ the README.
        1.9 V peak.
      - serious
      - IF node swing near 0.2 V at -18 dBm, vbce from a follower.
-     - headroom bench at RF 1 and 8 GHz, every corner (vce_breakdown). Its
-       forward VBC at a peak reaches 0.41 V at slow_cold, above the plan's
-       0.3 V rule, and stays open here.
+     - headroom bench at RF 1 and 8 GHz, every corner (vce_breakdown). The
+       IF CE stage's forward VBC at a peak, 0.41 V at slow_cold in the first
+       chain, is closed by R16.
    * - R5
      - vbp at VCC - 1.30 V forward-biases the RF pair base-collector junction
        at DC.
@@ -64,8 +67,8 @@ the README.
      - serious
      - rppd-referenced current whose drops track the rppd, levels checked at
        both extremes.
-     - conversion and headroom benches at slow_cold and fast_hot. The
-       crossings run is not built yet (signoff/pending).
+     - conversion and headroom benches at slow_cold and fast_hot;
+       `make crossings` (doc/records/crossings.md).
    * - R7
      - VCC-referenced base levels make the lo_balun VCE grow at -40 C.
      - moderate
@@ -75,7 +78,8 @@ the README.
      - Two instances a side with 38 ohm of degeneration give 29.4 dB LO-to-IF
        isolation at the worst of 30 samples.
      - serious
-     - Four instances a side in the RF pair, 190 ohm bridged degeneration.
+     - Four instances a side in the RF pair, bridged degeneration (190 ohm,
+       170 ohm since failure 2.9).
      - isolation bench, 30 fixed-seed samples (lo_if_isolation).
    * - R9
      - An rf_balun with 167 ohm loads has a noise factor share of 7 to 12.
@@ -117,3 +121,101 @@ the README.
        corner, and the ramp must reach it and stay within 2 %.
      - startup bench; tests/test_transient.py (a dead bias and a late start
        both fail).
+   * - R14
+     - The tone fit resampled the IF at 1.6 GS/s, so the RF + LO sum and the
+       feedthrough folded onto 200 MHz: 8.61 dB printed against 8.21 dB on
+       the raw points at tt, RF 5 GHz.
+     - serious
+     - Fourier integral of the piecewise-linear waveform on its own time
+       points, with no resampling (failure 5.5).
+     - tests/test_spectrum.py (a 10 mV IF tone beside 4.8, 5.0 and 9.8 GHz
+       tones 20 times larger, on an uneven grid, within 0.05 dB; the old fit
+       read it 31.9 dB high); conversion bench at every corner.
+   * - R15
+     - The matching inductors had Q = 100 at 5 GHz, not 10.
+     - serious
+     - Series resistance computed from the inductance in both matches
+       (failure 1.7).
+     - s11, noise and conversion benches at every corner.
+   * - R16
+     - IF CE peak forward VBC 0.41 V at slow_cold, and the rf_balun's
+       reference-side HBT forward biased at DC.
+     - moderate
+     - Divided CE drive and input clamp in the if_balun, 48 ohm rf_balun
+       common-mode load, and later 80 ohm lo_balun loads and a lower vbce for
+       the quad and the crossings (failures 1.8, 1.9, 2.6, 2.10).
+     - headroom bench (vbc_peak_v, vcb_dc_min_v) at every corner;
+       `make crossings`. Diode-connected HBTs are left out of both figures,
+       because their VCB is 0 by construction.
+   * - R17
+     - Start-up of 44 ns at slow_cold, with no mismatch run.
+     - moderate
+     - 0.3 pF compensation and a vgc supply kick (failure 3.8).
+     - startup bench at every corner (bias_startup); `make
+       startup-mismatch`, 30 fixed-seed samples at tt and slow_cold
+       (doc/records/startup-mismatch.md).
+   * - R18
+     - `make demo` stopped at the first import on a fresh machine.
+     - moderate
+     - `make check` and `make demo` install the pinned packages of
+       pyproject.toml first.
+     - the clean-clone CI run with an empty HOME named in the README.
+   * - R19
+     - Blocks characterised unloaded read about 1.1 dB high against the
+       chain.
+     - serious
+     - Each block characterised between its real neighbours with the bias
+       cell at its corner.
+     - model bench, not built yet (signoff/pending: model,
+       model_agreement).
+   * - R20
+     - A circuit fault aimed at model_agreement escapes, because the model
+       refits from the faulty block.
+     - serious
+     - The model fault is caught by a row on a figure that the model prints.
+     - [[fault]] entry of the model, not built yet (signoff/pending:
+       fault_model).
+   * - R21
+     - CI could exceed 30 minutes after extraction.
+     - serious
+     - One extracted transient timed first (31 to 34 s against 24.5 s on
+       the schematic, conversion at tt), model bench kept to four
+       transients a corner, start-up mismatch outside CI.
+     - README's table of bench wall times (`python3 -m aboardmix.walltime`)
+       and CI's total.
+   * - R22
+     - A drawn block's own row cannot run on ideal gate voltages.
+     - serious
+     - bench/balun.sp and bench/core_gain.sp include the bias cell and the
+       neighbouring blocks as schematics.
+     - signoff/rf_balun.toml (balun_gain) and signoff/gilbert_core.toml
+       (core_gain) at three corners.
+   * - R23
+     - The largest VCE was 1.44 V at slow_cold, above the 1.4 V guaranteed
+       BVCEO.
+     - minor
+     - 1.4 V design target at slow_cold too (failure 2.7).
+     - headroom bench at slow_cold (vce_breakdown).
+   * - R24
+     - Above compression the if_balun reached 1.83 to 2.04 V of VCE.
+     - serious
+     - if_balun sized for the Gilbert cell's limiting swing (failure 2.8).
+     - `make overdrive` (doc/records/overdrive.csv), RF -18 to +5 dBm at
+       slow_cold and fast_hot.
+   * - S2
+     - A 1 us supply ramp at slow_cold settled 75 to 125 ns after its end,
+       because the reference amplifier wound up while VCC was low.
+     - moderate
+     - Windup clamp from the amplifier output to the second-stage drain
+       (failure 3.9).
+     - startup bench at every corner with 100 ns and 1 us ramps
+       (bias_startup_slow_ramps, a row of the project's own).
+   * - S3
+     - With the IF balun mended, the quad's peak forward VBC was 0.34 V at
+       slow_cold, and 0.32 V at a crossing with fast passives.
+     - moderate
+     - Smaller LO swing at the quad bases, lower vbce, and 170 ohm Gilbert
+       degeneration to keep the core gain (failures 1.9, 2.9, 2.10).
+     - headroom bench at every corner; `make crossings`;
+       signoff/gilbert_core.toml (core_gain).
+
