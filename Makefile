@@ -91,6 +91,8 @@ doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
 BENCHES    := conversion noise s11 compression isolation current startup headroom bias_loop
 CROSSINGS  := ss_3v6_cold,ff_3v0_hot,ss_3v0_hot,ss_fast_passives_cold,ff_slow_passives_hot
 RECORD      = { echo "Made by 'make $@' at commit $$(git rev-parse --short HEAD) on $$(date -u +%F)."; \
+                echo "$(subst $(space), and ,$(DRAWN)) are simulated from their extracted layouts, the other blocks from"; \
+                echo "their schematics; signoff's lines say 'schematic' for such a mixed run."; \
                 echo; echo '```'; cat $(1); echo '```'; } > doc/records/$@.md
 
 .PHONY: crossings startup-mismatch schematic
