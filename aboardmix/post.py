@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError
+from .block import differential_gain_db
 from .compression import input_p1db
 from .netlist import hbts, resistors_between
 from .noise import dsb_noise_figure_db
@@ -252,7 +253,16 @@ def startup():
     emit("settle_ns", settle * 1e9, "ns after the end of the supply ramp")
 
 
+def core_gain():
+    plot = last_plot(run_folder() / "core_gain.raw", "tran")
+    inputs = [voltage(plot, "xdut.rf_p"), voltage(plot, "xdut.rf_n")]
+    outputs = [voltage(plot, "xdut.if_p"), voltage(plot, "xdut.if_n")]
+    gain = differential_gain_db(plot["time"], inputs, outputs, condition("frf"), condition("fif"), WINDOW)
+    emit("core_gain_db", gain, f"dB, Gilbert outputs over RF pair inputs, differential, {netlist_source()}")
+
+
 BENCHES = {
+    "core_gain": core_gain,
     "conversion": conversion,
     "isolation": isolation,
     "s11": s11,

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from aboardmix import MeasurementError, block
+from aboardmix import MeasurementError, block, post
 
 
 def binary_raw(path, name, names, columns):
@@ -34,9 +34,10 @@ def test_core_gain_from_a_raw_file(tmp_path, monkeypatch, capsys):
     names = ["time", "v(xdut.rf_p)", "v(xdut.rf_n)", "v(xdut.if_p)", "v(xdut.if_n)"]
     binary_raw(tmp_path / "core_gain.raw", "Transient Analysis", names, [time, *inputs, *outputs])
     (tmp_path / "run.sp").write_text("* core gain\n.param fif   = 200e6\n")
+    (tmp_path / "cells.spice").write_text("* The cells of bench core_gain\n* gilbert_core, extracted by Magic\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_FRF", "5e9")
-    assert block.main(["core_gain"]) == 0
+    assert post.main(["core_gain"]) == 0
     name, value = capsys.readouterr().out.split("(")[0].split("=")
     assert name.strip() == "core_gain_db"
     assert float(value) == pytest.approx(-6.0206, abs=0.01)
@@ -56,6 +57,6 @@ def test_core_gain_fails_without_its_inputs(tmp_path, monkeypatch):
     (tmp_path / "run.sp").write_text("* core gain\n.param fif   = 200e6\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_FRF", "5e9")
-    assert block.main(["core_gain"]) == 1
+    assert post.main(["core_gain"]) == 1
     (tmp_path / "core_gain.raw").unlink()
-    assert block.main(["core_gain"]) == 1
+    assert post.main(["core_gain"]) == 1
