@@ -16,13 +16,15 @@ aboard-mixer rf_balun differential gain, whole chain
 .param prf   = -200
 .param plo   = -200
 .param frf   = 5e9
-.param flo   = 4.8e9
+.param fif   = 200e6
+.param flo   = {frf - fif}
+.csparam frf = {frf}
 .param rf_ac = 1
 
 .control
 set num_threads=1
 save v(rfs) v(xdut.rf_p) v(xdut.rf_n)
-ac lin 1 5e9 5e9
+ac lin 1 $&frf $&frf
 let balun_gain_db = db(v(xdut.rf_p) - v(xdut.rf_n)) - db(v(rfs))
 echo "balun_gain_db = $&balun_gain_db   (dB, rf_p - rf_n over the source EMF, RF 5 GHz)"
 .endc

@@ -7,7 +7,8 @@ aboard-mixer breakdown headroom, whole chain
 
 .param prf   = -18
 .param plo   = -5
-.param flo   = {frf - 200e6}
+.param fif   = 200e6
+.param flo   = {frf - fif}
 .param rf_ac = 0
 
 * The RF level is restated here so that a run can set prf as a condition
