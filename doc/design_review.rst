@@ -178,9 +178,11 @@ the README.
    * - R21
      - CI could exceed 30 minutes after extraction.
      - serious
-     - One extracted transient timed first (31 to 34 s against 24.5 s on
-       the schematic, conversion at tt), model bench kept to four
-       transients a corner, start-up mismatch outside CI.
+     - One extracted transient timed first: the conversion bench at tt took
+       43 s with both drawn blocks extracted against 22 s on the schematic,
+       alone on the machine. Start-up mismatch, crossings and overdrive
+       stay outside CI, and the model bench is to keep four transients a
+       corner.
      - README's table of bench wall times (`python3 -m aboardmix.walltime`)
        and CI's total.
    * - R22
