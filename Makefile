@@ -51,7 +51,7 @@ clean:
 results:
 	$(PYTHON) -m aboardmix.results signoff/aboard_mixer.limits.toml \
 	  schematic=build/schematic/spec/values.csv \
-	  "extracted $(subst $(space),+,$(DRAWN))=build/signoff/aboard_mixer/spec/values.csv"
+	  extracted=build/signoff/aboard_mixer/spec/values.csv
 
 # ------------------------------------------------------------------------------
 # Single-block design benches, run in a copy under build/design

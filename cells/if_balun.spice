@@ -31,8 +31,8 @@ Xq1d    ccol  inp   node  vss npn13G2
 * ------------------------------------------------------------------------------
 * The CE base takes about 0.3 of the inn swing from a capacitive divider and
 * the degeneration is cut in proportion, so the collector-base swing is 1.3
-* times the IF node swing instead of twice. rin lags the base drive to offset
-* the lead of the degeneration capacitor.
+* times the IF node swing instead of twice. rin delays the base drive by the
+* phase that the degeneration capacitor advances it.
 Xcin    inn   cin   cap_cmim w=20u l=20u          ; 0.6 pF
 Xrin    cin   ceb   vss rppd w=1u l=1.40u b=0     ; 400 ohm
 Xcsh    ceb   vss   cap_cmim w=28.28u l=28.28u    ; 1.2 pF

@@ -27,11 +27,28 @@ estimates in both. The noise figure is an estimate from .noise with the quad
 held switched. Rows that the specification sets at tt alone, and the
 isolation row with its 30 fixed-seed mismatch samples at tt, were not run at
 the other corners. The table was made by `make results` from two runs:
-`make schematic` at commit {SCH_COMMIT} (schematic columns) and the
-clean-clone CI run of commit {CI_COMMIT} (extracted columns), both on
-2026-12-23. The CI run ended SIGNOFF OPEN, with model_agreement open.
+`make schematic` at commit 3e97cf9 (schematic columns) and the
+clean-clone CI run of commit d8c64d1 (extracted columns), both on
+2026-12-23, with the same circuits. In the extracted columns the rf_balun
+and the gilbert_core come from their layouts and the other blocks from
+their schematics. The CI run ended SIGNOFF OPEN, with model_agreement open.
 
-{TABLE}
+| Row | Limit | tt (schematic) | slow_cold (schematic) | fast_hot (schematic) | tt (extracted) | slow_cold (extracted) | fast_hot (extracted) | Status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | >= 3 dB | 8.358 | not run | not run | 7.66 | not run | not run | met |
+| function | >= 3 dB | 8.358 | 9.545 | 7.415 | 7.66 | 8.77 | 6.803 | met |
+| conversion_gain | >= 3 dB | 8.24 | 9.048 | 7.313 | 6.947 | 8.226 | 6.122 | met |
+| noise_figure | <= 15 dB | 9.117 | 8.213 | 9.801 | 9.283 | 8.369 | 9.959 | met |
+| rf_s11 | <= -8 dB | -12.01 | -10.93 | -13.24 | -11.98 | -10.92 | -13.19 | met |
+| input_p1db | >= -18 dBm | -11.95 | not run | not run | -11.4 | not run | not run | met |
+| lo_if_isolation | >= 30 dB | 43.18 | not run | not run | 47.87 | not run | not run | met |
+| supply_current | <= 36 mA | 24.29 | not run | not run | 24.29 | not run | not run | met |
+| bias_startup | <= 50 ns | 19.69 | 18.17 | 17.96 | 19.79 | 18.41 | 18.12 | met |
+| vce_breakdown | <= 1.6 V | 1.264 | 1.337 | 1.201 | 1.263 | 1.336 | 1.201 | met |
+| bias_stability | >= 45 deg | 66.17 | 75.81 | 65.6 | 66.18 | 75.81 | 65.6 | met |
+| model_agreement | <= 1 dB | not run | not run | not run | not run | not run | not run | no figure |
+| noise_figure_stretch | <= 12 dB | 9.117 | not run | not run | 9.283 | not run | not run | met (stretch) |
+| gain_10g_stretch | >= 0 dB | 8.177 | 9.743 | 7.168 | 6.395 | 7.742 | 5.578 | met (stretch) |
 
 model_agreement has no figure because the Verilog-A model is not built yet.
 It stands in `signoff/pending` with the other parts still to come: the model
@@ -39,7 +56,7 @@ with its gain and IIP3 maps, the model's planted fault and the datasheet.
 
 The project's own configuration adds one row, bias_startup_slow_ramps, which
 holds start-up after 100 ns and 1 us supply ramps to the same 50 ns. In the
-CI run it read {SLOW_RAMPS}.
+CI run it read 28.5 ns at worst (slow_cold, 100 ns ramp).
 
 ## 2 Blocks
 
@@ -70,12 +87,12 @@ kind analog in `signoff/` with DRC, LVS, C-only extraction and one row of
 its own, whose bench includes the bias cell and the neighbouring blocks as
 schematics. The whole mixer's configuration simulates both from their
 extracted netlists. The figures below come from the CI run of commit
-{CI_COMMIT}, on the extracted layouts.
+d8c64d1, on the extracted layouts.
 
 | Block        | Size              | Wiring  | Row        | Limit    | tt      | slow_cold | fast_hot |
 |--------------|-------------------|---------|------------|----------|---------|-----------|----------|
-| rf_balun     | 388 x 147 um      | 373 fF  | balun_gain | >= 7 dB  | {BG_TT} | {BG_SC}   | {BG_FH}  |
-| gilbert_core | 192 x 89 um       | 313 fF  | core_gain  | >= 3.5 dB| {CG_TT} | {CG_SC}   | {CG_FH}  |
+| rf_balun     | 388 x 147 um      | 373 fF  | balun_gain | >= 7 dB  | 8.50 | 9.23   | 7.80  |
+| gilbert_core | 192 x 89 um       | 313 fF  | core_gain  | >= 3.5 dB| 4.14 | 4.81   | 3.72  |
 
 balun_gain is the differential rf_balun output over the RF source EMF at
 5 GHz. core_gain is the differential 200 MHz at the core outputs over the
@@ -96,11 +113,11 @@ signoff's own lines, failures too.
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make crossings` | conversion at 5 GHz, s11, noise, current, startup, headroom and bias_loop at ss 3.6 V -40 C, ff 3.0 V 85 C, ss 3.0 V 85 C, and ss and ff with res, cap and hbt at the opposite extremes | {CROSSINGS} |
-| `make overdrive` | headroom bench at RF -18, -10, 0 and +5 dBm, RF 1 and 8 GHz, slow_cold and fast_hot | {OVERDRIVE} |
-| `make startup-mismatch` | startup bench (10 ns ramp), 30 fixed-seed mismatch samples at tt and slow_cold | {MISMATCH} |
+| `make crossings` | conversion at 5 GHz, s11, noise, current, startup, headroom and bias_loop at ss 3.6 V -40 C, ff 3.0 V 85 C, ss 3.0 V 85 C, and ss and ff with res, cap and hbt at the opposite extremes | Every row held at every crossing. Worst figures: gain at 5 GHz 5.23 dB (ss 3.0 V 85 C), NF 10.85 dB, S11 -10.92 dB, supply current 27.6 mA, start-up 30.8 ns, largest VCE 1.343 V, largest forward VBC 0.287 V at a peak and smallest VCB 7 mV at DC (ss with fast passives at -40 C), phase margin 56.6 deg |
+| `make overdrive` | headroom bench at RF -18, -10, 0 and +5 dBm, RF 1 and 8 GHz, slow_cold and fast_hot | Every VCE at or below 1.562 V up to +5 dBm (the quad at slow_cold, RF 8 GHz), with the forward VBC of the rf_balun reaching 0.90 V at +5 dBm |
+| `make startup-mismatch` | startup bench (10 ns ramp), 30 fixed-seed mismatch samples at tt and slow_cold | Every sample starts: 18.8 to 21.2 ns at tt and 16.4 to 31.2 ns at slow_cold after the end of the ramp |
 
-{ABSMAX}
+The absolute maximum RF input is +5 dBm, the highest level swept, where the largest VCE is 1.56 V against the 1.6 V BVCEO of npn13G2. Above compression the base-collector junctions of the rf_balun and the quad are forward biased by up to 0.9 V, which saturates them while their VCE stays inside the limit.
 
 ## 5 Verification
 
@@ -127,15 +144,25 @@ the LO of one quad pair, which the conversion gain at tt must show, and
 must catch.
 
 `.ci/run` checks the tools and runs `make check` with an empty HOME, and
-fails on SIGNOFF FAIL or ERROR. On 8 cores the whole CI run took {CI_TIME}
-({CI_COMMIT}). The wall time of each bench in that run, from
-`python3 -m aboardmix.walltime build/signoff/aboard_mixer/spec`, is listed
-below. Runs go in parallel, and the compression sweep's eight serial
-transients set the length of the spec check ({SPEC_TIME} s). One extracted
-transient takes about 41 s in a loaded run, against about 25 s for the
-schematic alone.
+fails on SIGNOFF FAIL or ERROR. On 8 cores the whole CI run, from a clean
+clone with an empty HOME, took 499 s (commit d8c64d1). The wall time of
+each bench in that run, from `python3 -m aboardmix.walltime
+build/signoff/aboard_mixer/spec`, is listed below. Runs go in parallel, and the compression sweep's eight serial
+transients set the length of the spec check (398 s). Alone on the
+machine, one transient of the conversion bench at tt took 43 s with both
+drawn blocks extracted and 22 s on the schematic.
 
-{WALLTIME}
+| Bench | Runs | Median run (s) | Longest run (s) | Sum (core-s) |
+|---|---|---|---|---|
+| bias_loop | 3 | 15.9 | 16.3 | 37 |
+| compression | 1 | 346.5 | 346.5 | 346 |
+| conversion | 15 | 42.3 | 52.7 | 638 |
+| current | 1 | 45.6 | 45.6 | 46 |
+| headroom | 6 | 41.5 | 54.8 | 254 |
+| isolation | 30 | 45.0 | 51.2 | 1362 |
+| noise | 3 | 44.1 | 46.7 | 134 |
+| s11 | 3 | 1.6 | 1.6 | 5 |
+| startup | 12 | 11.6 | 14.6 | 134 |
 
 The design review and its coverage are in `doc/design_review.rst`, and the
 design failures met so far in `doc/failures.rst`.
