@@ -16,13 +16,12 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError
-from .block import differential_gain_db
 from .compression import input_p1db
 from .netlist import hbts, resistors_between
 from .noise import dsb_noise_figure_db
 from .rawfile import last_plot, read
 from .sparams import worst_s11_db
-from .spectrum import conversion_gain_db, dbm, isolation_db, tone_amplitudes
+from .spectrum import conversion_gain_db, dbm, differential_gain_db, isolation_db, tone_amplitudes
 from .transient import largest_difference, settle_time
 
 WINDOW = 10e-9
@@ -208,9 +207,10 @@ def noise():
     if_device = _contributions(if_spectrum, load_and_output)
     gain_squared = float(np.abs(voltage(ac, "xdut.if_p")[0] - voltage(ac, "xdut.if_n")[0]) ** 2)
 
-    (amplitude,) = tone_amplitudes(tran["time"], voltage(tran, "if"), [condition("fif")], WINDOW)
-    (emf,) = tone_amplitudes(tran["time"], voltage(tran, "rfs"), [condition("frf")], WINDOW)
-    print(f"held-switched RF-to-IF .ac gain at {condition('frf') / 1e9:g} GHz: {10 * math.log10(gain_squared):.2f} dB "
+    frf, fif = condition("frf"), condition("fif")
+    (amplitude,) = tone_amplitudes(tran["time"], voltage(tran, "if"), [fif], WINDOW)
+    (emf,) = tone_amplitudes(tran["time"], voltage(tran, "rfs"), [frf], WINDOW)
+    print(f"held-switched RF-to-IF .ac gain at {frf / 1e9:g} GHz: {10 * math.log10(gain_squared):.2f} dB "
           "(differential core output over source EMF)")
     print(f"conversion gain from the transient: {20 * math.log10(amplitude / emf):.2f} dB (IF over source EMF)")
     print("estimate from .noise with the quad held switched; quad switching noise and "

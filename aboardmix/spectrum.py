@@ -73,6 +73,20 @@ def tone_amplitudes(time, value, frequencies, window):
     return amplitudes
 
 
+def differential_gain_db(time, input_pair, output_pair, input_hz, output_hz, window):
+    """Gain from the differential tone at one pair of nodes to that at another."""
+    time = np.asarray(time, dtype=float)
+    inputs = [np.asarray(value, dtype=float) for value in input_pair]
+    outputs = [np.asarray(value, dtype=float) for value in output_pair]
+    if len(inputs) != 2 or len(outputs) != 2:
+        raise MeasurementError("a differential gain needs two input and two output waveforms")
+    (source,) = tone_amplitudes(time, inputs[0] - inputs[1], [input_hz], window)
+    (result,) = tone_amplitudes(time, outputs[0] - outputs[1], [output_hz], window)
+    if not source > 0 or not result > 0:
+        raise MeasurementError("a tone of zero amplitude has no gain in dB")
+    return 20 * math.log10(result / source)
+
+
 def conversion_gain_db(if_amplitude, source_dbm, load=50.0):
     """Power gain from the RF source's available power to the IF load."""
     return dbm(if_amplitude, load) - source_dbm
