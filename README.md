@@ -28,7 +28,7 @@ held switched. Rows that the specification sets at tt alone, and the
 isolation row with its 30 fixed-seed mismatch samples at tt, were not run at
 the other corners. The table was made by `make results` from two runs:
 `make schematic` at commit 3e97cf9 (schematic columns) and the
-clean-clone CI run of commit d8c64d1 (extracted columns), both on
+clean-clone CI run of commit c543246 (extracted columns), both on
 2026-12-23, with the same circuits. In the extracted columns the rf_balun
 and the gilbert_core come from their layouts and the other blocks from
 their schematics. The CI run ended SIGNOFF OPEN, with model_agreement open.
@@ -87,7 +87,7 @@ kind analog in `signoff/` with DRC, LVS, C-only extraction and one row of
 its own, whose bench includes the bias cell and the neighbouring blocks as
 schematics. The whole mixer's configuration simulates both from their
 extracted netlists. The figures below come from the CI run of commit
-d8c64d1, on the extracted layouts.
+c543246, on the extracted layouts.
 
 | Block        | Size              | Wiring  | Row        | Limit    | tt      | slow_cold | fast_hot |
 |--------------|-------------------|---------|------------|----------|---------|-----------|----------|
@@ -145,24 +145,24 @@ must catch.
 
 `.ci/run` checks the tools and runs `make check` with an empty HOME, and
 fails on SIGNOFF FAIL or ERROR. On 8 cores the whole CI run, from a clean
-clone with an empty HOME, took 499 s (commit d8c64d1). The wall time of
+clone with an empty HOME, took 482 s (commit c543246). The wall time of
 each bench in that run, from `python3 -m aboardmix.walltime
 build/signoff/aboard_mixer/spec`, is listed below. Runs go in parallel, and the compression sweep's eight serial
-transients set the length of the spec check (398 s). Alone on the
+transients set the length of the spec check (381 s). Alone on the
 machine, one transient of the conversion bench at tt took 43 s with both
 drawn blocks extracted and 22 s on the schematic.
 
 | Bench | Runs | Median run (s) | Longest run (s) | Sum (core-s) |
 |---|---|---|---|---|
-| bias_loop | 3 | 15.9 | 16.3 | 37 |
-| compression | 1 | 346.5 | 346.5 | 346 |
-| conversion | 15 | 42.3 | 52.7 | 638 |
-| current | 1 | 45.6 | 45.6 | 46 |
-| headroom | 6 | 41.5 | 54.8 | 254 |
-| isolation | 30 | 45.0 | 51.2 | 1362 |
-| noise | 3 | 44.1 | 46.7 | 134 |
+| bias_loop | 3 | 15.6 | 17.8 | 38 |
+| compression | 1 | 320.9 | 320.9 | 321 |
+| conversion | 15 | 46.5 | 53.1 | 686 |
+| current | 1 | 42.5 | 42.5 | 43 |
+| headroom | 6 | 39.0 | 52.1 | 242 |
+| isolation | 30 | 42.1 | 48.0 | 1283 |
+| noise | 3 | 44.0 | 47.0 | 134 |
 | s11 | 3 | 1.6 | 1.6 | 5 |
-| startup | 12 | 11.6 | 14.6 | 134 |
+| startup | 12 | 10.6 | 12.9 | 123 |
 
 The design review and its coverage are in `doc/design_review.rst`, and the
 design failures met so far in `doc/failures.rst`.
