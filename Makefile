@@ -7,7 +7,7 @@ PYTHON  ?= python3
 space   := $(subst ,, )
 PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: check test signoff demo results design lock clean layout layout-plots setup overdrive
+.PHONY: check test signoff demo results design lock clean layout layout-plots setup overdrive model
 
 # ------------------------------------------------------------------------------
 # Test command
@@ -27,12 +27,21 @@ test: setup
 # drawn blocks first, so that the whole mixer's verdict is the last line
 BLOCKS  := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: setup layout
+signoff: setup layout model
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	@status=0; for config in $(BLOCKS) $(CONFIG); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Verilog-A model, compiled for ngspice
+# ------------------------------------------------------------------------------
+model: build/model/aboard_mixer.osdi
+
+build/model/aboard_mixer.osdi: model/aboard_mixer.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Main job: whole chain, RF 5 GHz, typical corner
