@@ -128,6 +128,39 @@ schematic: setup
 	signoff sim $(CONFIG) $(BENCHES) --schematic --out build/schematic
 
 # ------------------------------------------------------------------------------
+# Model maps and the block product
+# ------------------------------------------------------------------------------
+# The maps take the model as the model bench fits it at each corner. VALUES,
+# a signoff values.csv, adds the transistors' gain rows, and VALUES_RUN names
+# the run that wrote it.
+VALUES     ?=
+VALUES_RUN ?= the run in $(VALUES)
+
+.PHONY: maps block-product
+
+maps: setup layout model
+	mkdir -p build/maps doc/records
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --out build/maps/fit > build/maps/fit.log 2>&1; \
+	  status=$$?; cat build/maps/fit.log; test $$status = 0
+	$(PYTHON) -m aboardmix.maps build/maps/fit/spec/model build/maps/work doc/records/maps.csv doc/plots \
+	  $$(git rev-parse --short HEAD) $(if $(VALUES),$(VALUES) "$(VALUES_RUN)")
+
+# model (the product of the loaded blocks) against the transistor chain, RF 1 and 8 GHz
+block-product: setup layout model
+	mkdir -p build doc/records
+	signoff sim $(CONFIG) model --corner tt --at frf=1e9,8e9 --out build/block_product \
+	  > build/block_product.log 2>&1; echo "exit status $$?" >> build/block_product.log
+	$(call RECORD,build/block_product.log)
+
+.PHONY: block-currents
+
+block-currents: setup layout
+	mkdir -p build doc/records
+	signoff sim bench/records/block_currents.toml block_currents --corner tt,slow_cold,fast_hot \
+	  --out build/block_currents > build/block_currents.log 2>&1; echo "exit status $$?" >> build/block_currents.log
+	$(call RECORD,build/block_currents.log)
+
+# ------------------------------------------------------------------------------
 # Overdrive sweep of the headroom bench, written to doc/records/overdrive.csv
 # ------------------------------------------------------------------------------
 OVERDRIVE_RUN := signoff sim $(CONFIG) headroom --corner slow_cold,fast_hot --at frf=1e9,8e9 --at prf=-18,-10,0,5

@@ -27,7 +27,8 @@ from . import model_fit as fit
 from .netlist import resistors_between
 from .noise import dsb_noise_figure_db, source_psd
 from .rawfile import last_plot, read
-from .spectrum import available_emf, conversion_gain_db, dbm, tone_amplitudes
+from .sparams import worst_s11_db
+from .spectrum import available_emf, conversion_gain_db, dbm, isolation_db, tone_amplitudes
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "aboard_mixer.osdi"
@@ -39,6 +40,7 @@ LIMIT_LEVELS = (-16.0, -6.0)      # dBm, RF compression of the held path
 HOLD = 12e-3                      # A into the lo_balun input, quad fully held
 HOLD_STEPS = ("0.25m 0.5m 0.75m 1m 1.25m 1.5m 2m 2.5m 3m 4m 6m 12m")
 RF_SWEEP = "ac lin 20 0.5e9 10e9"
+LO_BAND = (0.8e9, 7.8e9)          # LO of RF 1 to 8 GHz
 LO_SWEEP = "ac lin 20 0.3e9 9.8e9"
 
 
@@ -157,13 +159,16 @@ def transient_body(name, frf, rf_on, lo_on, hold):
     return "\n".join(lines)
 
 
-def model_deck(frf, parameters, body, prf=PRF, plo=PLO, rf_ac=0, lo_ac=0):
+def model_deck(frf, parameters, body, prf=PRF, plo=PLO, rf_ac=0, lo_ac=0, sources=None):
+    """Deck of the model between the bench's ports; `sources` replaces them."""
     card = " ".join(f"{name}={value:.8g}" for name, value in sorted(parameters.items()))
     return "\n".join([
         "aboard-mixer model",
         f".param frf={frf:.6g} fif={FIF:.6g} flo={{frf - fif}} vdd=0",
-        ports(prf, plo, rf_ac, lo_ac) + "Nmix    rf lo if 0 mixer",
+        (sources or ports(prf, plo, rf_ac, lo_ac)) + "Nmix    rf lo if 0 mixer",
         f".model mixer aboard_mixer {card}",
+        "* tight tolerances, so third-order products 60 dB down stay above the numerical floor",
+        ".option reltol=1e-6 vntol=1e-10 abstol=1e-15",
         ".control",
         f"pre_osdi {OSDI}",
         "set num_threads=1",
@@ -296,6 +301,7 @@ def characterise(folder, netlist, frf):
     lo_port = node(lo, "lo")
     lo_current = (node(lo, "los") - lo_port) / LOAD
     parameters["r_lo_in"], parameters["c_lo_in"] = fit.parallel_rc(lo_frequency, lo_port / lo_current)
+    lo_s11 = worst_s11_db(lo_frequency, lo_port, lo_current, LO_BAND[0], LO_BAND[1])
     lo_fit, lo_worst = fit.lo_path(lo_frequency, differential(lo, "xdut.lo_p", "xdut.lo_n") / lo_port)
     parameters.update(lo_fit)
     notes.append(f"LO path fit, worst error {lo_worst:.3f} dB over {lo_frequency.size} points")
@@ -348,6 +354,13 @@ def characterise(folder, netlist, frf):
     parameters["en_rf"] = math.sqrt(rf_device) / emf_to_output * port_over_emf
     parameters["in_if"] = math.sqrt(if_device) / abs(z_out_loaded)
 
+    z_out = 1 / (1 / z_out_loaded - 1 / LOAD)
+    ports_figures = {
+        "lo_s11_max_db": lo_s11,
+        "if_s22_db": 20 * math.log10(abs((z_out - LOAD) / (z_out + LOAD))),
+        "lo_rf_isolation_db": isolation_db(fundamentals(drive_run, ["rf"], flo, 4e-9)[0], PLO, LOAD),
+        "lo_if_nominal_db": isolation_db(leak, PLO, LOAD),
+    }
     blocks = {
         "rf_front_gain_db": 20 * math.log10(abs(complex(
             (node(rf, "xdut.rf_p") - node(rf, "xdut.rf_n"))[np.argmin(abs(frequency - frf))]
@@ -358,7 +371,7 @@ def characterise(folder, netlist, frf):
         "port_over_emf": port_over_emf,
         "held_supply_ma": supply * 1e3,
     }
-    return parameters, blocks, notes
+    return parameters, blocks, ports_figures, notes
 
 
 # ------------------------------------------------------------------------------
@@ -426,13 +439,16 @@ def main():
             simulate(folder, name, chain_deck("model bench RF limit", header, netlist, frf,
                                               transient_body(name, frf, True, False, True),
                                               prf=level, extra=HOLD_SOURCE))
-        parameters, blocks, notes = characterise(folder, netlist, frf)
+        parameters, blocks, ports_figures, notes = characterise(folder, netlist, frf)
 
         # model and transistors at the comparison frequency
         model_db = model_gain(folder, frf, parameters)
         simulate(folder, "chain", chain_deck("model bench transistor chain", header, netlist, frf,
                                              transient_body("chain", frf, True, True, False)))
         chain_db = conversion_gain_of(folder / "chain.raw", frf)
+        chain = last_plot(folder / "chain.raw", "tran")
+        (rf_leak,) = tone_amplitudes(chain["time"].real, node(chain, "if").real, [frf], 10e-9)
+        ports_figures["rf_if_isolation_db"] = isolation_db(rf_leak, PRF, LOAD)
 
         (folder / "model_parameters.json").write_text(json.dumps(
             {"corner": corner, "frf": frf, "parameters": parameters, "blocks": blocks}, indent=2) + "\n")
@@ -451,6 +467,15 @@ def main():
         print(f"iip3_dbm = {iip3:.4g}   (dBm, model, RF path third-order term)")
         print(f"nf_dsb_db = {model_noise_figure(parameters, model_db, blocks['port_over_emf']):.4g}"
               "   (dB, model's noise sources, DSB estimate)")
+        about = {
+            "lo_s11_max_db": "dB, LO port, LO 0.8 to 7.8 GHz, .ac with the quad at balance",
+            "if_s22_db": "dB, IF port at 200 MHz, .ac",
+            "lo_rf_isolation_db": f"dB, LO {(frf - FIF) / 1e9:g} GHz at -5 dBm to the RF source, no mismatch",
+            "lo_if_nominal_db": f"dB, LO {(frf - FIF) / 1e9:g} GHz to the IF load, no mismatch",
+            "rf_if_isolation_db": f"dB, RF {frf / 1e9:g} GHz at -30 dBm to the IF load, LO running",
+        }
+        for name, value in ports_figures.items():
+            print(f"{name} = {value:.4g}   ({about[name]})")
         print(f"transistor_gain_db = {chain_db:.5g}   (dB, transistor chain transient)")
         print(f"gain_db = {model_db:.5g}   (dB, model transient)")
         print(f"gain_error_db = {fit.gain_error_db(model_db, chain_db):.4g}   (dB, magnitude)")

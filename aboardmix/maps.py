@@ -1,0 +1,225 @@
+# ==============================================================================
+# maps.py   full-band gain and IIP3 maps of the model
+# ==============================================================================
+"""Conversion gain and IIP3 of the model from RF 0.5 to 10 GHz at each corner.
+
+Usage: python3 -m aboardmix.maps FITS WORK CSV PLOTS COMMIT [VALUES RUN]
+
+FITS holds one folder a corner with the model_parameters.json that the model
+bench wrote there. The model runs in WORK, the table goes to CSV and the two
+maps to PLOTS. VALUES, a signoff values.csv, adds the transistors' gain rows
+to the gain map, and RUN names the run that wrote it.
+"""
+
+import csv
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasurementError
+from .model_bench import FIF, PLO, model_deck, model_gain, node, simulate
+from .rawfile import last_plot
+from .spectrum import available_emf, dbm, tone_amplitudes
+
+FREQUENCIES = np.arange(1, 21) * 0.5e9
+SPACING = 100e6
+LEVELS = (-36.0, -30.0)          # dBm a tone
+SLOPE_LIMITS = (2.7, 3.3)
+CORNERS = ("tt", "slow_cold", "fast_hot")
+
+
+# ------------------------------------------------------------------------------
+# Third-order intercept
+# ------------------------------------------------------------------------------
+
+def intercept_dbm(tone_dbm, fundamental_dbm, third_dbm):
+    """IIP3 from two levels, with the slopes of the fundamental and third-order outputs.
+
+    Each argument holds one value a level, in dBm. The intercept is taken at
+    the lower level, where higher orders matter least.
+    """
+    points = sorted(zip(tone_dbm, fundamental_dbm, third_dbm))
+    if len(points) != 2:
+        raise MeasurementError(f"{len(points)} levels given for an intercept from two")
+    for point in points:
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in point):
+            raise MeasurementError(f"a level holds a value that is not a finite number: {point}")
+    (low, fund_low, third_low), (high, fund_high, third_high) = points
+    step = high - low
+    if step < 3:
+        raise MeasurementError(f"levels {step:.2f} dB apart are too close for a slope")
+    intercept = low + (fund_low - third_low) / 2
+    return intercept, (third_high - third_low) / step, (fund_high - fund_low) / step
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+
+def two_tone_sources(tone_dbm):
+    emf, lo_emf = available_emf(tone_dbm), available_emf(PLO)
+    return f"""Vcc     vcc  0    0
+Vrf     rfs  rfs2 dc 0 sin(0 {emf:.6g} {{frf}})
+Vrf2    rfs2 0    dc 0 sin(0 {emf:.6g} {{frf + {SPACING:g}}})
+Rrf     rfs  rf   50 noisy=0
+Vlo     los  0    dc 0 sin(0 {lo_emf:.6g} {{flo}})
+Rlo     los  lo   50 noisy=0
+Rif     if   0    50 noisy=0
+"""
+
+
+def two_tone(folder, parameters, frf, tone_dbm):
+    """Tone power in, and the larger fundamental and third-order IF outputs, dBm."""
+    name = f"two_tone_{frf / 1e9:g}g_{tone_dbm:+.0f}"
+    simulate(folder, name, model_deck(frf, parameters, f"tran 1p 30n 0 2p\nwrite {name}.raw v(if) v(rfs2)",
+                                      sources=two_tone_sources(tone_dbm)))
+    plot = last_plot(folder / f"{name}.raw", "tran")
+    time = plot["time"].real
+    window = 2 / SPACING
+    (second_emf,) = tone_amplitudes(time, node(plot, "rfs2").real, [frf + SPACING], window)
+    wanted = [FIF, FIF + SPACING, FIF - SPACING, FIF + 2 * SPACING]
+    fund_a, fund_b, third_a, third_b = tone_amplitudes(time, node(plot, "if").real, wanted, window)
+    return (dbm(second_emf / 2, 50.0), dbm(min(fund_a, fund_b), 50.0), dbm(max(third_a, third_b), 50.0))
+
+
+def corner_map(fit_folder, work):
+    data = json.loads((fit_folder / "model_parameters.json").read_text())
+    parameters = data["parameters"]
+    work.mkdir(parents=True, exist_ok=True)
+    rows = []
+    for frf in FREQUENCIES:
+        gain = model_gain(work, frf, parameters, name=f"gain_{frf / 1e9:g}g")
+        levels = [two_tone(work, parameters, frf, level) for level in LEVELS]
+        intercept, slope, fund_slope = intercept_dbm(*zip(*levels))
+        rows.append({"frf_hz": float(frf), "gain_db": gain, "iip3_dbm": intercept,
+                     "im3_slope": slope, "fundamental_slope": fund_slope})
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Transistor rows for comparison
+# ------------------------------------------------------------------------------
+
+def transistor_gains(values):
+    """{corner: [(frf, gain)]} from the conversion_gain lines of a signoff values.csv."""
+    found = {}
+    with open(values, newline="") as handle:
+        for line in csv.DictReader(handle):
+            if line.get("row") != "conversion_gain":
+                continue
+            where = line["where"].split()
+            frf = [float(item.split("=", 1)[1]) for item in where if item.startswith("frf=")]
+            if not frf:
+                raise MeasurementError(f"a conversion_gain line has no frf: {line['where']!r}")
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise MeasurementError(f"conversion_gain at {line['where']} is {line['value']!r}") from None
+            found.setdefault(where[0], []).append((frf[0], value))
+    if not found:
+        raise MeasurementError(f"{values} holds no conversion_gain line")
+    return {corner: sorted(points) for corner, points in found.items()}
+
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+
+def within_slope(row):
+    return SLOPE_LIMITS[0] <= row["im3_slope"] <= SLOPE_LIMITS[1]
+
+
+def plot_maps(table, plots, commit, transistors=None, transistor_run=""):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    colours = {"tt": "#1f77b4", "slow_cold": "#2ca02c", "fast_hot": "#d62728"}
+    caption = f"Model fitted at each corner by the model bench (extracted rf_balun, gilbert_core), make maps at {commit}"
+    outputs = []
+    for key, label, name in (("gain_db", "conversion gain (dB)", "model_gain_map.png"),
+                             ("iip3_dbm", "IIP3 (dBm a tone)", "model_iip3_map.png")):
+        figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
+        for corner, rows in table.items():
+            # At RF 0.5 GHz the third LO harmonic mixes onto the IM3 bins, so the
+            # intercept map starts at 1 GHz.
+            shown = [row for row in rows if key == "gain_db" or row["frf_hz"] >= 1e9]
+            axes.plot([row["frf_hz"] / 1e9 for row in shown], [row[key] for row in shown],
+                      color=colours.get(corner), label=f"{corner} (model)")
+            if key == "iip3_dbm":
+                off = [row for row in shown if not within_slope(row)]
+                axes.plot([row["frf_hz"] / 1e9 for row in off], [row[key] for row in off], "o",
+                          markerfacecolor="none", color=colours.get(corner), markersize=4,
+                          label=f"{corner}, IM3 slope off 3:1" if off else None)
+            if key == "gain_db" and transistors and corner in transistors:
+                points = transistors[corner]
+                axes.plot([f / 1e9 for f, _ in points], [g for _, g in points], "o",
+                          color=colours.get(corner), label=f"{corner} (transistors)")
+        if key == "gain_db":
+            axes.axhline(3.0, color="black", linestyle="--", linewidth=0.8, label="3 dB limit")
+            axes.axvspan(1, 8, color="#eeeeee", zorder=0)
+        axes.set_xlabel("RF frequency (GHz)")
+        axes.set_ylabel(label)
+        axes.set_xlim(0, 10.2)
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=6, ncol=2)
+        text = caption
+        if key == "gain_db" and transistors:
+            text += f"\nTransistors (dots): extracted rf_balun and gilbert_core, {transistor_run}"
+        figure.text(0.01, 0.01, text, fontsize=5.5)
+        figure.tight_layout(rect=(0, 0.06, 1, 1))
+        path = Path(plots) / name
+        figure.savefig(path)
+        plt.close(figure)
+        outputs.append(path)
+    return outputs
+
+
+def main(argv):
+    if len(argv) not in (6, 8):
+        print(__doc__, file=sys.stderr)
+        return 2
+    fits, work, table_path, plots, commit = (Path(item) for item in argv[1:6])
+    try:
+        table = {}
+        for corner in CORNERS:
+            folder = fits / corner
+            if not (folder / "model_parameters.json").is_file():
+                raise MeasurementError(f"no fitted model at {corner}: {folder / 'model_parameters.json'} is missing")
+            table[corner] = corner_map(folder, work / corner)
+        transistors = transistor_gains(argv[6]) if len(argv) == 8 else None
+        transistor_run = argv[7] if len(argv) == 8 else ""
+
+        table_path.parent.mkdir(parents=True, exist_ok=True)
+        with open(table_path, "w", newline="") as handle:
+            handle.write(f"# Made by 'make maps' at commit {commit}: the model with the parameters that the model\n"
+                         "# bench fitted at each corner (rf_balun and gilbert_core extracted), LO -5 dBm, IF 200 MHz.\n"
+                         f"# Gain from a -30 dBm tone; IIP3 from two tones {SPACING / 1e6:g} MHz apart at "
+                         f"{LEVELS[0]:g} and {LEVELS[1]:g} dBm a tone.\n")
+            writer = csv.writer(handle)
+            writer.writerow(["corner", "frf_hz", "gain_db", "iip3_dbm", "im3_slope", "fundamental_slope", "slope"])
+            for corner, rows in table.items():
+                for row in rows:
+                    within = within_slope(row)
+                    writer.writerow([corner, f"{row['frf_hz']:.4g}", f"{row['gain_db']:.3f}", f"{row['iip3_dbm']:.2f}",
+                                     f"{row['im3_slope']:.3f}", f"{row['fundamental_slope']:.3f}",
+                                     "3:1" if within else "off 3:1"])
+        for path in plot_maps(table, plots, commit, transistors, transistor_run):
+            print(f"wrote {path}")
+        for corner, rows in table.items():
+            gains = [row["gain_db"] for row in rows if 1e9 <= row["frf_hz"] <= 8e9]
+            print(f"{corner}: model gain {min(gains):.2f} to {max(gains):.2f} dB over 1 to 8 GHz; IIP3 "
+                  + ", ".join(f"{row['iip3_dbm']:.1f}" for row in rows if row["frf_hz"] in (1e9, 5e9, 8e9))
+                  + " dBm at 1, 5, 8 GHz")
+    except (MeasurementError, OSError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
