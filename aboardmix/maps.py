@@ -179,6 +179,21 @@ def plot_maps(table, plots, commit, transistors=None, transistor_run=""):
     return outputs
 
 
+def write_parameters(fits, path, commit):
+    """The fitted parameters of every corner, one column a corner."""
+    from .model_bench import UNITS
+
+    fitted = {corner: json.loads((fits / corner / "model_parameters.json").read_text())["parameters"]
+              for corner in CORNERS}
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# Made by 'make maps' at commit {commit}: model parameters as the model bench fitted them\n"
+                     "# at each corner, rf_balun and gilbert_core extracted.\n")
+        writer = csv.writer(handle)
+        writer.writerow(["parameter", "unit", *CORNERS])
+        for name, (unit, scale) in UNITS.items():
+            writer.writerow([name, unit, *(f"{fitted[corner][name] * scale:.4g}" for corner in CORNERS)])
+
+
 def main(argv):
     if len(argv) not in (6, 8):
         print(__doc__, file=sys.stderr)
@@ -208,6 +223,7 @@ def main(argv):
                     writer.writerow([corner, f"{row['frf_hz']:.4g}", f"{row['gain_db']:.3f}", f"{row['iip3_dbm']:.2f}",
                                      f"{row['im3_slope']:.3f}", f"{row['fundamental_slope']:.3f}",
                                      "3:1" if within else "off 3:1"])
+        write_parameters(fits, table_path.with_name("model_parameters.csv"), commit)
         for path in plot_maps(table, plots, commit, transistors, transistor_run):
             print(f"wrote {path}")
         for corner, rows in table.items():
