@@ -166,23 +166,31 @@ the README.
      - serious
      - Each block characterised between its real neighbours with the bias
        cell at its corner.
-     - model bench, not built yet (signoff/pending: model,
-       model_agreement).
+     - model bench (``[[bench]] model``) at every corner in CI, row
+       model_agreement: 0.09, 0.05 and 0.19 dB at tt, slow_cold and
+       fast_hot in the run of ``make maps`` at commit 542d121; ``make
+       block-product`` at RF 1 and 8 GHz, tt (doc/records/block-product.md).
    * - R20
      - A circuit fault aimed at model_agreement escapes, because the model
        refits from the faulty block.
      - serious
      - The model fault is caught by a row on a figure that the model prints.
-     - [[fault]] entry of the model, not built yet (signoff/pending:
-       fault_model).
+     - [[fault]] entry tests/faults/if_series_long.patch (the if_balun
+       series resistor at ten times its length), which must fail the row
+       model_gain (the model's own conversion gain at RF 5 GHz, at least
+       3 dB). Run by hand on a copy at tt, the model read -3.20 dB against
+       -3.27 dB on the transistors, so model_agreement (0.08 dB) stayed met
+       while model_gain failed.
    * - R21
      - CI could exceed 30 minutes after extraction.
      - serious
      - One extracted transient timed first: the conversion bench at tt took
        43 s with both drawn blocks extracted against 22 s on the schematic,
        alone on the machine. Start-up mismatch, crossings and overdrive
-       stay outside CI, and the model bench is to keep four transients a
-       corner.
+       stay outside CI. The model bench takes four transients a corner
+       (the LO drive, two held RF levels and the chain) and its .ac,
+       .noise and operating points, about 2 minutes a corner with the
+       core extracted.
      - README's table of bench wall times (`python3 -m aboardmix.walltime`)
        and CI's total.
    * - R22

@@ -271,3 +271,41 @@ It is kept with its cause and the fix that was made.
    plate on each of bp and bn and 11 fF on rfp and rfn, which the cap_cmim
    model leaves out. The RF differential at the core input falls from 55.0 to
    52.6 mV at tt. It is accepted, because every row keeps its margin.
+
+7 Model
+-------
+
+7.1 Quad steering far softer than a bipolar pair
+   A steering of tanh(v / 2V_T) with 52 mV put the model's conversion gain
+   0.4 dB above the transistors at tt. The held gain against quad drive
+   (12 hold currents) is nearly linear to 80 mV and full only near 200 mV,
+   which fits tanh(z + c z^3) with v_switch = 129 mV and c = 0.54. Fix: the
+   steering is fitted from that sweep, and the model then reads 0.09 dB
+   from the transistors at tt.
+
+7.2 LO path fit off by 0.6 dB
+   One pole could not follow the LO path, whose gain falls below 0.8 GHz
+   through the lo_match DC block. Fix: a high-pass beside the pole, which
+   leaves 0.02 dB.
+
+7.3 IM3 slopes of 2.4 to 4.2 on the model
+   The two-tone runs of the model at the default tolerances put the
+   third-order products, 60 dB under the fundamentals, on the numerical
+   floor. Fix: reltol = 1e-6 and tight voltage and current tolerances in the
+   model's decks, which give slopes of 3.0 to 3.1 at tt and fast_hot.
+
+7.4 No third-order region at slow_cold
+   The fit gives rf_cubic = 0.37 at slow_cold, just above the 1/3 at which
+   the third-order term of tanh(u + c u^3) vanishes, so the IM3 slope is
+   about 2.2 at -36 and -30 dBm a tone and 3.8 at -30 and -24 dBm. It is
+   left as it is, because it follows the two compression points of the held
+   RF path (0.13 dB and 4.96 dB), and the map marks those intercepts.
+
+7.5 Planted model slips that could not serve
+   A Gilbert load drawn at a tenth of its length (0.45 um) is below the rppd
+   PCell's 0.5 um minimum, so the layout script would not draw the slip as
+   typed. A lo_balun load ten times too wide takes the quad drive down to
+   about 30 mV, so the quad could no longer be held for the .ac runs and
+   the fit would have measured the hold instead of the slip. Fix: the
+   if_balun series resistor at ten times its length, which leaves the blocks
+   before it untouched.

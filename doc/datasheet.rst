@@ -1,0 +1,533 @@
+..
+   ==============================================================================
+   datasheet.rst   aboard-mixer datasheet
+   ==============================================================================
+
+aboard-mixer datasheet
+======================
+
+1 Description
+-------------
+
+aboard-mixer is a down-conversion mixer for RF inputs from 1 to 8 GHz on the
+IHP SG13G2 SiGe BiCMOS process. Its RF and LO ports are single-ended 50 ohm
+inputs, and its IF port is a single-ended 50 ohm output at 200 MHz with the
+LO on the low side (f_LO = f_RF - 200 MHz, -5 dBm). Active baluns take the
+place of passive ones at all three ports, so the whole path from the RF pad
+to the IF pad sits on one die. The RF balun is an emitter-degenerated
+differential pair driven on one base, the LO balun has the same topology, the
+mixer is a double-balanced Gilbert cell with a degenerated RF pair and
+cascoded sinks, and the IF balun is a push-pull of a common-collector and a
+common-emitter stage with a series resistor to 50 ohm. A resistor-referenced
+bias cell with start-up and one regulation loop sets every tail current and
+base level. The supply is 3.0 to 3.6 V.
+
+The IP has no logic. Its bias, switching and conversion are analog, so no
+logic testbench, synthesis flow or logic fault applies.
+
+::
+
+    RF pad ─ rf_match ─ rf_balun ══ AC ══╗
+                                         gilbert_core ══ if_balun ─ IF pad
+    LO pad ─ lo_match ─ lo_balun ══ DC ══╝
+                   bias ─ tail gates and VCC-referenced base levels to every block
+
+2 Pins
+------
+
+The top cell ``aboard_mixer`` has the five pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 60
+
+   * - Pin
+     - Type
+     - Function
+   * - rf
+     - input
+     - RF input, 50 ohm, DC-blocked on chip
+   * - lo
+     - input
+     - LO input, 50 ohm, DC-blocked on chip
+   * - if
+     - output
+     - IF output, 50 ohm, DC-blocked on chip
+   * - vcc
+     - supply
+     - 3.0 to 3.6 V
+   * - vss
+     - ground
+     - ground and substrate
+
+3 Absolute maximum ratings
+--------------------------
+
+Stresses beyond the values below may damage the device. Each value is the
+edge of what was simulated, and no margin beyond it was characterised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Parameter
+     - Rating
+     - Basis
+   * - Supply voltage
+     - 3.6 V
+     - Highest supply of the corners and crossings. The largest VCE of any
+       HBT there is 1.34 V against the kit's BVCEO of 1.6 V.
+   * - RF input power
+     - +5 dBm
+     - Highest level of the overdrive sweep (``make overdrive``), where the
+       largest VCE reaches 1.56 V at slow_cold, RF 8 GHz.
+   * - LO input power
+     - -5 dBm
+     - Only the nominal LO level was simulated.
+   * - Junction temperature
+     - -40 to 85 C
+     - Temperature range of the corners.
+
+The pads carry no ESD protection in this IP, so ESD ratings are not given.
+
+4 Operating conditions
+----------------------
+
+The electrical characteristics hold under the conditions in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage, VCC
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - RF frequency
+     - 1
+     -
+     - 8
+     - GHz
+   * - LO power, f_LO = f_RF - 200 MHz
+     -
+     - -5
+     -
+     - dBm
+   * - IF frequency
+     -
+     - 200
+     -
+     - MHz
+   * - Source and load impedance
+     -
+     - 50
+     -
+     - ohm
+
+5 Electrical characteristics
+----------------------------
+
+The table gives every row of the specification and the other figures that a
+user needs. Min and max are taken over the three corners (tt: tt, 3.3 V,
+27 C; slow_cold: ss, 3.0 V, -40 C, worst-case passives and HBTs; fast_hot:
+ff, 3.6 V, 85 C, best-case passives and HBTs), and typ is the tt figure. A
+figure marked at tt was run there alone. In the source column, *extracted*
+means that the rf_balun and the gilbert_core are simulated from their
+extracted layouts (C only) and the other blocks from their schematics, with
+pad and wire estimates. The runs are named in section 5.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 8 8 8 7 10 11 8
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+     - Run
+   * - Conversion gain
+     - RF 1, 3, 5 and 8 GHz, RF -30 dBm
+     - 6.12
+     - 7.66
+     - 8.92
+     - dB
+     - >= 3
+     - extracted
+     - A
+   * - Conversion gain
+     - RF 5 GHz
+     - 6.80
+     - 7.66
+     - 8.77
+     - dB
+     - >= 3
+     - extracted
+     - A
+   * - Conversion gain
+     - RF 10 GHz
+     - 5.58
+     - 6.39
+     - 7.74
+     - dB
+     - >= 0 (stretch)
+     - extracted
+     - A
+   * - Conversion gain, model
+     - RF 1 to 8 GHz
+     - 6.47
+     - 7.75
+     - 8.81
+     - dB
+     -
+     - model
+     - C
+   * - Model gain error
+     - RF 5 GHz, model less transistors, magnitude
+     -
+     - 0.09
+     - 0.19
+     - dB
+     - <= 1
+     - model and extracted
+     - C
+   * - DSB noise figure, estimate
+     - RF 5 GHz, quad held switched
+     - 8.37
+     - 9.28
+     - 9.96
+     - dB
+     - <= 15, <= 12 at tt (stretch)
+     - extracted
+     - A
+   * - RF-port S11
+     - 1 to 8 GHz, largest
+     - -13.19
+     - -11.98
+     - -10.92
+     - dB
+     - <= -8
+     - extracted
+     - A
+   * - LO-port S11
+     - LO 0.8 to 7.8 GHz, largest, small-signal, quad at balance
+     - -12.29
+     - -11.35
+     - -10.50
+     - dB
+     -
+     - extracted
+     - C
+   * - IF-port S22
+     - 200 MHz
+     - -15.34
+     - -14.47
+     - -13.02
+     - dB
+     -
+     - extracted
+     - C
+   * - Input 1 dB compression
+     - RF 5 GHz, tt
+     -
+     - -11.4
+     -
+     - dBm
+     - >= -18
+     - extracted
+     - A
+   * - Input IP3, transistors
+     - two tones 100 MHz apart, tt
+     -
+     - see 5.2
+     -
+     - dBm
+     -
+     - extracted
+     - D
+   * - Input IP3, model
+     - RF 1 to 8 GHz, two tones 100 MHz apart
+     - -0.8
+     - -0.4
+     - 3.8
+     - dBm
+     -
+     - model
+     - C
+   * - LO-to-IF isolation
+     - LO 5 GHz, 30 fixed-seed mismatch samples, tt, untrimmed
+     - 47.9
+     - 58.6 (median)
+     - 70.0
+     - dB
+     - >= 30 (worst sample)
+     - extracted
+     - A
+   * - LO-to-IF isolation, no mismatch
+     - LO 4.8 GHz
+     - 64.8
+     - 66.5
+     - 67.2
+     - dB
+     -
+     - extracted
+     - C
+   * - LO-to-RF isolation, no mismatch
+     - LO 4.8 GHz, into the RF source
+     - 91.1
+     - 91.3
+     - 91.9
+     - dB
+     -
+     - extracted
+     - C
+   * - RF-to-IF isolation
+     - RF 5 GHz at the IF port, LO running
+     - 29.6
+     - 31.2
+     - 31.2
+     - dB
+     -
+     - extracted
+     - C
+   * - Supply current
+     - LO running, mean of a transient
+     - 23.0
+     - 24.3
+     - 26.3
+     - mA
+     - <= 36 at tt
+     - extracted
+     - A, B
+   * - Bias start-up
+     - 10 ns supply ramp, to 2 % of the final current
+     - 18.1
+     - 19.8
+     - 19.8
+     - ns
+     - <= 50
+     - extracted
+     - A
+   * - Bias start-up, slow ramps
+     - 100 ns and 1 us supply ramps
+     - 3.3
+     - 19.5
+     - 28.5
+     - ns
+     - <= 50
+     - extracted
+     - A
+   * - Largest VCE of any HBT
+     - RF -18 dBm at 1 and 8 GHz
+     - 1.20
+     - 1.26
+     - 1.34
+     - V
+     - <= 1.6
+     - extracted
+     - A
+   * - Breakdown margin
+     - 1.6 V BVCEO less the largest VCE
+     - 0.26
+     - 0.34
+     - 0.40
+     - V
+     -
+     - extracted
+     - A
+   * - Bias loop phase margin
+     - about a settled state
+     - 65.6
+     - 66.2
+     - 75.8
+     - deg
+     - >= 45
+     - extracted
+     - A
+
+For the conversion gain over 1 to 8 GHz, typ is the tt figure at 5 GHz and
+the tt figures run from 6.95 dB (8 GHz) to 8.10 dB (1 GHz). The LO-to-IF
+figures without mismatch are nominal. The isolation of the product is the
+worst of the mismatch samples, 47.9 dB, and never the nominal figure.
+
+5.1 Runs
+~~~~~~~~
+
+Every figure of section 5 comes from one of these runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - Run
+     - What was run
+   * - A
+     - ``signoff run signoff/aboard_mixer.toml`` in the clean-clone CI run of
+       commit c543246 (``.ci/run`` with an empty HOME), whose circuits are
+       those of this datasheet.
+   * - B
+     - ``make block-currents`` at commit b9248b8 (doc/records/block-currents.md).
+   * - C
+     - ``make maps`` at commit 542d121, whose model bench fit is in
+       build/maps/fit (doc/records/maps.csv and doc/records/model_parameters.csv).
+   * - D
+     - ``make iip3`` (doc/records/iip3.md).
+
+5.2 Supply current and IIP3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply current splits between the blocks as below (run B, LO running,
+mean from 10 to 20 ns of the transient).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Block
+     - tt (mA)
+     - slow_cold (mA)
+     - fast_hot (mA)
+   * - rf_balun
+     - 6.56
+     - 6.30
+     - 7.02
+   * - lo_balun
+     - 4.36
+     - 4.18
+     - 4.67
+   * - gilbert_core
+     - 3.89
+     - 3.64
+     - 4.22
+   * - if_balun
+     - 5.91
+     - 5.51
+     - 6.47
+   * - bias
+     - 3.57
+     - 3.36
+     - 3.88
+   * - Total
+     - 24.29
+     - 23.00
+     - 26.25
+
+The input IP3 of the transistors and of the model at tt is compared below.
+
+6 Typical characteristics
+-------------------------
+
+The conversion gain of the model over RF 0.5 to 10 GHz at each corner is
+drawn below with the transistors' figures at 1, 3, 5 and 8 GHz (run C for
+the model, run A for the transistors). The model is fitted at RF 5 GHz, and
+it reads up to 0.35 dB above the transistors at 8 GHz.
+
+.. image:: plots/model_gain_map.png
+
+The IIP3 map of the model (run C) is drawn from two tones 100 MHz apart at
+-36 and -30 dBm a tone. At slow_cold the fitted third-order term is small
+and expansive, so the IM3 slope there is about 2.2 instead of 3, and the
+intercept at those levels is drawn with hollow markers. At RF 0.5 GHz the
+third LO harmonic mixes onto the IM3 frequencies, so the map starts at 1 GHz.
+
+.. image:: plots/model_iip3_map.png
+
+The layouts of the drawn blocks are shown below.
+
+.. image:: plots/rf_balun_layout.png
+
+.. image:: plots/gilbert_core_layout.png
+
+7 Noise figure estimate
+-----------------------
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the noise figure is an estimate from .noise with the quad held
+switched by a DC current into the lo_balun input. The RF side (source, match,
+termination, rf_balun, Gilbert RF pair and sinks) is taken at 5 GHz at the
+core outputs and referred to the source through the held-switched gain. The
+Gilbert loads and the if_balun are taken at 200 MHz at the IF port and
+referred to the input through the conversion gain of a transient, against the
+source noise of both sidebands. The estimate leaves out the quad's switching
+noise, noise folded from the LO harmonics and the noise of the LO path, so it
+reads low.
+
+8 Behavioural model
+-------------------
+
+``model/aboard_mixer.va`` is a Verilog-A model with the ports rf, lo, ifout
+and gnd (the IF port cannot be named ``if``, a keyword of the language).
+``make model`` compiles it with OpenVAF, and CI builds it from source. It is
+written with continuous-time constructs only (ddt, tanh, white_noise). Its
+equations are the following:
+
+- The RF and LO ports are a parallel RC each.
+- The RF path is a transconductance with one high-pass and two poles, from
+  the RF port voltage to the differential current of the Gilbert RF pair.
+  The pair current limits as i_rf_max tanh(u + rf_cubic u^3), where u is the
+  linear current over i_rf_max. The tanh sets the hard limit at the tail, and
+  rf_cubic sets the third-order term apart from it.
+- The LO path has one high-pass and one pole, and the quad drive limits as
+  v_lo_max tanh(v / v_lo_max). The quad steers the pair current by
+  tanh(z + switch_cubic z^3) with z the drive over v_switch.
+- The product of the RF pair current and the steering flows into the Gilbert
+  load (r_load parallel c_load). The IF port is a Thevenin source, a_if
+  times the load voltage behind r_if_out, plus lo_if_leak times the quad
+  drive as the LO feedthrough.
+- Noise is a white voltage at the RF port (en_rf) and a white current at the
+  IF port (in_if). The parameter lo_hold holds the quad at +1 or -1 for a
+  .noise run.
+
+The model bench (``[[bench]] model``, ``python3 -m aboardmix.model_bench``)
+fits the model at its corner from the blocks simulated in place in the whole
+mixer, so each block sees its real source, its real load and the bias cell
+at the same corner. The .ac and .noise runs hold the quad switched. The
+steering is taken from the held gain at 12 hold currents, the LO drive and
+the LO feedthrough from a transient with the LO alone, and the limit of the
+RF path from two held transients at -16 and -6 dBm. A fourth transient, the
+transistor chain at RF 5 GHz, is read only for the comparison. Every fit
+runs a fixed number of steps from fixed starting points. The parameters
+fitted at each corner are in doc/records/model_parameters.csv.
+
+The model departs from the transistors where a parameter cannot follow the
+circuit:
+
+- The limit of the RF path is fitted at 5 GHz, so the rf_balun's share of
+  the compression is scaled with the RF path's response at other
+  frequencies.
+- The IF balun is linear, and its input clamp, which conducts above
+  RF -10 dBm, is not modelled.
+- The LO feedthrough is the nominal figure without mismatch and carries the
+  fundamental alone. It is never quoted as the LO-to-IF isolation.
+- The model gain runs up to 0.35 dB above the transistors at RF 8 GHz (run
+  ``make block-product``, doc/records/block-product.md).
+
+9 Verification
+--------------
+
+``signoff`` is the sign-off command, and only its last line SIGNOFF PASS is a
+sign-off. CI (``.ci/run``) installs what it needs, builds the layouts and the
+model from source, runs the pytest suite of the measurement package, and
+runs ``signoff run`` on the configurations of the rf_balun, the gilbert_core
+and the whole mixer.
+
+Three planted faults are [[fault]] entries, each a patch applied to a copy:
+a swapped LO on one quad pair in the gilbert_core layout script (caught by
+the conversion gain at tt), a miswired quad device in the same script
+(caught by LVS), and the if_balun series resistor typed at ten times its
+length (caught by the model's own conversion gain, model_gain, because the
+model refits from the faulty block and model_agreement stays met).
