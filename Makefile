@@ -95,7 +95,7 @@ RECORD      = { echo "Made by 'make $@' at commit $$(git rev-parse --short HEAD)
                 echo "their schematics; signoff's lines say 'schematic' for such a mixed run."; \
                 echo; echo '```'; cat $(1); echo '```'; } > doc/records/$@.md
 
-.PHONY: crossings startup-mismatch schematic
+.PHONY: crossings startup-mismatch schematic quad-noise
 
 crossings: setup layout
 	mkdir -p build/crossings doc/records
@@ -113,6 +113,23 @@ startup-mismatch: setup layout
 	  --out build/startup_mismatch > build/startup_mismatch.log 2>&1; \
 	  echo "exit status $$?" >> build/startup_mismatch.log
 	$(call RECORD,build/startup_mismatch.log)
+
+# The bench prints its own figures and phases to each run's command.log, which
+# the record keeps below signoff's lines. A failed run still writes the record,
+# then fails the target.
+QUAD_NOISE := build/quad_noise/spec/quad_noise
+
+quad-noise: setup layout
+	mkdir -p build doc/records
+	signoff sim bench/records/quad_noise.toml quad_noise -j 2 --corner tt,slow_cold,fast_hot \
+	  --out build/quad_noise > build/quad_noise.log 2>&1; \
+	  echo "exit status $$?" >> build/quad_noise.log
+	for corner in tt slow_cold fast_hot; do \
+	  echo; echo "quad_noise $$corner, command.log:"; \
+	  cat $(QUAD_NOISE)/$$corner/command.log 2>/dev/null || echo "no command.log"; \
+	done >> build/quad_noise.log
+	$(call RECORD,build/quad_noise.log)
+	grep -qx "exit status 0" build/quad_noise.log
 
 # every bench on the schematics, for the schematic columns of the results
 schematic: setup
