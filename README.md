@@ -116,6 +116,17 @@ signoff's own lines, failures too.
 | `make crossings` | conversion at 5 GHz, s11, noise, current, startup, headroom and bias_loop at ss 3.6 V -40 C, ff 3.0 V 85 C, ss 3.0 V 85 C, and ss and ff with res, cap and hbt at the opposite extremes | Every row held at every crossing. Worst figures: gain at 5 GHz 5.23 dB (ss 3.0 V 85 C), NF 10.85 dB, S11 -10.92 dB, supply current 27.6 mA, start-up 30.8 ns, largest VCE 1.343 V, largest forward VBC 0.287 V at a peak and smallest VCB 7 mV at DC (ss with fast passives at -40 C), phase margin 56.6 deg |
 | `make overdrive` | headroom bench at RF -18, -10, 0 and +5 dBm, RF 1 and 8 GHz, slow_cold and fast_hot | Every VCE at or below 1.562 V up to +5 dBm (the quad at slow_cold, RF 8 GHz), with the forward VBC of the rf_balun reaching 0.90 V at +5 dBm |
 | `make startup-mismatch` | startup bench (10 ns ramp), 30 fixed-seed mismatch samples at tt and slow_cold | Every sample starts: 18.8 to 21.2 ns at tt and 16.4 to 31.2 ns at slow_cold after the end of the ramp |
+| `make quad-noise` | .noise at the IF with the quad held at 32 phases of one LO cycle (LO -5 dBm at 4.8 GHz, RF 5 GHz), tt, slow_cold and fast_hot | The quad's switching noise adds a noise factor of 1.51, 0.95 and 2.16, so the NF estimate goes from 9.28 to 10.00 dB at tt, 8.37 to 8.94 dB at slow_cold and 9.96 to 10.82 dB at fast_hot |
+
+The quad-noise bench (`aboardmix/quad_noise.py`) takes the quad's base
+waveform from a transient, holds the quad at each phase with the DC current
+that the noise bench uses, and averages the IF noise of the quad and the LO
+path over the cycle. Its excess over the fully held quad is referred to the
+input through the conversion gain, as the noise bench refers the IF-side
+noise. The result is still an estimate. It leaves out the folding of RF-side
+noise from the LO harmonics and the correlation of cyclostationary noise, and
+it takes every phase as settled. The LO path through the quad is included and
+adds less than 1e-4 to the noise factor.
 
 The absolute maximum RF input is +5 dBm, the highest level swept, where the largest VCE is 1.56 V against the 1.6 V BVCEO of npn13G2. Above compression the base-collector junctions of the rf_balun and the quad are forward biased by up to 0.9 V, which saturates them while their VCE stays inside the limit.
 
