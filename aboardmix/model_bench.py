@@ -25,7 +25,7 @@ import numpy as np
 from . import MeasurementError
 from . import model_fit as fit
 from .netlist import resistors_between
-from .noise import dsb_noise_figure_db, source_psd
+from .noise import device_totals, dsb_noise_figure_db, group_power
 from .rawfile import last_plot, read
 from .sparams import worst_s11_db
 from .spectrum import available_emf, conversion_gain_db, dbm, isolation_db, tone_amplitudes
@@ -225,23 +225,6 @@ def fundamentals(plot, names, frequency, span):
     return values
 
 
-def noise_contributions(plot, prefixes):
-    total = 0.0
-    for prefix in prefixes:
-        found = 0
-        for name in plot.names():
-            if not name.startswith("onoise_") or name == "onoise_spectrum":
-                continue
-            device = name[len("onoise_"):]
-            path = device.split(".", 1)[1] if "." in device else device
-            if path.startswith(prefix) and "_" not in path.rsplit(".", 1)[-1]:
-                total += float(np.real(plot[name][0])) ** 2
-                found += 1
-        if found == 0:
-            raise MeasurementError(f"no noise contribution lies under {prefix}")
-    return total
-
-
 # ------------------------------------------------------------------------------
 # Fit
 # ------------------------------------------------------------------------------
@@ -345,8 +328,8 @@ def characterise(folder, netlist, frf):
     load_and_output = ("xdut.xif_balun.", *loads)
     noise_rf = last_plot(folder / "noise_rf.raw", "noise")
     noise_if = last_plot(folder / "noise_if.raw", "noise")
-    rf_device = float(np.real(noise_rf["onoise_spectrum"][0])) ** 2 - noise_contributions(noise_rf, load_and_output)
-    if_device = noise_contributions(noise_if, load_and_output)
+    rf_device = float(np.real(noise_rf["onoise_spectrum"][0])) ** 2 - group_power(device_totals(noise_rf), load_and_output)
+    if_device = group_power(device_totals(noise_if), load_and_output)
     emf_to_output = abs(complex(differential(point)[0]) / complex(node(point, "rfs")[0]))
     port_over_emf = abs(complex(node(point, "rf")[0]) / complex(node(point, "rfs")[0]))
     if rf_device <= 0 or if_device <= 0:

@@ -14,10 +14,13 @@ from LO harmonics, are left out, so the estimate reads low.
 
 import math
 
+import numpy as np
+
 from . import MeasurementError
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
+SUM_TOLERANCE = 0.01       # device totals against the output spectrum
 
 
 def source_psd(resistance=50.0):
@@ -51,3 +54,57 @@ def dsb_noise_factor(rf_device_psd, rf_gain_squared, if_device_psd, conversion_g
 
 def dsb_noise_figure_db(*args, **kwargs):
     return 10 * math.log10(dsb_noise_factor(*args, **kwargs))
+
+
+# ------------------------------------------------------------------------------
+# Noise contributions
+# ------------------------------------------------------------------------------
+
+def device_totals(plot):
+    """Output noise power of each device (V^2/Hz) by its path, generators left out.
+
+    A generator is named after its device with a suffix (qnpn13g2_ic), and a
+    device name may hold underscores of its own (nsg13_lv_nmos), so a name is a
+    generator only where a shorter listed name precedes its underscore.
+    """
+    if "onoise_spectrum" not in plot:
+        raise MeasurementError(f"plot {plot.name!r} holds no onoise_spectrum")
+    powers = {}
+    for name in plot.names():
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        device = name[len("onoise_"):]
+        path = device.split(".", 1)[1] if "." in device else device
+        values = np.asarray(plot[name])
+        if values.size != 1 or not np.isfinite(values[0]):
+            raise MeasurementError(f"noise vector {name} is not one finite value")
+        powers[path] = float(np.real(values[0])) ** 2
+    if not powers:
+        raise MeasurementError(f"plot {plot.name!r} holds no device contributions")
+
+    totals = {}
+    for path, power in powers.items():
+        parent, _, last = path.rpartition(".")
+        pieces = last.split("_")
+        stems = ("_".join(pieces[:cut]) for cut in range(1, len(pieces)))
+        if not any((f"{parent}.{stem}" if parent else stem) in powers for stem in stems):
+            totals[path] = power
+
+    spectrum = float(np.real(np.asarray(plot["onoise_spectrum"])[0])) ** 2
+    if not math.isfinite(spectrum) or spectrum <= 0:
+        raise MeasurementError("the output noise spectrum is not a positive number")
+    if abs(sum(totals.values()) - spectrum) > SUM_TOLERANCE * spectrum:
+        raise MeasurementError(f"the device totals add up to {sum(totals.values()):.4g} V^2/Hz, "
+                               f"not the output's {spectrum:.4g} V^2/Hz")
+    return totals
+
+
+def group_power(totals, prefixes):
+    """Summed power of the devices under each prefix; each must hold one device or more."""
+    power = 0.0
+    for prefix in prefixes:
+        found = [value for path, value in totals.items() if path.startswith(prefix)]
+        if not found:
+            raise MeasurementError(f"no noise contribution lies under {prefix}")
+        power += sum(found)
+    return power

@@ -18,7 +18,7 @@ import numpy as np
 from . import MeasurementError
 from .compression import input_p1db
 from .netlist import hbts, resistors_between
-from .noise import dsb_noise_figure_db
+from .noise import device_totals, dsb_noise_figure_db, group_power
 from .rawfile import last_plot, read
 from .sparams import worst_s11_db
 from .spectrum import conversion_gain_db, dbm, differential_gain_db, isolation_db, tone_amplitudes
@@ -203,8 +203,8 @@ def noise():
         raise MeasurementError(f"expected one Gilbert load resistor a side, found {len(loads)}")
     load_and_output = ("xdut.xif_balun.", *loads)
     rf_device = float(np.real(rf_spectrum["onoise_spectrum"][0])) ** 2
-    rf_device -= _contributions(rf_spectrum, load_and_output)
-    if_device = _contributions(if_spectrum, load_and_output)
+    rf_device -= group_power(device_totals(rf_spectrum), load_and_output)
+    if_device = group_power(device_totals(if_spectrum), load_and_output)
     gain_squared = float(np.abs(voltage(ac, "xdut.if_p")[0] - voltage(ac, "xdut.if_n")[0]) ** 2)
 
     frf, fif = condition("frf"), condition("fif")
@@ -218,25 +218,6 @@ def noise():
     emit("held_gain_db", 10 * math.log10(gain_squared), "dB, held-switched core output over source EMF")
     emit("nf_dsb_db", dsb_noise_figure_db(rf_device, gain_squared, if_device, amplitude / emf),
          "dB, DSB estimate from .noise")
-
-
-def _contributions(plot, prefixes):
-    """Summed noise power of the devices under each prefix; each must match one or more."""
-    total = 0.0
-    for prefix in prefixes:
-        found = 0
-        for name in plot.names():
-            if not name.startswith("onoise_") or name == "onoise_spectrum":
-                continue
-            device = name[len("onoise_"):]
-            path = device.split(".", 1)[1] if "." in device else device
-            # device totals only, not their generators (name_ib, name_body ...)
-            if path.startswith(prefix) and "_" not in path.rsplit(".", 1)[-1]:
-                total += float(np.real(plot[name][0])) ** 2
-                found += 1
-        if found == 0:
-            raise MeasurementError(f"no noise contribution lies under {prefix}")
-    return total
 
 
 def startup():

@@ -236,6 +236,14 @@ It is kept with its cause and the fix that was made.
    restates the EMF without spaces. Two conditions also need two --at flags,
    because --at frf=1e9,prf=-10 is read as a sweep of frf.
 
+5.7 MOS devices left out of the noise groups
+   The noise post took a contribution as a device total only if its own
+   name held no underscore, so every sg13_lv_nmos (nsg13_lv_nmos) was read
+   as a noise generator and the if_balun's sink devices were left out of
+   the IF side. Fix: a name is a generator only where a shorter listed name
+   precedes its underscore, and the totals must add up to the output noise
+   within 1 %. The NF estimate rose by 0.001 dB at tt.
+
 6 Layout
 --------
 

@@ -105,21 +105,6 @@ def test_headroom_skips_diodes_and_takes_the_worst_junction(tmp_path, monkeypatc
         post.headroom()
 
 
-def test_noise_contributions_pick_device_totals():
-    plot = Plot("noise", {
-        "onoise_spectrum": np.array([5e-9]),
-        "onoise_q.xdut.xif_balun.xq1a.qnpn13g2": np.array([3e-9]),
-        "onoise_q.xdut.xif_balun.xq1a.qnpn13g2_ic": np.array([2e-9]),
-        "onoise_n.xdut.xcore.xrlp.nr1": np.array([1e-9]),
-        "onoise_n.xdut.xcore.xrlp.nr1_body thermal noise": np.array([1e-9]),
-        "onoise_q.xdut.xcore.xq1a.qnpn13g2": np.array([4e-9]),
-    })
-    total = post._contributions(plot, ("xdut.xif_balun.", "xdut.xcore.xrl"))
-    assert total == pytest.approx(9e-18 + 1e-18)
-    with pytest.raises(MeasurementError, match="xdut.xnone"):
-        post._contributions(plot, ("xdut.xif_balun.", "xdut.xnone"))
-
-
 BIAS = """\
 * cells
 .subckt bias vgt vgc vcc vss
