@@ -7,7 +7,7 @@ PYTHON  ?= python3
 space   := $(subst ,, )
 PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: check test signoff demo results design lock clean layout layout-plots setup overdrive
+.PHONY: check test signoff demo results design lock clean layout layout-plots setup overdrive curves
 
 # ------------------------------------------------------------------------------
 # Test command
@@ -52,6 +52,17 @@ results:
 	$(PYTHON) -m aboardmix.results signoff/aboard_mixer.limits.toml \
 	  schematic=build/schematic/spec/values.csv \
 	  extracted=build/signoff/aboard_mixer/spec/values.csv
+
+# ------------------------------------------------------------------------------
+# Typical curves of a whole run, written to doc/plots
+# ------------------------------------------------------------------------------
+# Every figure names COMMIT as the commit of its run, so COMMIT must be the
+# commit that RUN was made at; HEAD is right only for a run of this checkout.
+RUN    ?= build/signoff/aboard_mixer
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+curves: setup
+	$(PYTHON) -m aboardmix.curves $(RUN) doc/plots "$(COMMIT)"
 
 # ------------------------------------------------------------------------------
 # Single-block design benches, run in a copy under build/design

@@ -119,26 +119,35 @@ def isolation():
     emit("lo_if_db", isolation_db(leak, source_dbm(plot, "los", flo), LOAD), f"dB, LO {flo / 1e9:g} GHz")
 
 
-def s11():
-    plot = last_plot(run_folder() / "s11.raw", "ac")
-    frequency = plot["frequency"].real
+def reflection(path):
+    """Frequency, port voltage and port current of the s11 bench's raw file."""
+    plot = last_plot(path, "ac")
     port = voltage(plot, "rf")
-    current = (voltage(plot, "rfs") - port) / LOAD
+    return plot["frequency"].real, port, (voltage(plot, "rfs") - port) / LOAD
+
+
+def s11():
+    frequency, port, current = reflection(run_folder() / "s11.raw")
     emit("s11_max_db", worst_s11_db(frequency, port, current, 1e9, 8e9), "dB, 1 to 8 GHz")
 
 
-def compression():
-    folder = run_folder()
-    frf, fif = condition("frf"), condition("fif")
-    files = sorted(folder.glob("compression_*"))
+def compression_sweep(folder, frf, fif):
+    """Available input power and conversion gain of every run of the sweep, lowest power first."""
+    files = sorted(Path(folder).glob("compression_*"))
     if len(files) < 3:
         raise MeasurementError(f"the compression sweep wrote {len(files)} runs, fewer than 3")
-    power, gain = [], []
+    points = []
     for path in files:
         plot = last_plot(path, "tran")
-        power.append(source_dbm(plot, "rfs", frf))
-        gain.append(conversion_gain(path, frf, fif))
-    for level, value in sorted(zip(power, gain)):
+        points.append((source_dbm(plot, "rfs", frf), conversion_gain(path, frf, fif)))
+    points.sort()
+    return [level for level, _ in points], [gain for _, gain in points]
+
+
+def compression():
+    frf, fif = condition("frf"), condition("fif")
+    power, gain = compression_sweep(run_folder(), frf, fif)
+    for level, value in zip(power, gain):
         print(f"sweep: {level:7.2f} dBm  gain {value:6.2f} dB")
     emit("ip1db_dbm", input_p1db(power, gain), f"dBm, RF {frf / 1e9:g} GHz")
 

@@ -28,22 +28,31 @@ def worst(values, minimum):
     return min(values) if minimum else max(values)
 
 
-def _read(path):
+def records(path):
+    """Row, where, value and netlist of every line of a values.csv, in file order."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
-    rows = {}
+    found = []
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
             raise MeasurementError(f"{path} lacks the columns row, where, value and netlist")
         for record in reader:
-            corner = record["where"].split()[0]
+            if not (record["where"] or "").split():
+                raise MeasurementError(f"{path}: line {reader.line_num} names no corner")
             try:
                 value = float(record["value"])
-            except ValueError:
+            except (TypeError, ValueError):
                 raise MeasurementError(f"{path}: {record['value']!r} is not a number") from None
-            rows.setdefault(record["row"], {}).setdefault(corner, []).append((value, record["netlist"]))
+            found.append((record["row"], record["where"], value, record["netlist"]))
+    return found
+
+
+def _read(path):
+    rows = {}
+    for row, where, value, netlist in records(path):
+        rows.setdefault(row, {}).setdefault(where.split()[0], []).append((value, netlist))
     return rows
 
 

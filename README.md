@@ -132,6 +132,7 @@ signed off. SIGNOFF OPEN means that every failing item is listed in
 | `make check` | installs the pinned Python packages, runs pytest on the measurement package, builds the layouts, then `signoff run` on `signoff/rf_balun.toml`, `signoff/gilbert_core.toml` and `signoff/aboard_mixer.toml` (the test command of CI) |
 | `make demo`  | installs the same packages, builds the layouts, and runs the whole chain at RF 5 GHz and the typical corner: conversion gain and supply current |
 | `make results` | the table above, from `make schematic` and the last whole run |
+| `make curves` | the typical curves in `doc/plots` from the last whole run, or from the run folder given as `RUN=`. `COMMIT=` must name the commit that the run was made at, because every figure names it; the default, HEAD, is right only for a run of the checkout as it stands |
 | `make design DECK=name` | one single-block design bench of `bench/design`, run in `build/design` |
 
 The benches in `bench/` are plain ngspice decks of the whole chain. Their
