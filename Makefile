@@ -95,7 +95,7 @@ RECORD      = { echo "Made by 'make $@' at commit $$(git rev-parse --short HEAD)
                 echo "their schematics; signoff's lines say 'schematic' for such a mixed run."; \
                 echo; echo '```'; cat $(1); echo '```'; } > doc/records/$@.md
 
-.PHONY: crossings startup-mismatch schematic
+.PHONY: crossings startup-mismatch schematic iip3
 
 crossings: setup layout
 	mkdir -p build/crossings doc/records
@@ -113,6 +113,23 @@ startup-mismatch: setup layout
 	  --out build/startup_mismatch > build/startup_mismatch.log 2>&1; \
 	  echo "exit status $$?" >> build/startup_mismatch.log
 	$(call RECORD,build/startup_mismatch.log)
+
+# ------------------------------------------------------------------------------
+# Two-tone IIP3 at tt, written to doc/records/iip3.md and build/iip3/iip3.csv
+# ------------------------------------------------------------------------------
+IIP3_RUN    := signoff sim bench/records/iip3.toml two_tone --corner tt --at prf=-30,-24 -j 2
+
+# The spacing check runs the same bench with the tones 100 MHz apart, where
+# the IM3 products share their bins with second-order IF products.
+iip3: setup layout
+	mkdir -p build doc/records
+	$(IIP3_RUN) --at frf=1e9,5e9,8e9 --out build/iip3 > build/iip3.log 2>&1; \
+	  echo "exit status $$?" >> build/iip3.log
+	$(IIP3_RUN) --at frf=5e9 --at fsep=100e6 --out build/iip3_spacing > build/iip3_spacing.log 2>&1; \
+	  echo "exit status $$?" >> build/iip3_spacing.log
+	$(PYTHON) -m aboardmix.two_tone summary build/iip3 --log build/iip3.log \
+	  --spacing build/iip3_spacing --spacing-log build/iip3_spacing.log \
+	  --record doc/records/$@.md --csv build/iip3/iip3.csv --target $@ --commit $$(git rev-parse --short HEAD)
 
 # every bench on the schematics, for the schematic columns of the results
 schematic: setup
