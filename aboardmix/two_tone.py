@@ -22,7 +22,7 @@ from .rawfile import last_plot
 from .spectrum import dbm, tone_amplitudes
 
 WINDOW          = 40e-9
-SETTLE          = 20e-9
+SETTLE          = 30e-9
 LOAD            = 50.0
 TONE_MATCH_DB   = 0.1
 LEVEL_STEP_DB   = 6.0

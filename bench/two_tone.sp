@@ -35,12 +35,12 @@ Xdut    rf lo if vcc 0 aboard_mixer
 * ------------------------------------------------------------------------------
 * Transient
 * ------------------------------------------------------------------------------
-* 20 ns of settling, then the 40 ns window of aboardmix.two_tone
+* 30 ns of settling, then the 40 ns window of aboardmix.two_tone
 .control
 set num_threads=1
 set filetype=binary
 save v(if) v(rfs)
-tran 1p 60n 0 2p
+tran 1p 70n 0 2p
 write two_tone.raw v(if) v(rfs)
 .endc
 .end

@@ -18,8 +18,8 @@ def mixer(p_in, iip3=2.0, gain_db=7.0, frf=5e9, fsep=50e6, fif=200e6, quadratic=
     """RF source EMF and IF port of a memoryless cubic with a known input IP3,
     on an uneven grid of 0.5 to 3 ps steps."""
     generator = np.random.default_rng(seed)
-    time = np.concatenate([[0.0], np.cumsum(generator.uniform(0.5e-12, 3e-12, size=40000))])
-    time = np.append(time[time < 60e-9], 60e-9)
+    time = np.concatenate([[0.0], np.cumsum(generator.uniform(0.5e-12, 3e-12, size=50000))])
+    time = np.append(time[time < 70e-9], 70e-9)
 
     emf = available_emf(p_in)
     source = emf * np.sin(2 * np.pi * frf * time) + second * emf * np.sin(2 * np.pi * (frf + fsep) * time + 0.7)
@@ -168,7 +168,7 @@ def test_garbled_conditions_fail():
         measure(time, output, source, 5e9, 200e6, 50e6, prf=-24.0)
     with pytest.raises(MeasurementError, match="multiples"):
         measure(time, output, source, 5.01e9 + 5e6, 200e6, 50e6)
-    keep = time <= 50e-9
+    keep = time <= 60e-9
     with pytest.raises(MeasurementError, match="shorter"):
         measure(time[keep], output[keep], source[keep], 5e9, 200e6, 50e6)
 
