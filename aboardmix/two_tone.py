@@ -336,7 +336,10 @@ def record(target, commit, date, drawn, points, log_text, spacing=None):
                  f"{WINDOW * 1e9:g} ns, after {SETTLE * 1e9:g} ns of settling, with reltol = 1e-4 and "
                  "a largest step of 2 ps. Each level's intercept is P_in + (P_IF - P_IM3) / 2 for "
                  "each IM3 product and the IF tone beside it. The floor is the largest bin half a "
-                 "spacing either side of an IM3 product, where no product of any order falls.", ""]
+                 "spacing either side of an IM3 product, where no product of any order falls. It "
+                 "holds what has not settled and the part of the simulator's error that does not "
+                 "repeat with the tones. No run at a tighter reltol or a shorter step, which would "
+                 "bound the part that does, is part of this record.", ""]
     text += ["The products of every run are listed below.", ""]
     text += products_table(points)
     text += [""]
