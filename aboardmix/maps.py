@@ -22,37 +22,13 @@ import numpy as np
 from . import MeasurementError
 from .model_bench import FIF, PLO, model_deck, model_gain, node, simulate
 from .rawfile import last_plot
-from .spectrum import available_emf, dbm, tone_amplitudes
+from .spectrum import available_emf
+from .two_tone import IM3_SLOPE, SETTLE, WINDOW, evaluate, measure
 
 FREQUENCIES = np.arange(1, 21) * 0.5e9
-SPACING = 100e6
-LEVELS = (-36.0, -30.0)          # dBm a tone
-SLOPE_LIMITS = (2.7, 3.3)
+SPACING = 50e6                   # as bench/two_tone.sp
+LEVELS = (-30.0, -24.0)          # dBm a tone, as make iip3
 CORNERS = ("tt", "slow_cold", "fast_hot")
-
-
-# ------------------------------------------------------------------------------
-# Third-order intercept
-# ------------------------------------------------------------------------------
-
-def intercept_dbm(tone_dbm, fundamental_dbm, third_dbm):
-    """IIP3 from two levels, with the slopes of the fundamental and third-order outputs.
-
-    Each argument holds one value a level, in dBm. The intercept is taken at
-    the lower level, where higher orders matter least.
-    """
-    points = sorted(zip(tone_dbm, fundamental_dbm, third_dbm))
-    if len(points) != 2:
-        raise MeasurementError(f"{len(points)} levels given for an intercept from two")
-    for point in points:
-        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in point):
-            raise MeasurementError(f"a level holds a value that is not a finite number: {point}")
-    (low, fund_low, third_low), (high, fund_high, third_high) = points
-    step = high - low
-    if step < 3:
-        raise MeasurementError(f"levels {step:.2f} dB apart are too close for a slope")
-    intercept = low + (fund_low - third_low) / 2
-    return intercept, (third_high - third_low) / step, (fund_high - fund_low) / step
 
 
 # ------------------------------------------------------------------------------
@@ -72,17 +48,14 @@ Rif     if   0    50 noisy=0
 
 
 def two_tone(folder, parameters, frf, tone_dbm):
-    """Tone power in, and the larger fundamental and third-order IF outputs, dBm."""
+    """Products of one two-tone run of the model, measured as the transistors' runs."""
     name = f"two_tone_{frf / 1e9:g}g_{tone_dbm:+.0f}"
-    simulate(folder, name, model_deck(frf, parameters, f"tran 1p 30n 0 2p\nwrite {name}.raw v(if) v(rfs2)",
+    stop = SETTLE + WINDOW
+    simulate(folder, name, model_deck(frf, parameters, f"tran 1p {stop:g} 0 2p\nwrite {name}.raw v(if) v(rfs)",
                                       sources=two_tone_sources(tone_dbm)))
     plot = last_plot(folder / f"{name}.raw", "tran")
-    time = plot["time"].real
-    window = 2 / SPACING
-    (second_emf,) = tone_amplitudes(time, node(plot, "rfs2").real, [frf + SPACING], window)
-    wanted = [FIF, FIF + SPACING, FIF - SPACING, FIF + 2 * SPACING]
-    fund_a, fund_b, third_a, third_b = tone_amplitudes(time, node(plot, "if").real, wanted, window)
-    return (dbm(second_emf / 2, 50.0), dbm(min(fund_a, fund_b), 50.0), dbm(max(third_a, third_b), 50.0))
+    return measure(plot["time"].real, node(plot, "if").real, node(plot, "rfs").real, frf, FIF, SPACING,
+                   tone_dbm)
 
 
 def corner_map(fit_folder, work):
@@ -92,10 +65,11 @@ def corner_map(fit_folder, work):
     rows = []
     for frf in FREQUENCIES:
         gain = model_gain(work, frf, parameters, name=f"gain_{frf / 1e9:g}g")
-        levels = [two_tone(work, parameters, frf, level) for level in LEVELS]
-        intercept, slope, fund_slope = intercept_dbm(*zip(*levels))
-        rows.append({"frf_hz": float(frf), "gain_db": gain, "iip3_dbm": intercept,
-                     "im3_slope": slope, "fundamental_slope": fund_slope})
+        point = evaluate(frf, [two_tone(work, parameters, frf, level) for level in LEVELS])
+        low = point.levels[0]
+        rows.append({"frf_hz": float(frf), "gain_db": gain, "iip3_dbm": low.iip3(),
+                     "im3_slope": max(point.slope_im3, key=lambda slope: abs(slope - 3)),
+                     "fundamental_slope": min(point.slope_fund), "problems": "; ".join(point.problems)})
     return rows
 
 
@@ -129,7 +103,7 @@ def transistor_gains(values):
 # ------------------------------------------------------------------------------
 
 def within_slope(row):
-    return SLOPE_LIMITS[0] <= row["im3_slope"] <= SLOPE_LIMITS[1]
+    return not row["problems"]
 
 
 def plot_maps(table, plots, commit, transistors=None, transistor_run=""):
@@ -154,7 +128,7 @@ def plot_maps(table, plots, commit, transistors=None, transistor_run=""):
                 off = [row for row in shown if not within_slope(row)]
                 axes.plot([row["frf_hz"] / 1e9 for row in off], [row[key] for row in off], "o",
                           markerfacecolor="none", color=colours.get(corner), markersize=4,
-                          label=f"{corner}, IM3 slope off 3:1" if off else None)
+                          label=f"{corner}, two-tone check failed" if off else None)
             if key == "gain_db" and transistors and corner in transistors:
                 points = transistors[corner]
                 axes.plot([f / 1e9 for f, _ in points], [g for _, g in points], "o",
@@ -216,13 +190,12 @@ def main(argv):
                          f"# Gain from a -30 dBm tone; IIP3 from two tones {SPACING / 1e6:g} MHz apart at "
                          f"{LEVELS[0]:g} and {LEVELS[1]:g} dBm a tone.\n")
             writer = csv.writer(handle)
-            writer.writerow(["corner", "frf_hz", "gain_db", "iip3_dbm", "im3_slope", "fundamental_slope", "slope"])
+            writer.writerow(["corner", "frf_hz", "gain_db", "iip3_dbm", "im3_slope", "fundamental_slope", "check"])
             for corner, rows in table.items():
                 for row in rows:
-                    within = within_slope(row)
                     writer.writerow([corner, f"{row['frf_hz']:.4g}", f"{row['gain_db']:.3f}", f"{row['iip3_dbm']:.2f}",
                                      f"{row['im3_slope']:.3f}", f"{row['fundamental_slope']:.3f}",
-                                     "3:1" if within else "off 3:1"])
+                                     row["problems"] or "pass"])
         write_parameters(fits, table_path.with_name("model_parameters.csv"), commit)
         for path in plot_maps(table, plots, commit, transistors, transistor_run):
             print(f"wrote {path}")

@@ -1,39 +1,10 @@
 # ==============================================================================
-# test_maps.py   intercepts and transistor rows of the model maps
+# test_maps.py   transistor rows of the model maps
 # ==============================================================================
-import math
-
 import pytest
 
 from aboardmix import MeasurementError
-from aboardmix.maps import intercept_dbm, transistor_gains
-
-
-def test_intercept_of_an_ideal_third_order_in_either_order():
-    # gain 7 dB, IIP3 0 dBm: IM3 out = 3 Pin - 2 IIP3 + G
-    levels = [-36.0, -30.0]
-    fund = [level + 7 for level in levels]
-    third = [3 * level + 7 for level in levels]
-    for order in (slice(None), slice(None, None, -1)):
-        intercept, slope, fund_slope = intercept_dbm(levels[order], fund[order], third[order])
-        assert intercept == pytest.approx(0.0)
-        assert slope == pytest.approx(3.0)
-        assert fund_slope == pytest.approx(1.0)
-
-
-def test_intercept_moves_with_the_third_order_product():
-    # IM3 6 dB lower moves the intercept up by 3 dB, not 6 or -3
-    intercept, _, _ = intercept_dbm([-36.0, -30.0], [-29.0, -23.0], [-107.0, -89.0])
-    assert intercept == pytest.approx(3.0)
-
-
-def test_intercept_rejects_bad_levels():
-    with pytest.raises(MeasurementError, match="levels given"):
-        intercept_dbm([-30.0], [-23.0], [-83.0])
-    with pytest.raises(MeasurementError, match="too close"):
-        intercept_dbm([-30.0, -29.0], [-23.0, -22.0], [-83.0, -80.0])
-    with pytest.raises(MeasurementError, match="not a finite"):
-        intercept_dbm([-36.0, -30.0], [-29.0, math.nan], [-101.0, -83.0])
+from aboardmix.maps import transistor_gains
 
 
 def test_transistor_gains_by_corner(tmp_path):
