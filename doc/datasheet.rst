@@ -214,6 +214,15 @@ pad and wire estimates. The runs are named in section 5.1.
      - <= 15, <= 12 at tt (stretch)
      - extracted
      - A
+   * - DSB noise figure, estimate with the quad's switching noise
+     - RF 5 GHz, section 7
+     - 8.94
+     - 10.00
+     - 10.82
+     - dB
+     -
+     - extracted
+     - E
    * - RF-port S11
      - 1 to 8 GHz, largest
      - -13.19
@@ -251,19 +260,19 @@ pad and wire estimates. The runs are named in section 5.1.
      - extracted
      - A
    * - Input IP3, transistors
-     - two tones 100 MHz apart, tt
-     -
-     - see 5.2
-     -
+     - RF 1, 5 and 8 GHz, two tones 50 MHz apart, tt
+     - -0.87
+     - -0.87
+     - -0.77
      - dBm
      -
      - extracted
      - D
    * - Input IP3, model
-     - RF 1 to 8 GHz, two tones 100 MHz apart
-     - -0.8
-     - -0.4
-     - 3.8
+     - RF 1 to 8 GHz, two tones 50 MHz apart, tt and fast_hot
+     - -0.62
+     - -0.21
+     - 0.22
      - dBm
      -
      - model
@@ -382,10 +391,15 @@ Every figure of section 5 comes from one of these runs.
    * - B
      - ``make block-currents`` at commit b9248b8 (doc/records/block-currents.md).
    * - C
-     - ``make maps`` at commit 542d121, whose model bench fit is in
-       build/maps/fit (doc/records/maps.csv and doc/records/model_parameters.csv).
+     - ``make maps`` at commit 23d5875: the model bench at the three corners,
+       then the model over RF 0.5 to 10 GHz (doc/records/maps.csv and
+       doc/records/model_parameters.csv).
    * - D
-     - ``make iip3`` (doc/records/iip3.md).
+     - ``make iip3`` at commit d5fe4c6 (doc/records/iip3.md).
+   * - E
+     - ``make quad-noise`` at commit df0ba0d (doc/records/quad-noise.md).
+   * - F
+     - ``make block-product`` at commit 6a3b62d (doc/records/block-product.md).
 
 5.2 Supply current and IIP3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -426,7 +440,37 @@ mean from 10 to 20 ns of the transient).
      - 23.00
      - 26.25
 
-The input IP3 of the transistors and of the model at tt is compared below.
+The input IP3 of the transistors (run D) and of the model (run C) at tt is
+compared below, both from two tones 50 MHz apart at -30 and -24 dBm a tone,
+taken at the lower level from the larger IM3 product. The model reads at
+most 1.0 dB above the transistors, inside the 2 dB within which it is taken
+to carry the IIP3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 18
+
+   * - RF (GHz)
+     - Transistors (dBm)
+     - Model (dBm)
+     - Difference (dB)
+   * - 1
+     - -0.85
+     - -0.36
+     - 0.49
+   * - 5
+     - -0.87
+     - -0.21
+     - 0.66
+   * - 8
+     - -0.77
+     - 0.22
+     - 0.99
+
+With the tones 100 MHz apart, the IM3 products (100 and 400 MHz) fall on
+the difference and the second harmonic of the IF tones, so that spacing is
+not used. Run D keeps such a point at 5 GHz, which fails its slope check
+(3.68 and 3.64) and reads 3.3 dB high.
 
 6 Typical characteristics
 -------------------------
@@ -438,13 +482,28 @@ it reads up to 0.35 dB above the transistors at 8 GHz.
 
 .. image:: plots/model_gain_map.png
 
-The IIP3 map of the model (run C) is drawn from two tones 100 MHz apart at
--36 and -30 dBm a tone. At slow_cold the fitted third-order term is small
-and expansive, so the IM3 slope there is about 2.2 instead of 3, and the
-intercept at those levels is drawn with hollow markers. At RF 0.5 GHz the
-third LO harmonic mixes onto the IM3 frequencies, so the map starts at 1 GHz.
+The IIP3 map of the model (run C) is drawn from two tones 50 MHz apart at
+-30 and -24 dBm a tone, measured by the same code as the transistors' record.
+At slow_cold the fitted third-order term is small and expansive
+(rf_cubic = 0.37, against 1/3 at which it vanishes), so the IM3 slope there
+is 3.8 and the intercepts, drawn with hollow markers, are not IIP3 figures.
+At RF 0.5 GHz the LO harmonics mix onto the IM3 frequencies, so the map
+starts at 1 GHz.
 
 .. image:: plots/model_iip3_map.png
+
+The curves below come from the runs of run A. The RF-port S11 is drawn at
+each corner, the compression at tt and RF 5 GHz, the LO-to-IF isolation of
+the 30 mismatch samples at tt, and the conversion gain and the noise figure
+estimate at each corner.
+
+.. image:: plots/curve_rf_s11.png
+
+.. image:: plots/curve_compression.png
+
+.. image:: plots/curve_lo_if_isolation.png
+
+.. image:: plots/curve_gain_noise.png
 
 The layouts of the drawn blocks are shown below.
 
@@ -465,6 +524,35 @@ referred to the input through the conversion gain of a transient, against the
 source noise of both sidebands. The estimate leaves out the quad's switching
 noise, noise folded from the LO harmonics and the noise of the LO path, so it
 reads low.
+
+The quad's switching noise is bounded by ``make quad-noise`` (run E). The
+quad's base voltage over one LO cycle is taken from a transient with the LO
+running, and the quad is held at 32 phases of that cycle by the hold current.
+A .noise run at the IF at each phase gives the noise of the quad and the LO
+path, whose average over the cycle, less the fully held value, is referred to
+the input like the IF side. It adds the line below to the estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - DSB noise figure, estimate
+     - tt (dB)
+     - slow_cold (dB)
+     - fast_hot (dB)
+   * - Quad held switched (rows noise_figure)
+     - 9.28
+     - 8.37
+     - 9.96
+   * - With the quad's switching noise
+     - 10.00
+     - 8.94
+     - 10.82
+
+This is still an estimate. It leaves out the RF-side noise folded from the LO
+harmonics and the correlation of the cyclostationary noise, and it takes
+every phase as settled. The LO path through the quad adds less than 1e-4 to
+the noise factor, because the double-balanced quad cancels it.
 
 8 Behavioural model
 -------------------
@@ -513,8 +601,11 @@ circuit:
   RF -10 dBm, is not modelled.
 - The LO feedthrough is the nominal figure without mismatch and carries the
   fundamental alone. It is never quoted as the LO-to-IF isolation.
-- The model gain runs up to 0.35 dB above the transistors at RF 8 GHz (run
-  ``make block-product``, doc/records/block-product.md).
+- The model gain runs up to 0.34 dB above the transistors at RF 8 GHz and
+  0.15 dB below them at 1 GHz at tt (run F).
+- The IIP3 of the model is up to 1.0 dB above the transistors' at tt, and at
+  slow_cold its third-order term nearly vanishes, so it gives no IIP3 there
+  (section 5.2 and section 6).
 
 9 Verification
 --------------

@@ -50,9 +50,11 @@ their schematics. The CI run ended SIGNOFF OPEN, with model_agreement open.
 | noise_figure_stretch | <= 12 dB | 9.117 | not run | not run | 9.283 | not run | not run | met (stretch) |
 | gain_10g_stretch | >= 0 dB | 8.177 | 9.743 | 7.168 | 6.395 | 7.742 | 5.578 | met (stretch) |
 
-model_agreement has no figure because the Verilog-A model is not built yet.
-It stands in `signoff/pending` with the other parts still to come: the model
-with its gain and IIP3 maps, the model's planted fault and the datasheet.
+model_agreement compares the Verilog-A model, fitted at each corner from the
+blocks, with the transistor chain at RF 5 GHz (section 4). The project's own
+row model_gain holds the model's own conversion gain at RF 5 GHz to the
+specification's 3 dB, so that a circuit slip which the model follows is still
+caught.
 
 The project's own configuration adds one row, bias_startup_slow_ramps, which
 holds start-up after 100 ns and 1 us supply ramps to the same 50 ns. In the
@@ -105,7 +107,29 @@ the pictures in `doc/plots`.
 ![rf_balun layout](doc/plots/rf_balun_layout.png)
 ![gilbert_core layout](doc/plots/gilbert_core_layout.png)
 
-## 4 Records outside CI
+## 4 Model
+
+`model/aboard_mixer.va` is a Verilog-A model of the whole mixer with the
+ports rf, lo, ifout and gnd, written with ddt, tanh and white_noise only.
+`make model` compiles it with OpenVAF into `build/model`, and CI builds it
+from source. The RF path is a transconductance with one high-pass and two
+poles that limits as a tanh with its own third-order term, the LO path
+drives the quad through a limiter, and the quad's steering multiplies the RF
+pair current into the Gilbert load, which the IF port follows as a Thevenin
+source with the LO feedthrough added. Noise is a white voltage at the RF port
+and a white current at the IF port.
+
+The model bench (`[[bench]] model`, `python3 -m aboardmix.model_bench`) fits
+the 23 parameters at its corner from the blocks simulated in place in the
+whole mixer, between their real neighbours and with the bias cell at the same
+corner: .ac and .noise with the quad held switched, a sweep of 12 hold
+currents for the quad's steering, one transient with the LO alone and two held
+transients of the RF path at -16 and -6 dBm. Every fit takes a fixed number
+of steps. A fourth transient, the transistor chain at RF 5 GHz, is read only
+for model_agreement. The equations, the fitted parameters and the limits of
+the model are in section 8 of the datasheet, `doc/datasheet.rst`.
+
+## 5 Records outside CI
 
 The runs below are make targets outside CI, with the drawn blocks extracted.
 Each record in `doc/records` names the commit that made it and keeps
@@ -118,6 +142,9 @@ signoff's own lines, failures too.
 | `make startup-mismatch` | startup bench (10 ns ramp), 30 fixed-seed mismatch samples at tt and slow_cold | Every sample starts: 18.8 to 21.2 ns at tt and 16.4 to 31.2 ns at slow_cold after the end of the ramp |
 | `make quad-noise` | .noise at the IF with the quad held at 32 phases of one LO cycle (LO -5 dBm at 4.8 GHz, RF 5 GHz), tt, slow_cold and fast_hot | The quad's switching noise adds a noise factor of 1.51, 0.95 and 2.16, so the NF estimate goes from 9.28 to 10.00 dB at tt, 8.37 to 8.94 dB at slow_cold and 9.96 to 10.82 dB at fast_hot |
 | `make iip3` | two_tone bench at tt, RF 1, 5 and 8 GHz, two tones 50 MHz apart at -30 and -24 dBm each, and the same at 5 GHz with the tones 100 MHz apart for comparison | IIP3 -0.85, -0.87 and -0.77 dBm at RF 1, 5 and 8 GHz (lower level, larger IM3 product), with IM3 slopes of 3.05 to 3.10 and the IM3 products 44 dB or more above the floor. With the tones 100 MHz apart the IM3 products share their bins with second-order IF products, and the slopes read 3.64 and 3.68 |
+| `make maps` | the model bench at tt, slow_cold and fast_hot, then the model at RF 0.5 to 10 GHz in 0.5 GHz steps: a -30 dBm tone for the gain, two tones 50 MHz apart at -30 and -24 dBm for the IIP3 | Model gain 7.29 to 7.99 dB (tt), 8.51 to 8.81 dB (slow_cold) and 6.47 to 7.25 dB (fast_hot) over 1 to 8 GHz. Model IIP3 at 1, 5 and 8 GHz: -0.36, -0.21 and 0.22 dBm at tt, against -0.85, -0.87 and -0.77 dBm on the transistors (`make iip3`), so within 1 dB. At slow_cold the model's IM3 slope is 3.8, off 3:1, because its third-order term nearly vanishes there (doc/records/maps.csv, doc/plots/model_*_map.png) |
+| `make block-product` | the model bench at tt with the comparison at RF 1 and 8 GHz | The model, which is the product of the loaded blocks, reads 7.95 and 7.28 dB against 8.10 and 6.95 dB on the transistor chain: 0.15 and 0.34 dB apart |
+| `make block-currents` | one transient with the LO running, a 0 V sense source in each block's supply, three corners | tt: rf_balun 6.56, lo_balun 4.36, gilbert_core 3.89, if_balun 5.91 and bias 3.57 mA, 24.29 mA in all |
 
 The quad-noise bench (`aboardmix/quad_noise.py`) takes the quad's base
 waveform from a transient, holds the quad at each phase with the DC current
@@ -131,7 +158,7 @@ adds less than 1e-4 to the noise factor.
 
 The absolute maximum RF input is +5 dBm, the highest level swept, where the largest VCE is 1.56 V against the 1.6 V BVCEO of npn13G2. Above compression the base-collector junctions of the rf_balun and the quad are forward biased by up to 0.9 V, which saturates them while their VCE stays inside the limit.
 
-## 5 Verification
+## 6 Verification
 
 `signoff` is the project's sign-off tool and must be on the PATH, with
 ngspice, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`.
@@ -144,17 +171,29 @@ signed off. SIGNOFF OPEN means that every failing item is listed in
 | `make check` | installs the pinned Python packages, runs pytest on the measurement package, builds the layouts, then `signoff run` on `signoff/rf_balun.toml`, `signoff/gilbert_core.toml` and `signoff/aboard_mixer.toml` (the test command of CI) |
 | `make demo`  | installs the same packages, builds the layouts, and runs the whole chain at RF 5 GHz and the typical corner: conversion gain and supply current |
 | `make results` | the table above, from `make schematic` and the last whole run |
+| `make model` | compiles `model/aboard_mixer.va` with OpenVAF |
 | `make curves` | the typical curves in `doc/plots` from the last whole run, or from the run folder given as `RUN=`. `COMMIT=` must name the commit that the run was made at, because every figure names it; the default, HEAD, is right only for a run of the checkout as it stands |
 | `make design DECK=name` | one single-block design bench of `bench/design`, run in `build/design` |
 
 The benches in `bench/` are plain ngspice decks of the whole chain. Their
 figures are taken by the `aboardmix` package (numpy, scipy, scikit-rf), whose
 own tests are in `tests/`. `bench/design/` holds the single-block design
-benches, which are not part of the sign-off. Two planted faults are patches
-to the gilbert_core layout script: `tests/faults/quad_lo_swapped.patch` swaps
-the LO of one quad pair, which the conversion gain at tt must show, and
-`tests/faults/quad_device_miswired.patch` miswires one quad device, which LVS
-must catch.
+benches, which are not part of the sign-off. OpenVAF must be on the PATH
+too, because `make check` compiles the model before the sign-off.
+
+Three planted faults are [[fault]] entries, each a patch that signoff applies
+to a copy. `tests/faults/quad_lo_swapped.patch` swaps the LO of one quad pair
+in the gilbert_core layout script, which function_tt must show, and
+`tests/faults/quad_device_miswired.patch` miswires one quad device in the
+same script, which LVS must catch. `tests/faults/if_series_long.patch` types
+the if_balun series resistor at ten times its length. The model refits from
+the faulty block and still agrees with the transistors, so model_agreement
+cannot catch it, and the model's own gain row model_gain must. The IP has no
+logic, because its bias, switching and conversion are analog, so no logic
+testbench, flow or logic fault applies.
+
+The datasheet, `doc/datasheet.rst`, gives every figure of the IP with its
+source (model, schematic or extracted layout) and the run that made it.
 
 `.ci/run` checks the tools and runs `make check` with an empty HOME, and
 fails on SIGNOFF FAIL or ERROR. On 8 cores the whole CI run, from a clean
