@@ -15,7 +15,6 @@ beside the phase margin.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -24,6 +23,7 @@ import numpy as np
 from . import MeasurementError
 from .loop import phase_margin, unity_frequency
 from .rawfile import last_plot, read
+from .spice import simulate as run
 
 # error amplifier output and the gate that closes the loop
 LOOP_DEVICE = "xamp_no"
@@ -75,15 +75,6 @@ def combined_loop_gain(return_voltage, forward_voltage, forward_current):
 
 def deck(title, header, netlist, top, body):
     return "\n".join([title, f".include {header}", f".include {netlist}", f".include {top}", body, ".end", ""])
-
-
-def run(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
-        raise MeasurementError(f"ngspice failed on {name}.sp; see {name}.log")
 
 
 def main():

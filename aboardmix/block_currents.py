@@ -8,9 +8,6 @@ of each block instance, so the blocks and their pad and wire estimates stay
 exactly as in top/aboard_mixer.spice.
 """
 
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,6 +16,7 @@ import numpy as np
 from . import MeasurementError
 from .model_bench import ports
 from .rawfile import last_plot
+from .spice import signoff_environment, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "top" / "aboard_mixer.spice"
@@ -62,11 +60,9 @@ def mean_current(plot, key, start):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"error: signoff environment incomplete ({error})", file=sys.stderr)
+        folder, header, netlist = signoff_environment()
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
 
     try:
@@ -91,11 +87,7 @@ def main():
             ".end",
             "",
         ])
-        (folder / "currents.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", "currents.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / "currents.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M | re.I):
-            raise MeasurementError("ngspice failed on currents.sp; see currents.log")
+        simulate(folder, "currents", deck)
 
         plot = last_plot(folder / "currents.raw", "tran")
         # a sense source carries its block's current from vcc into its positive node

@@ -13,7 +13,6 @@ to the gain map, and RUN names the run that wrote it.
 
 import csv
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -23,7 +22,7 @@ from . import MeasurementError
 from .model_bench import FIF, PLO, model_deck, model_gain, node, simulate
 from .rawfile import last_plot
 from .spectrum import available_emf
-from .two_tone import IM3_SLOPE, SETTLE, WINDOW, evaluate, measure
+from .two_tone import SETTLE, WINDOW, evaluate, measure
 
 FREQUENCIES = np.arange(1, 21) * 0.5e9
 SPACING = 50e6                   # as bench/two_tone.sp

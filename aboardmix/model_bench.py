@@ -15,8 +15,6 @@ only for the comparison and never by the fit.
 import json
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -29,6 +27,7 @@ from .noise import device_totals, dsb_noise_figure_db, group_power
 from .rawfile import last_plot, read
 from .sparams import worst_s11_db
 from .spectrum import available_emf, conversion_gain_db, dbm, isolation_db, tone_amplitudes
+from .spice import signoff_environment, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "aboard_mixer.osdi"
@@ -178,16 +177,6 @@ def model_deck(frf, parameters, body, prf=PRF, plo=PLO, rf_ac=0, lo_ac=0, source
         ".end",
         "",
     ])
-
-
-def simulate(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error", log, re.M | re.I):
-        raise MeasurementError(f"ngspice failed on {name}.sp; see {name}.log")
 
 
 # ------------------------------------------------------------------------------
@@ -397,13 +386,11 @@ UNITS = {
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder, header, netlist = signoff_environment()
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
         frf = float(os.environ.get("SIGNOFF_FRF", "5e9"))
-    except (KeyError, ValueError) as error:
-        print(f"error: signoff environment incomplete ({error})", file=sys.stderr)
+    except (MeasurementError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
 
     try:

@@ -13,8 +13,6 @@ enough to settle, which holds for noise that is white up to the LO harmonics.
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -25,6 +23,7 @@ from .netlist import read_hierarchy, resistors_between
 from .noise import device_totals, dsb_noise_factor, group_power
 from .rawfile import last_plot
 from .spectrum import tone_amplitudes
+from .spice import simulate as run
 
 # ------------------------------------------------------------------------------
 # Conditions
@@ -51,8 +50,6 @@ QUAD_DEVICES   = {("outp", "lop", "cp"), ("outn", "lon", "cp"), ("outn", "lop", 
 HBT_MODEL      = "npn13g2"
 
 # ngspice goes on after these, and a failed operating point becomes a transient one
-FAILURES = re.compile(r"^error|transient op|source stepping failed|iteration limit|"
-                      r"non-convergence|convergence problems|timestep too small", re.I | re.M)
 
 
 # ------------------------------------------------------------------------------
@@ -177,18 +174,6 @@ def deck(title, includes, body):
     ])
     lines = [title, *(f".include {path}" for path in includes), parameters, body, ".end", ""]
     return "\n".join(lines)
-
-
-def run(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    found = FAILURES.search(log)
-    if result.returncode != 0 or found:
-        reason = f" ({found.group(0).strip()})" if found else ""
-        raise MeasurementError(f"ngspice failed on {name}.sp{reason}; see {name}.log")
 
 
 def swing_body():

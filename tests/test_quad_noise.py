@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aboardmix import MeasurementError, quad_noise
+from aboardmix import MeasurementError, spice, quad_noise
 from aboardmix.noise import source_psd
 from aboardmix.rawfile import Plot
 
@@ -211,7 +211,7 @@ def test_failed_operating_point_is_caught(tmp_path, monkeypatch):
                        ("Warning: source stepping failed\nNote: Transient op started\n", True),
                        ("Error: unknown parameter\n", True)):
         Result.stdout = log
-        monkeypatch.setattr(quad_noise.subprocess, "run", lambda *args, **kwargs: Result())
+        monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: Result())
         if fails:
             with pytest.raises(MeasurementError, match="ngspice failed"):
                 quad_noise.run(tmp_path, "phases", "deck\n.end\n")
