@@ -198,13 +198,13 @@ pad and wire estimates. The runs are named in section 5.1.
      - C
    * - Model gain error
      - RF 5 GHz, model less transistors, magnitude
-     -
+     - 0.05
      - 0.09
      - 0.19
      - dB
      - <= 1
      - model and extracted
-     - C
+     - A
    * - DSB noise figure, estimate
      - RF 5 GHz, quad held switched
      - 8.37
@@ -386,8 +386,8 @@ Every figure of section 5 comes from one of these runs.
      - What was run
    * - A
      - ``signoff run signoff/aboard_mixer.toml`` in the clean-clone CI run of
-       commit c543246 (``.ci/run`` with an empty HOME), whose circuits are
-       those of this datasheet.
+       commit 86327ff (``.ci/run`` with an empty HOME), which ended SIGNOFF
+       PASS.
    * - B
      - ``make block-currents`` at commit b9248b8 (doc/records/block-currents.md).
    * - C
@@ -477,7 +477,8 @@ not used. Run D keeps such a point at 5 GHz, which fails its slope check
 
 The conversion gain of the model over RF 0.5 to 10 GHz at each corner is
 drawn below with the transistors' figures at 1, 3, 5 and 8 GHz (run C for
-the model, run A for the transistors). The model is fitted at RF 5 GHz, and
+the model; the transistors' dots come from the CI run of commit c543246,
+whose conversion gains run A repeats exactly). The model is fitted at RF 5 GHz, and
 it reads up to 0.35 dB above the transistors at 8 GHz.
 
 .. image:: plots/model_gain_map.png
@@ -622,3 +623,26 @@ the conversion gain at tt), a miswired quad device in the same script
 (caught by LVS), and the if_balun series resistor typed at ten times its
 length (caught by the model's own conversion gain, model_gain, because the
 model refits from the faulty block and model_agreement stays met).
+
+9.1 Status
+~~~~~~~~~~
+
+Every row of the specification is met at every corner that it names, with
+the rf_balun and the gilbert_core simulated from their extracted layouts, and
+so are the project's own rows bias_startup_slow_ramps and model_gain and both
+stretch rows. No item stands in signoff/pending.
+
+The following were not run or are not covered:
+
+- Rows that the specification sets at tt alone (input P1dB, supply current
+  and the 30 isolation samples) were not run at the other corners.
+- The transistors' IIP3 was run at tt alone, at RF 1, 5 and 8 GHz.
+- The LO-port S11 is small-signal with the quad at balance, and the isolation
+  figures marked "no mismatch" are nominal.
+- LO power other than -5 dBm, ESD and the pads' own parasitics beyond the
+  40 fF estimates were not simulated.
+- Only the rf_balun and the gilbert_core are drawn. The other blocks are
+  simulated from their schematics with estimated wire capacitance, and the
+  matching inductors are an ideal inductance with a series resistor for
+  Q = 10 at 5 GHz, because the kit has no inductor model.
+

@@ -168,8 +168,9 @@ the README.
        cell at its corner.
      - model bench (``[[bench]] model``) at every corner in CI, row
        model_agreement: 0.09, 0.05 and 0.19 dB at tt, slow_cold and
-       fast_hot in the run of ``make maps`` at commit 542d121; ``make
-       block-product`` at RF 1 and 8 GHz, tt (doc/records/block-product.md).
+       fast_hot in the clean-clone CI run of commit 86327ff; ``make
+       block-product`` at RF 1 and 8 GHz, tt: 0.15 and 0.34 dB
+       (doc/records/block-product.md).
    * - R20
      - A circuit fault aimed at model_agreement escapes, because the model
        refits from the faulty block.
@@ -178,9 +179,11 @@ the README.
      - [[fault]] entry tests/faults/if_series_long.patch (the if_balun
        series resistor at ten times its length), which must fail the row
        model_gain (the model's own conversion gain at RF 5 GHz, at least
-       3 dB). Run by hand on a copy at tt, the model read -3.20 dB against
-       -3.27 dB on the transistors, so model_agreement (0.08 dB) stayed met
-       while model_gain failed.
+       3 dB). In the clean-clone CI run of commit 86327ff the fault check
+       passed: under the patch the model read -3.18, -2.49 and -3.60 dB
+       against -3.27, -2.45 and -3.80 dB on the transistors at tt,
+       slow_cold and fast_hot, so model_agreement (at most 0.20 dB) stayed
+       met while model_gain failed.
    * - R21
      - CI could exceed 30 minutes after extraction.
      - serious

@@ -28,17 +28,18 @@ held switched. Rows that the specification sets at tt alone, and the
 isolation row with its 30 fixed-seed mismatch samples at tt, were not run at
 the other corners. The table was made by `make results` from two runs:
 `make schematic` at commit 3e97cf9 (schematic columns) and the
-clean-clone CI run of commit c543246 (extracted columns), both on
+clean-clone CI run of commit 86327ff (extracted columns), both on
 2026-12-23, with the same circuits. In the extracted columns the rf_balun
 and the gilbert_core come from their layouts and the other blocks from
-their schematics. The CI run ended SIGNOFF OPEN, with model_agreement open.
+their schematics, and model_agreement compares the model with them. The CI
+run ended SIGNOFF PASS for all three configurations.
 
 | Row | Limit | tt (schematic) | slow_cold (schematic) | fast_hot (schematic) | tt (extracted) | slow_cold (extracted) | fast_hot (extracted) | Status |
 |---|---|---|---|---|---|---|---|---|
 | function_tt | >= 3 dB | 8.358 | not run | not run | 7.66 | not run | not run | met |
 | function | >= 3 dB | 8.358 | 9.545 | 7.415 | 7.66 | 8.77 | 6.803 | met |
 | conversion_gain | >= 3 dB | 8.24 | 9.048 | 7.313 | 6.947 | 8.226 | 6.122 | met |
-| noise_figure | <= 15 dB | 9.117 | 8.213 | 9.801 | 9.283 | 8.369 | 9.959 | met |
+| noise_figure | <= 15 dB | 9.117 | 8.213 | 9.801 | 9.284 | 8.37 | 9.96 | met |
 | rf_s11 | <= -8 dB | -12.01 | -10.93 | -13.24 | -11.98 | -10.92 | -13.19 | met |
 | input_p1db | >= -18 dBm | -11.95 | not run | not run | -11.4 | not run | not run | met |
 | lo_if_isolation | >= 30 dB | 43.18 | not run | not run | 47.87 | not run | not run | met |
@@ -46,15 +47,16 @@ their schematics. The CI run ended SIGNOFF OPEN, with model_agreement open.
 | bias_startup | <= 50 ns | 19.69 | 18.17 | 17.96 | 19.79 | 18.41 | 18.12 | met |
 | vce_breakdown | <= 1.6 V | 1.264 | 1.337 | 1.201 | 1.263 | 1.336 | 1.201 | met |
 | bias_stability | >= 45 deg | 66.17 | 75.81 | 65.6 | 66.18 | 75.81 | 65.6 | met |
-| model_agreement | <= 1 dB | not run | not run | not run | not run | not run | not run | no figure |
-| noise_figure_stretch | <= 12 dB | 9.117 | not run | not run | 9.283 | not run | not run | met (stretch) |
+| model_agreement | <= 1 dB | not run | not run | not run | 0.08633 | 0.05343 | 0.1864 | met |
+| noise_figure_stretch | <= 12 dB | 9.117 | not run | not run | 9.284 | not run | not run | met (stretch) |
 | gain_10g_stretch | >= 0 dB | 8.177 | 9.743 | 7.168 | 6.395 | 7.742 | 5.578 | met (stretch) |
 
 model_agreement compares the Verilog-A model, fitted at each corner from the
 blocks, with the transistor chain at RF 5 GHz (section 4). The project's own
 row model_gain holds the model's own conversion gain at RF 5 GHz to the
 specification's 3 dB, so that a circuit slip which the model follows is still
-caught.
+caught. In the CI run the model's gain at RF 5 GHz read 7.75, 8.72 and
+6.99 dB at tt, slow_cold and fast_hot.
 
 The project's own configuration adds one row, bias_startup_slow_ramps, which
 holds start-up after 100 ns and 1 us supply ramps to the same 50 ns. In the
@@ -89,7 +91,7 @@ kind analog in `signoff/` with DRC, LVS, C-only extraction and one row of
 its own, whose bench includes the bias cell and the neighbouring blocks as
 schematics. The whole mixer's configuration simulates both from their
 extracted netlists. The figures below come from the CI run of commit
-c543246, on the extracted layouts.
+86327ff, on the extracted layouts.
 
 | Block        | Size              | Wiring  | Row        | Limit    | tt      | slow_cold | fast_hot |
 |--------------|-------------------|---------|------------|----------|---------|-----------|----------|
@@ -197,24 +199,27 @@ source (model, schematic or extracted layout) and the run that made it.
 
 `.ci/run` checks the tools and runs `make check` with an empty HOME, and
 fails on SIGNOFF FAIL or ERROR. On 8 cores the whole CI run, from a clean
-clone with an empty HOME, took 482 s (commit c543246). The wall time of
+clone with an empty HOME, took 602 s (commit 86327ff). The wall time of
 each bench in that run, from `python3 -m aboardmix.walltime
-build/signoff/aboard_mixer/spec`, is listed below. Runs go in parallel, and the compression sweep's eight serial
-transients set the length of the spec check (381 s). Alone on the
-machine, one transient of the conversion bench at tt took 43 s with both
-drawn blocks extracted and 22 s on the schematic.
+build/signoff/aboard_mixer/spec`, is listed below. Runs go in parallel, and
+the compression sweep's eight serial transients set the length of the spec
+check (429 s). The model bench takes about 2 minutes a corner, and the
+check of the whole mixer's two planted faults took 119 s.
+Alone on the machine, one transient of the conversion bench at tt took 43 s
+with both drawn blocks extracted and 22 s on the schematic.
 
 | Bench | Runs | Median run (s) | Longest run (s) | Sum (core-s) |
 |---|---|---|---|---|
-| bias_loop | 3 | 15.6 | 17.8 | 38 |
-| compression | 1 | 320.9 | 320.9 | 321 |
-| conversion | 15 | 46.5 | 53.1 | 686 |
-| current | 1 | 42.5 | 42.5 | 43 |
-| headroom | 6 | 39.0 | 52.1 | 242 |
-| isolation | 30 | 42.1 | 48.0 | 1283 |
-| noise | 3 | 44.0 | 47.0 | 134 |
-| s11 | 3 | 1.6 | 1.6 | 5 |
-| startup | 12 | 10.6 | 12.9 | 123 |
+| bias_loop | 3 | 15.7 | 16.3 | 37 |
+| compression | 1 | 323.6 | 323.6 | 324 |
+| conversion | 15 | 40.4 | 48.0 | 601 |
+| current | 1 | 42.9 | 42.9 | 43 |
+| headroom | 6 | 38.7 | 50.4 | 237 |
+| isolation | 30 | 42.6 | 49.1 | 1299 |
+| model | 3 | 112.3 | 117.7 | 335 |
+| noise | 3 | 44.3 | 46.4 | 133 |
+| s11 | 3 | 1.6 | 1.7 | 5 |
+| startup | 12 | 10.4 | 12.9 | 124 |
 
 The design review and its coverage are in `doc/design_review.rst`, and the
 design failures met so far in `doc/failures.rst`.
