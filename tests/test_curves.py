@@ -9,6 +9,7 @@ from PIL import Image
 
 from aboardmix import MeasurementError, curves
 from aboardmix.spectrum import available_emf
+from raw_writer import write_raw
 
 EXTRACTED = "* The cells\n* rf_balun, extracted by Magic\n* gilbert_core, extracted by Magic\n* bias\n"
 SCHEMATIC = "* The cells\n* rf_balun\n* gilbert_core\n* bias\n"
@@ -37,18 +38,6 @@ samples = 3
 # ------------------------------------------------------------------------------
 # Synthetic raw files and runs
 # ------------------------------------------------------------------------------
-
-def write_raw(path, name, names, columns):
-    is_complex = any(np.iscomplexobj(column) for column in columns)
-    header = (f"Title: test\nDate: none\nPlotname: {name}\nFlags: {'complex' if is_complex else 'real'}\n"
-              f"No. Variables: {len(names)}\nNo. Points: {len(columns[0])}\nVariables:\n")
-    header += "".join(f"\t{index}\t{item}\tvoltage\n" for index, item in enumerate(names))
-    if is_complex:
-        table = np.column_stack([np.column_stack([np.real(column), np.imag(column)]) for column in columns])
-    else:
-        table = np.column_stack(columns)
-    path.write_bytes(header.encode() + b"Binary:\n" + table.astype("<f8").tobytes())
-
 
 def write_s11(folder, impedance):
     """s11.raw of a 1 V source in 50 ohm driving the given load, 0.5 to 10 GHz."""

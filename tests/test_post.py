@@ -8,14 +8,7 @@ from aboardmix import MeasurementError, post
 from aboardmix.bias_loop import break_loop
 from aboardmix.rawfile import Plot
 from aboardmix.spectrum import available_emf, differential_gain_db
-
-
-def binary_raw(path, name, names, columns):
-    header = (f"Title: test\nDate: none\nPlotname: {name}\nFlags: real\n"
-              f"No. Variables: {len(names)}\nNo. Points: {len(columns[0])}\nVariables:\n")
-    header += "".join(f"\t{index}\t{item}\tvoltage\n" for index, item in enumerate(names))
-    path.write_bytes(header.encode() + "Binary:\n".encode()
-                     + np.column_stack(columns).astype("<f8").tobytes())
+from raw_writer import write_raw
 
 
 def test_conversion_gain_from_tones(tmp_path):
@@ -24,9 +17,9 @@ def test_conversion_gain_from_tones(tmp_path):
     # IF at twice the EMF over 2 into 50 ohm: +6.02 dB
     source = emf * np.sin(2 * np.pi * 5e9 * time)
     output = emf * np.sin(2 * np.pi * 200e6 * time + 0.3)
-    binary_raw(tmp_path / "c.raw", "Transient Analysis", ["time", "v(if)", "v(rfs)"], [time, output, source])
+    write_raw(tmp_path / "c.raw", "Transient Analysis", ["time", "v(if)", "v(rfs)"], [time, output, source])
     assert post.conversion_gain(tmp_path / "c.raw", 5e9, 200e6) == pytest.approx(6.0206, abs=0.01)
-    binary_raw(tmp_path / "d.raw", "Transient Analysis", ["time", "v(if)", "v(rfs)"], [time, output / 4, source])
+    write_raw(tmp_path / "d.raw", "Transient Analysis", ["time", "v(if)", "v(rfs)"], [time, output / 4, source])
     assert post.conversion_gain(tmp_path / "d.raw", 5e9, 200e6) == pytest.approx(-6.0206, abs=0.01)
 
 
@@ -91,7 +84,7 @@ def test_headroom_skips_diodes_and_takes_the_worst_junction(tmp_path, monkeypatc
              "v(xdut.if_p)", "v(xdut.if_n)", "v(xdut.xif_balun.node)", "v(if)"]
     (tmp_path / "run.sp").write_text(HEADROOM_DECK)
     (tmp_path / "cells.spice").write_text("* The cells\n* pair\n")
-    binary_raw(tmp_path / "headroom.raw", "Transient Analysis", names,
+    write_raw(tmp_path / "headroom.raw", "Transient Analysis", names,
                [time, collector, base, emitter] + [np.zeros_like(time)] * 8)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.headroom()
@@ -169,7 +162,7 @@ def test_core_gain_known_answer():
 def test_core_gain_from_a_raw_file(tmp_path, monkeypatch, capsys):
     time, inputs, outputs = core_waveforms(0.5)
     names = ["time", "v(xdut.rf_p)", "v(xdut.rf_n)", "v(xdut.if_p)", "v(xdut.if_n)"]
-    binary_raw(tmp_path / "core_gain.raw", "Transient Analysis", names, [time, *inputs, *outputs])
+    write_raw(tmp_path / "core_gain.raw", "Transient Analysis", names, [time, *inputs, *outputs])
     (tmp_path / "run.sp").write_text("* core gain\n.param fif   = 200e6\n")
     (tmp_path / "cells.spice").write_text("* The cells of bench core_gain\n* gilbert_core, extracted by Magic\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -191,7 +184,7 @@ def test_core_gain_fails_without_its_inputs(tmp_path, monkeypatch):
         differential_gain_db(time, [garbled, inputs[1]], outputs, 5e9, 200e6, 10e-9)
 
     names = ["time", "v(xdut.rf_p)", "v(xdut.if_p)", "v(xdut.if_n)"]
-    binary_raw(tmp_path / "core_gain.raw", "Transient Analysis", names, [time, inputs[0], *outputs])
+    write_raw(tmp_path / "core_gain.raw", "Transient Analysis", names, [time, inputs[0], *outputs])
     (tmp_path / "run.sp").write_text("* core gain\n.param fif   = 200e6\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_FRF", "5e9")

@@ -11,20 +11,9 @@ import pytest
 from aboardmix import MeasurementError, spice, quad_noise
 from aboardmix.noise import source_psd
 from aboardmix.rawfile import Plot
+from raw_writer import write_raw
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def write_raw(path, name, names, columns, complex_values=False):
-    flags = "complex" if complex_values else "real"
-    header = (f"Title: test\nDate: none\nPlotname: {name}\nFlags: {flags}\n"
-              f"No. Variables: {len(names)}\nNo. Points: {len(columns[0])}\nVariables:\n")
-    header += "".join(f"\t{index}\t{item}\tvoltage\n" for index, item in enumerate(names))
-    if complex_values:
-        data = np.column_stack([np.column_stack([np.real(c), np.imag(c)]) for c in columns])
-    else:
-        data = np.column_stack(columns)
-    path.write_bytes(header.encode() + b"Binary:\n" + np.asarray(data, dtype="<f8").tobytes())
 
 
 def figures(text):
@@ -278,7 +267,7 @@ def fake_ngspice(folder, name, text, drop=None):
         write_noise(folder / "held_rf.raw", 1e-20, 1e-19, RF_DEVICE - 1e-20 - 1.1e-21)
         write_raw(folder / "held_ac.raw", "AC Analysis", ["frequency", "v(xdut.if_p)", "v(xdut.if_n)"],
                   [[5e9], [math.sqrt(RF_GAIN2) / 2 * (1 + 1j) / math.sqrt(2)],
-                   [-math.sqrt(RF_GAIN2) / 2 * (1 + 1j) / math.sqrt(2)]], complex_values=True)
+                   [-math.sqrt(RF_GAIN2) / 2 * (1 + 1j) / math.sqrt(2)]])
     if drop and (folder / drop).is_file():
         (folder / drop).unlink()
 

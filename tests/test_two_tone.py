@@ -10,7 +10,7 @@ from aboardmix import MeasurementError, two_tone
 from aboardmix.spectrum import available_emf, dbm
 from aboardmix.two_tone import Point, Products, evaluate, measure, measure_run
 
-from test_post import binary_raw
+from raw_writer import write_raw
 
 
 def mixer(p_in, iip3=2.0, gain_db=7.0, frf=5e9, fsep=50e6, fif=200e6, quadratic=0.0,
@@ -137,7 +137,7 @@ def run(folder, p_in=-30.0, names=("time", "v(if)", "v(rfs)"), **options):
     folder.mkdir(parents=True, exist_ok=True)
     time, output, source = mixer(p_in, **options)
     columns = {"time": time, "v(if)": output, "v(rfs)": source}
-    binary_raw(folder / "two_tone.raw", "Transient Analysis", list(names), [columns[name] for name in names])
+    write_raw(folder / "two_tone.raw", "Transient Analysis", list(names), [columns[name] for name in names])
     (folder / "run.sp").write_text(".param prf    = -30\n.param fif    = 200e6\n.param fsep   = 50e6\n"
                                    f".param frf={options.get('frf', 5e9)}\n.param prf={p_in}\n")
     (folder / "cells.spice").write_text("* The cells of bench two_tone\n* rf_balun, extracted by Magic\n"
