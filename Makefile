@@ -87,13 +87,13 @@ design:
 # ------------------------------------------------------------------------------
 # Drawn blocks, written to build/gds
 # ------------------------------------------------------------------------------
-# Every layout script but the plot script draws one block of its own name.
-DRAWN      := $(filter-out plot,$(basename $(notdir $(wildcard layout/*.py))))
+# Every layout script but the plot and shared steps draws one block of its own name.
+DRAWN      := $(filter-out plot steps,$(basename $(notdir $(wildcard layout/*.py))))
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/steps.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PY) layout/$*.py $@
 
