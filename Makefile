@@ -3,9 +3,19 @@
 # ==============================================================================
 
 CONFIG  := signoff/aboard_mixer.toml
-PYTHON  ?= python3
 space   := $(subst ,, )
-PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
+
+# ------------------------------------------------------------------------------
+# Python environment of the clone, first on PATH for every recipe
+# ------------------------------------------------------------------------------
+# signoff's posts and commands call a bare python3, so the environment must
+# come first on PATH rather than be named in each recipe. It is made from the
+# python3 that PATH gives before it, which may refuse system-wide installs.
+VENV          := build/venv
+SYSTEM_PYTHON := $(shell command -v python3)
+PYTHON        := $(CURDIR)/$(VENV)/bin/python3
+PIP           := $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check
+export PATH   := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: check test signoff demo results design lock clean layout layout-plots setup overdrive model curves
 
@@ -14,12 +24,15 @@ PIP     := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-u
 # ------------------------------------------------------------------------------
 check: setup test signoff
 
-# Python packages pinned in pyproject.toml, installed once per checkout
-setup: build/setup.stamp
+# packages pinned in pyproject.toml, installed once per clone
+setup: $(VENV)/setup.stamp
 
-build/setup.stamp: pyproject.toml
+$(VENV)/setup.stamp: pyproject.toml
+	@test -n "$(SYSTEM_PYTHON)" || { echo "no python3 on PATH"; exit 1; }
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PIP) -e ".[test]"
-	mkdir -p build && touch $@
+	touch $@
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -95,10 +108,11 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/steps.py
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PY) layout/$*.py $@
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PY) layout/$*.py $@ > build/gds/$*.density.md
+	cat build/gds/$*.density.md
 
-# layout pictures for the docs; matplotlib is in python3, not in the kit's Python
-layout-plots: $(DRAWN:%=doc/plots/%_layout.png)
+# layout pictures for the docs, with matplotlib from the clone's environment
+layout-plots: setup $(DRAWN:%=doc/plots/%_layout.png)
 
 doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
