@@ -12,13 +12,12 @@ to the gain map, and RUN names the run that wrote it.
 """
 
 import csv
-import json
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError
+from . import MeasurementError, model_card
 from .model_bench import FIF, PLO, model_deck, model_gain, node, simulate
 from .rawfile import last_plot
 from .spectrum import available_emf
@@ -58,8 +57,7 @@ def two_tone(folder, parameters, frf, tone_dbm):
 
 
 def corner_map(fit_folder, work):
-    data = json.loads((fit_folder / "model_parameters.json").read_text())
-    parameters = data["parameters"]
+    parameters = model_card.read(fit_folder / "model_parameters.json")
     work.mkdir(parents=True, exist_ok=True)
     rows = []
     for frf in FREQUENCIES:
@@ -156,7 +154,7 @@ def write_parameters(fits, path, commit):
     """The fitted parameters of every corner, one column a corner."""
     from .model_bench import UNITS
 
-    fitted = {corner: json.loads((fits / corner / "model_parameters.json").read_text())["parameters"]
+    fitted = {corner: model_card.read(fits / corner / "model_parameters.json")
               for corner in CORNERS}
     with open(path, "w", newline="") as handle:
         handle.write(f"# Made by 'make maps' at commit {commit}: model parameters as the model bench fitted them\n"

@@ -21,12 +21,14 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError
+from . import model_card
 from . import model_fit as fit
 from .netlist import resistors_between
 from .noise import device_totals, dsb_noise_figure_db, group_power
 from .rawfile import last_plot, read
 from .sparams import worst_s11_db
-from .spectrum import available_emf, conversion_gain_db, dbm, isolation_db, tone_amplitudes
+from .spectrum import (available_emf, clean_tone, conversion_gain_db, dbm, isolation_db, mixing_products,
+                       tone_amplitudes)
 from .spice import signoff_environment, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -160,7 +162,8 @@ def transient_body(name, frf, rf_on, lo_on, hold):
 
 def model_deck(frf, parameters, body, prf=PRF, plo=PLO, rf_ac=0, lo_ac=0, sources=None):
     """Deck of the model between the bench's ports; `sources` replaces them."""
-    card = " ".join(f"{name}={value:.8g}" for name, value in sorted(parameters.items()))
+    checked = model_card.check(parameters, "the model parameters of this deck")
+    card = " ".join(f"{name}={value:.8g}" for name, value in sorted(checked.items()))
     return "\n".join([
         "aboard-mixer model",
         f".param frf={frf:.6g} fif={FIF:.6g} flo={{frf - fif}} vdd=0",
@@ -358,7 +361,7 @@ def model_gain(folder, frf, parameters, name="model"):
 def conversion_gain_of(path, frf):
     plot = last_plot(path, "tran")
     time = plot["time"].real
-    (amplitude,) = tone_amplitudes(time, node(plot, "if").real, [FIF], 10e-9)
+    amplitude = clean_tone(time, node(plot, "if").real, FIF, mixing_products(frf, FIF), 10e-9)
     (emf,) = tone_amplitudes(time, node(plot, "rfs").real, [frf], 10e-9)
     return conversion_gain_db(amplitude, dbm(emf / 2, LOAD), LOAD)
 

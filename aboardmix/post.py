@@ -1,11 +1,7 @@
 # ==============================================================================
 # post.py   figures of the signoff benches from their raw files
 # ==============================================================================
-"""Prints the figures of a signoff bench as 'name = number' lines.
-
-Run from the project's root as `python3 -m aboardmix.post BENCH`. The bench's
-run folder is $SIGNOFF_DIR, and its row conditions arrive as $SIGNOFF_<NAME>.
-"""
+"""Figures of a signoff bench, read from $SIGNOFF_DIR and printed as 'name = number'."""
 
 import math
 import os
@@ -21,7 +17,8 @@ from .netlist import hbts, resistors_between
 from .noise import device_totals, dsb_noise_figure_db, group_power
 from .rawfile import last_plot, read
 from .sparams import worst_s11_db
-from .spectrum import conversion_gain_db, dbm, differential_gain_db, isolation_db, tone_amplitudes
+from .spectrum import (clean_tone, conversion_gain_db, dbm, differential_gain_db, isolation_db, mixing_products,
+                       tone_amplitudes)
 from .transient import largest_difference, settle_time
 
 WINDOW = 10e-9
@@ -103,8 +100,13 @@ def source_dbm(plot, node, frequency):
 
 def conversion_gain(path, frf, fif):
     plot = last_plot(path, "tran")
-    (amplitude,) = tone_amplitudes(plot["time"], voltage(plot, "if"), [fif], WINDOW)
+    amplitude = if_tone(plot, frf, fif)
     return conversion_gain_db(amplitude, source_dbm(plot, "rfs", frf), LOAD)
+
+
+def if_tone(plot, frf, fif):
+    """IF amplitude at the port, refused where the IF does not stand clear of the rest."""
+    return clean_tone(plot["time"], voltage(plot, "if"), fif, mixing_products(frf, fif), WINDOW)
 
 
 def conversion():
@@ -217,7 +219,7 @@ def noise():
     gain_squared = float(np.abs(voltage(ac, "xdut.if_p")[0] - voltage(ac, "xdut.if_n")[0]) ** 2)
 
     frf, fif = condition("frf"), condition("fif")
-    (amplitude,) = tone_amplitudes(tran["time"], voltage(tran, "if"), [fif], WINDOW)
+    amplitude = if_tone(tran, frf, fif)
     (emf,) = tone_amplitudes(tran["time"], voltage(tran, "rfs"), [frf], WINDOW)
     print(f"held-switched RF-to-IF .ac gain at {frf / 1e9:g} GHz: {10 * math.log10(gain_squared):.2f} dB "
           "(differential core output over source EMF)")

@@ -23,6 +23,29 @@ def test_conversion_gain_from_tones(tmp_path):
     assert post.conversion_gain(tmp_path / "d.raw", 5e9, 200e6) == pytest.approx(-6.0206, abs=0.01)
 
 
+def test_conversion_refuses_a_random_if(tmp_path, monkeypatch, capsys):
+    """A run whose v(if) was replaced by finite noise must fail, not read as a gain."""
+    time = np.arange(0, 20e-9, 1e-12)
+    source = available_emf(-30.0) * np.sin(2 * np.pi * 5e9 * time)
+    noise = np.random.default_rng(3).normal(0.0, 0.02, time.size)
+    write_raw(tmp_path / "conversion.raw", "Transient Analysis", ["time", "v(if)", "v(rfs)"], [time, noise, source])
+    (tmp_path / "run.sp").write_text(".param frf = 5e9\n.param fif = 200e6\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["conversion"]) == 1
+    assert "stands only" in capsys.readouterr().err
+
+
+def test_conversion_takes_an_if_beside_mixing_products(tmp_path):
+    time = np.arange(0, 20e-9, 1e-12)
+    emf = available_emf(-30.0)
+    source = emf * np.sin(2 * np.pi * 5e9 * time)
+    # LO feedthrough, sum and second LO harmonic each as large as the IF
+    output = emf * (np.sin(2 * np.pi * 200e6 * time) + np.sin(2 * np.pi * 4.8e9 * time)
+                    + np.cos(2 * np.pi * 9.8e9 * time) + np.sin(2 * np.pi * 9.6e9 * time))
+    write_raw(tmp_path / "c.raw", "Transient Analysis", ["time", "v(if)", "v(rfs)"], [time, output, source])
+    assert post.conversion_gain(tmp_path / "c.raw", 5e9, 200e6) == pytest.approx(6.0206, abs=0.01)
+
+
 def test_deck_parameter_takes_the_last_plain_value(tmp_path):
     deck = tmp_path / "run.sp"
     deck.write_text("* run\n.param frf=5e9\n.param fif   = 200e6\n.param flo   = {frf - fif}\n"

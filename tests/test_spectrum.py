@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from aboardmix import MeasurementError
-from aboardmix.spectrum import (available_emf, conversion_gain_db, dbm, isolation_db,
-                                tone_amplitudes)
+from aboardmix.spectrum import (available_emf, clean_tone, conversion_gain_db, dbm, isolation_db,
+                                mixing_products, tone_amplitudes, tone_over_rest_db)
 
 
 def two_tones(step=1e-12):
@@ -112,3 +112,37 @@ def test_isolation_sign():
     assert isolation_db(leak, -5.0) == pytest.approx(40.0, abs=1e-6)
     with pytest.raises(MeasurementError):
         dbm(0.0, 50)
+
+
+def if_with_spur(spur):
+    """0.1 V IF, a 4.8 GHz tone that the fit takes out, and an unfitted 3 GHz spur."""
+    time, _ = mixer_output()
+    value = (0.1 * np.sin(2 * np.pi * 200e6 * time) + 0.3 * np.sin(2 * np.pi * 4.8e9 * time)
+             + spur * np.cos(2 * np.pi * 3e9 * time) + 0.7)
+    return time, value
+
+
+def test_tone_over_rest_known_answer():
+    time, value = if_with_spur(0.01)
+    assert tone_over_rest_db(time, value, 200e6, [4.8e9], 10e-9) == pytest.approx(20.0, abs=0.05)
+    time, value = if_with_spur(0.02)
+    assert tone_over_rest_db(time, value, 200e6, [4.8e9], 10e-9) == pytest.approx(13.98, abs=0.05)
+    assert tone_over_rest_db(time, value, 200e6, [4.8e9, 3e9], 10e-9) > 60
+
+
+def test_clean_tone_refuses_noise_and_a_buried_tone():
+    time, value = if_with_spur(0.005)
+    assert clean_tone(time, value, 200e6, [4.8e9], 10e-9) == pytest.approx(0.1, rel=1e-3)
+    with pytest.raises(MeasurementError, match="stands only"):
+        clean_tone(*if_with_spur(0.02), 200e6, [4.8e9], 10e-9)
+    noise = np.random.default_rng(5).normal(0.0, 0.05, time.size)
+    with pytest.raises(MeasurementError, match="stands only"):
+        clean_tone(time, noise, 200e6, mixing_products(5e9, 200e6), 10e-9)
+    with pytest.raises(MeasurementError, match="no tone"):
+        tone_over_rest_db(time, np.zeros_like(time), 200e6, [], 10e-9)
+
+
+def test_mixing_products_of_low_side_injection():
+    products = mixing_products(5e9, 200e6)
+    assert 200e6 not in products
+    assert {400e6, 1e9, 4.6e9, 4.8e9, 5e9, 9.6e9, 19.4e9} <= set(products)
