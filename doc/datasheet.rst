@@ -280,7 +280,7 @@ pad and wire estimates. The runs are named in section 5.1.
    * - LO-to-IF isolation
      - LO 5 GHz, 30 fixed-seed mismatch samples, tt, untrimmed
      - 47.9
-     - 58.6 (median)
+     - 58.16 (median)
      - 70.0
      - dB
      - >= 30 (worst sample)
