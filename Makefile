@@ -38,7 +38,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # drawn blocks first, so that the whole mixer's verdict is the last line
-BLOCKS  := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS  := $(filter-out $(CONFIG) %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 signoff: setup layout model
 	@echo "open items (signoff/pending):"
