@@ -16,17 +16,16 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError
+from . import COLOURS, CORNERS, MeasurementError
 from .compression import input_p1db
 from .post import compression_sweep, deck_parameter, netlist_source, reflection
-from .results import CORNERS, records, worst
+from .results import records, worst
 from .sparams import s11_db, worst_s11_db
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "aboard_mixer.limits.toml"
 BAND = (1e9, 8e9)
 DROP = 1.0
 DPI = 110
-COLOURS = {"tt": "#1f77b4", "slow_cold": "#2ca02c", "fast_hot": "#d62728"}
 FILES = {
     "s11": "curve_rf_s11.png",
     "compression": "curve_compression.png",

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError, model_card
+from . import COLOURS, CORNERS, MeasurementError, model_card
 from .model_bench import FIF, PLO, model_deck, model_gain, node, simulate
 from .rawfile import last_plot
 from .spectrum import available_emf
@@ -26,7 +26,6 @@ from .two_tone import SETTLE, WINDOW, evaluate, measure
 FREQUENCIES = np.arange(1, 21) * 0.5e9
 SPACING = 50e6                   # as bench/two_tone.sp
 LEVELS = (-30.0, -24.0)          # dBm a tone, as make iip3
-CORNERS = ("tt", "slow_cold", "fast_hot")
 
 
 # ------------------------------------------------------------------------------
@@ -109,7 +108,7 @@ def plot_maps(table, plots, commit, transistors=None, transistor_run=""):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    colours = {"tt": "#1f77b4", "slow_cold": "#2ca02c", "fast_hot": "#d62728"}
+    colours = COLOURS
     caption = f"Model fitted at each corner by the model bench (extracted rf_balun, gilbert_core), make maps at {commit}"
     outputs = []
     for key, label, name in (("gain_db", "conversion gain (dB)", "model_gain_map.png"),

@@ -17,9 +17,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import MeasurementError
+from . import CORNERS, MeasurementError
 
-CORNERS = ("tt", "slow_cold", "fast_hot")
 
 
 def worst(values, minimum):
