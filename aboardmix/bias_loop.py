@@ -1,17 +1,7 @@
 # ==============================================================================
 # bias_loop.py   bias loop gain about a settled state
 # ==============================================================================
-"""Loop gain of the bias regulation loop, whole chain, by injection.
-
-A test copy of the bias subcircuit, taken from the netlist that signoff
-supplies, gets a series voltage source between the error amplifier's output
-and the gate that it drives, and a current source into that output. Both are
-0 at DC, so the copy settles exactly as the cell does. The loop gain combines
-the voltage and the current injection (Middlebrook), because the amplifier
-output and the gate have comparable impedances near the crossover. A transient from a supply ramp gives the running state, which
-is set by .nodeset for the .ac run, and the reference current is printed
-beside the phase margin.
-"""
+"""Phase margin of the bias regulation loop, whole chain, by injection."""
 
 import os
 import re

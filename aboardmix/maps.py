@@ -1,16 +1,9 @@
 # ==============================================================================
 # maps.py   full-band gain and IIP3 maps of the model
 # ==============================================================================
-"""Conversion gain and IIP3 of the model from RF 0.5 to 10 GHz at each corner.
+"""Conversion gain and IIP3 maps of the model from RF 0.5 to 10 GHz."""
 
-Usage: python3 -m aboardmix.maps FITS WORK CSV PLOTS COMMIT [VALUES RUN]
-
-FITS holds one folder a corner with the model_parameters.json that the model
-bench wrote there. The model runs in WORK, the table goes to CSV and the two
-maps to PLOTS. VALUES, a signoff values.csv, adds the transistors' gain rows
-to the gain map, and RUN names the run that wrote it.
-"""
-
+import argparse
 import csv
 import sys
 from pathlib import Path
@@ -164,11 +157,26 @@ def write_parameters(fits, path, commit):
             writer.writerow([name, unit, *(f"{fitted[corner][name] * scale:.4g}" for corner in CORNERS)])
 
 
-def main(argv):
-    if len(argv) not in (6, 8):
-        print(__doc__, file=sys.stderr)
-        return 2
-    fits, work, table_path, plots, commit = (Path(item) for item in argv[1:6])
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m aboardmix.maps", description=__doc__)
+    parser.add_argument("fits", type=Path, help="folder with one model bench folder a corner, each with its "
+                        "model_parameters.json")
+    parser.add_argument("work", type=Path, help="folder for the model runs")
+    parser.add_argument("table", type=Path, help="CSV table of the maps; the parameters go beside it")
+    parser.add_argument("plots", type=Path, help="folder for the two map pictures")
+    parser.add_argument("commit", help="commit of the fits, named in every output")
+    parser.add_argument("values", nargs="?", type=Path,
+                        help="a signoff values.csv whose conversion_gain rows join the gain map")
+    parser.add_argument("run", nargs="?", default="", help="the run that wrote VALUES")
+    options = parser.parse_args(argv)
+    if (options.values is None) != (options.run == ""):
+        parser.error("VALUES and RUN go together")
+    return options
+
+
+def main(argv=None):
+    options = arguments(sys.argv[1:] if argv is None else argv)
+    fits, work, table_path, plots, commit = options.fits, options.work, options.table, options.plots, options.commit
     try:
         table = {}
         for corner in CORNERS:
@@ -176,8 +184,8 @@ def main(argv):
             if not (folder / "model_parameters.json").is_file():
                 raise MeasurementError(f"no fitted model at {corner}: {folder / 'model_parameters.json'} is missing")
             table[corner] = corner_map(folder, work / corner)
-        transistors = transistor_gains(argv[6]) if len(argv) == 8 else None
-        transistor_run = argv[7] if len(argv) == 8 else ""
+        transistors = transistor_gains(options.values) if options.values else None
+        transistor_run = options.run
 
         table_path.parent.mkdir(parents=True, exist_ok=True)
         with open(table_path, "w", newline="") as handle:
@@ -207,4 +215,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())

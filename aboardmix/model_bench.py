@@ -1,16 +1,7 @@
 # ==============================================================================
 # model_bench.py   model fitted from the blocks, against the transistors
 # ==============================================================================
-"""Fits model/aboard_mixer.va at one corner and compares it with the chain.
-
-The blocks are characterised in place in the whole mixer, so each sees the
-block before it as its source, the block after it as its load, and the bias
-cell at the same corner. The quad is held switched by a DC current into the
-lo_balun input for the .ac and .noise runs. Three short transients give the
-LO drive with the LO feedthrough and the compression of the RF path at two
-levels. A fourth, the transistor chain at the comparison frequency, is read
-only for the comparison and never by the fit.
-"""
+"""Model fitted from the blocks in place at one corner, against the transistor chain."""
 
 import json
 import math

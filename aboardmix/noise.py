@@ -1,16 +1,7 @@
 # ==============================================================================
 # noise.py   DSB noise figure estimate
 # ==============================================================================
-"""DSB noise figure estimate of the mixer from two .noise runs and a gain.
-
-The RF side (source, match, termination, rf_balun, Gilbert RF pair and
-sinks) is taken from .noise at the RF frequency with the quad held switched.
-Its noise factor share is its device noise over the source noise at one node.
-The loads and the if_balun are taken from .noise at the IF and referred to
-the input through the conversion gain, against the source noise of both
-sidebands. Switching noise of the quad and the LO path, and noise folded
-from LO harmonics, are left out, so the estimate reads low.
-"""
+"""DSB noise figure estimate from two .noise runs and the conversion gain."""
 
 import math
 

@@ -1,15 +1,7 @@
 # ==============================================================================
 # quad_noise.py   quad switching noise over one LO cycle
 # ==============================================================================
-"""Noise of the Gilbert quad while it switches, added to the held estimate.
-
-A transient with the LO running gives the quad's differential base voltage
-over one LO period and the conversion gain. A DC current into the lo_balun
-input (Ihold of bench/noise.sp) holds the quad at each of a fixed number of
-phases of that waveform in turn, and .noise at the IF is run at every phase.
-The cycle average is taken quasi-statically, as if each phase lasted long
-enough to settle, which holds for noise that is white up to the LO harmonics.
-"""
+"""Switching noise of the Gilbert quad, added to the held estimate."""
 
 import math
 import os

@@ -1,16 +1,7 @@
 # ==============================================================================
 # results.py   table of results from a signoff run
 # ==============================================================================
-"""Prints the README's table of results from a signoff run's values.csv.
-
-Every row of the limits file gets its limit, its worst figure at each corner
-that ran in each run given, and its status in the last run. The worst is the
-lowest figure against a minimum and the highest against a maximum. A run given
-as LABEL=VALUES.csv is headed by its label, otherwise by the netlists that its
-values.csv names. signoff names a run "schematic" while any listed block is
-still simulated from its schematic, so a run with some blocks extracted needs
-its label.
-"""
+"""The README's table of results from signoff values.csv files."""
 
 import csv
 import sys
@@ -64,6 +55,8 @@ def table(limits_path, *values_paths):
     for given in values_paths:
         label, _, path = str(given).rpartition("=")
         run = _read(path)
+        # signoff calls a run "schematic" while any listed block is still a
+        # schematic, so a run with some blocks extracted must be given a label.
         if not label:
             label = "/".join(sorted({netlist for row in run.values() for pairs in row.values()
                                      for _, netlist in pairs})) or "no figure"
