@@ -37,7 +37,7 @@ $(VENV)/setup.stamp: pyproject.toml
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# drawn blocks first, so that the whole mixer's verdict is the last line
+# The drawn blocks run first, so the whole mixer's verdict is the last line.
 BLOCKS  := $(filter-out $(CONFIG) %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 signoff: setup layout model
@@ -69,7 +69,8 @@ lock:
 clean:
 	rm -rf build
 
-# schematic columns from 'make schematic', extracted ones from the last whole run
+# The schematic columns come from 'make schematic', the extracted ones from the
+# last whole run.
 results:
 	$(PYTHON) -m aboardmix.results signoff/aboard_mixer.limits.toml \
 	  schematic=build/schematic/spec/values.csv \
@@ -111,7 +112,7 @@ build/gds/%.gds: layout/%.py layout/steps.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PY) layout/$*.py $@ > build/gds/$*.density.md
 	cat build/gds/$*.density.md
 
-# layout pictures for the docs, with matplotlib from the clone's environment
+# layout pictures for the docs
 layout-plots: setup $(DRAWN:%=doc/plots/%_layout.png)
 
 doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
@@ -182,7 +183,7 @@ iip3: setup layout
 	  --spacing build/iip3_spacing --spacing-log build/iip3_spacing.log \
 	  --record doc/records/$@.md --csv build/iip3/iip3.csv --target $@ --commit $$(git rev-parse --short HEAD)
 
-# every bench on the schematics, for the schematic columns of the results
+# every bench on the schematics
 schematic: setup
 	signoff sim $(CONFIG) $(BENCHES) --schematic --out build/schematic
 
@@ -204,7 +205,8 @@ maps: setup layout model
 	$(PYTHON) -m aboardmix.maps build/maps/fit/spec/model build/maps/work doc/records/maps.csv doc/plots \
 	  $$(git rev-parse --short HEAD) $(if $(VALUES),$(VALUES) "$(VALUES_RUN)")
 
-# model (the product of the loaded blocks) against the transistor chain, RF 1 and 8 GHz
+# The model, a product of the loaded blocks, against the transistor chain at RF 1
+# and 8 GHz.
 block-product: setup layout model
 	mkdir -p build doc/records
 	signoff sim $(CONFIG) model --corner tt --at frf=1e9,8e9 --out build/block_product \

@@ -15,7 +15,7 @@ from .loop import phase_margin, unity_frequency
 from .rawfile import last_plot, read
 from .spice import simulate as run
 
-# error amplifier output and the gate that closes the loop
+# loop break
 LOOP_DEVICE = "xamp_no"
 LOOP_NODE = "vo"
 REFERENCE_DEVICE = "n.xdut.xbias.xcore_pa.nsg13_lv_pmos"
@@ -90,8 +90,8 @@ def main():
             ".option method=gear reltol=1e-4",
         ])
 
-        # settled state from a supply ramp
-        # ngspice starts a transient from a source's DC value where it has one
+        # settled state
+        # ngspice starts a transient from a source's DC value, so the supply has none.
         ramp = f"Vcc vcc 0 pwl(0 0 1n 0 11n {vdd})\n"
         run(folder, "settle", deck("bias loop settle", header, opened, top, ramp + circuit + f"""
 .control
@@ -110,7 +110,7 @@ write settle.raw all
             raise MeasurementError("the settle run wrote no node voltages")
         (folder / "settled.nodeset").write_text("\n".join(nodeset) + "\n")
 
-        # loop gain about that state
+        # loop gain
         run(folder, "loop", deck("bias loop gain", header, opened, top, f"Vcc vcc 0 dc {vdd}\n" + circuit + f"""
 .include settled.nodeset
 .control

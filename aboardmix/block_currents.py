@@ -90,7 +90,7 @@ def main():
         simulate(folder, "currents", deck)
 
         plot = last_plot(folder / "currents.raw", "tran")
-        # a sense source carries its block's current from vcc into its positive node
+        # A sense source carries its block's current from vcc into its positive node.
         currents = {name: mean_current(plot, f"i(v.xdut.vsense_{name})", SETTLE) for name in names}
         whole = -mean_current(plot, "i(vcc)", SETTLE)
         for name, value in currents.items():

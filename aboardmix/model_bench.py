@@ -216,7 +216,7 @@ def characterise(folder, netlist, frf):
     """Model parameters and the loaded block figures from the block runs."""
     parameters, notes = {}, []
 
-    # held state must be running
+    # The held state must be running.
     held = last_plot(folder / "held_op.raw")
     supply = -float(np.real(node(held, "i(vcc)")[0])) if "i(vcc)" in held else math.nan
     drive_held = float(np.real(differential(held, "xdut.lo_p", "xdut.lo_n")[0]))
@@ -300,8 +300,8 @@ def characterise(folder, netlist, frf):
     parameters.update(limit_fit)
     notes.append(f"limit fit, worst error {limit_worst:.3f} dB over {len(ratios)} levels")
 
-    # noise, referred as in the noise estimate
-    # the netlist reader takes its first line as a title, as in a deck
+    # noise
+    # The netlist reader takes the first line as a title, as in a deck.
     titled = folder / "netlist_titled.spice"
     titled.write_text(f"model bench netlist\n.include {netlist}\n")
     loads = [f"xdut.xcore.{name}." for side in ("outp", "outn")
@@ -392,7 +392,7 @@ def main():
             raise MeasurementError(f"{OSDI} is missing; 'make model' compiles it")
         extras = HOLD_SOURCE + "\n" + INJECTIONS
 
-        # block runs, quad held
+        # block runs
         simulate(folder, "blocks", chain_deck("model bench blocks", header, netlist, frf,
                                               blocks_body(frf), rf_ac=1, extra=extras))
         simulate(folder, "lo_drive", chain_deck("model bench LO drive", header, netlist, frf,
@@ -405,7 +405,7 @@ def main():
                                               prf=level, extra=HOLD_SOURCE))
         parameters, blocks, ports_figures, notes = characterise(folder, netlist, frf)
 
-        # model and transistors at the comparison frequency
+        # model against transistors
         model_db = model_gain(folder, frf, parameters)
         simulate(folder, "chain", chain_deck("model bench transistor chain", header, netlist, frf,
                                              transient_body("chain", frf, True, True, False)))

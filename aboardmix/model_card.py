@@ -10,7 +10,7 @@ from . import MeasurementError
 
 MODEL = Path(__file__).resolve().parent.parent / "model" / "aboard_mixer.va"
 
-# set by a deck for a mode of the model, never fitted
+# mode settings, never fitted
 SETTINGS = {"lo_hold"}
 
 

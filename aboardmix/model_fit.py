@@ -173,7 +173,7 @@ def lo_limit(linear_amplitude, measured_amplitude):
         return ceiling
     low, high = math.log(1e-4), math.log(ceiling)
 
-    # the fundamental grows with the limit, so bisect on its logarithm
+    # The fundamental grows with the limit, so the search bisects its logarithm.
     for _ in range(BISECTIONS):
         middle = (low + high) / 2
         limit = math.exp(middle)

@@ -165,7 +165,7 @@ def headroom():
         emitters.append(_node(plot, emitter))
     peak, index = largest_difference(collectors, emitters)
 
-    # diode-connected devices have no base-collector junction to guard
+    # Diode-connected devices have no base-collector junction to guard.
     junctions = [number for number, (_, collector, base, _) in enumerate(devices) if collector != base]
     if not junctions:
         raise MeasurementError("every HBT of the run is diode-connected")
@@ -207,7 +207,7 @@ def noise():
     ac = last_plot(folder / "noise_ac.raw", "ac")
     tran = last_plot(folder / "noise_gain.raw", "tran")
 
-    # load and if_balun noise is counted at the IF alone
+    # Load and if_balun noise is counted at the IF alone.
     loads = [f"xdut.xcore.{name}." for side in ("outp", "outn")
              for name in resistors_between(folder / "run.sp", "gilbert_core", "vcc", side)]
     if len(loads) != 2:

@@ -41,7 +41,7 @@ QUAD_BASES     = ("lop", "lon")
 QUAD_DEVICES   = {("outp", "lop", "cp"), ("outn", "lon", "cp"), ("outn", "lop", "cn"), ("outp", "lon", "cn")}
 HBT_MODEL      = "npn13g2"
 
-# ngspice goes on after these, and a failed operating point becomes a transient one
+# ngspice goes on after these, and a failed operating point becomes a transient one.
 
 
 # ------------------------------------------------------------------------------
@@ -297,7 +297,7 @@ def measure(folder, includes):
         print(f"{name}: base {base_voltage(folder, name):.4f} V, quad {power['quad']:.4g} V^2/Hz, "
               f"LO path {power['lo_path']:.4g} V^2/Hz, IF side {power['if_side']:.4g} V^2/Hz")
 
-    # held estimate, as the noise bench takes it
+    # held estimate
     rf_totals = noise_totals(folder / "held_rf.raw")
     rf_device = sum(rf_totals.values()) - group_power(rf_totals, if_side)
     ac = last_plot(folder / "held_ac.raw", "ac")

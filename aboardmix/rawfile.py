@@ -78,7 +78,7 @@ def _read_plot(data, position, path):
     names = []
     for _ in range(count):
         line, position = _next_line(data, position, path)
-        # names may hold spaces (noise contributions), so split on tabs
+        # Noise contribution names may hold spaces, so lines split on tabs.
         parts = [part for part in line.split("\t") if part.strip()] if "\t" in line else line.split()
         if len(parts) < 3:
             raise MeasurementError(f"raw file {path} has a garbled variable line {line!r}")

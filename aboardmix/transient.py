@@ -40,7 +40,7 @@ def settle_time(time, value, start, final, tolerance=0.02):
     if last_outside.size == 0:
         return 0.0
     index = last_outside[-1]
-    # crossing into the band, interpolated between the two samples
+    # interpolated band entry
     t0, t1 = time[index], time[index + 1]
     e0, e1 = abs(value[index] - final), abs(value[index + 1] - final)
     crossing = t0 + (e0 - band) / (e0 - e1) * (t1 - t0) if e0 != e1 else t1

@@ -54,7 +54,7 @@ class Products:
         return tuple(self.p_in + (fund - im3) / 2 for fund, im3 in zip(self.fund, self.im3))
 
     def iip3(self):
-        # the larger IM3 product gives the lower intercept
+        # The larger IM3 product gives the lower intercept.
         return min(self.intercepts())
 
     def floor_margin(self):
@@ -399,8 +399,8 @@ def summary(argv):
 
     spacing = None
     if options.spacing:
-        # the spacing check only illustrates the choice of spacing, so its
-        # points may fail without failing the record
+        # The spacing check only illustrates the choice of spacing, so its
+        # points may fail without failing the record.
         spacing = (collect(options.spacing), Path(options.spacing_log).read_text(errors="replace"))
         exit_status(options.spacing_log)
 

@@ -65,7 +65,7 @@ module aboard_mixer(rf, lo, ifout, gnd);
         I(rf_pole2, gnd) <+ V(rf_pole2, gnd) - V(rf_pole1, gnd)
                             + ddt(V(rf_pole2, gnd)) / (`M_TWO_PI * f_rf_pole2);
 
-        // pair current, limited at the tail
+        // limited pair current
         u    = gm_rf * V(rf_pole2, gnd) / i_rf_max;
         i_rf = i_rf_max * tanh(u + rf_cubic * u * u * u);
 
