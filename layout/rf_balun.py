@@ -34,14 +34,13 @@ STRIP  = TAIL / 20         # an inner S/D strip serves two fingers
 # ------------------------------------------------------------------------------
 PITCH       = 7.5              # HBT columns
 ORDER       = "DABBAABBAABBAABBAD"   # A driven (Q1), B reference (Q2), D tied-off dummy
-EDGE_LEFT   = -16.6            # pins of in, vb, vgc, vgt, vss
+EDGE_LEFT   = -16.6            # pins of in, vgc, vb, vgt, vss
 EDGE_TOP    = 23.0             # pins of vcc, outn, outp
 COMMON_Y    = 18.6
 LOAD_Y      = 14.9
 LOAD_GAP    = 3.0
 COLL_OUTP   = 12.5             # Metal3 collector buses
 COLL_OUTN   = 9.5
-COLL_WIDTH  = 2.0
 RISER       = 12.0             # outn and outp risers, either side of the centre
 TAP_TOP     = 5.6              # substrate tap rows
 HBT_Y       = 0.0
@@ -63,6 +62,7 @@ TAP_BOTTOM  = -58.6
 CAP_Y       = -136.6
 CAP_PITCH   = 78.0
 VB_X        = -14.0            # TopMetal1 from vb to the top plates
+VB_PIN      = -35.0
 VSS_SIDE    = 4.5              # vss risers beyond the dummies
 
 drawing = steps.Drawing("rf_balun")
@@ -98,6 +98,7 @@ centre = (columns[0] + columns[-1]) / 2
 emitter_pad = EMITTER_Y + EMITTER[1] + 0.28
 tail_pad = EMITTER_Y - 0.28
 loads = {"outn": centre - LOAD_GAP / 2 - LOAD[0], "outp": centre + LOAD_GAP / 2}
+on_bus = {"outn": [], "outp": []}
 
 # npn13G2 PCell: collector strip at y 1.01 to 1.25, base strip at -1.26 to
 # -1.02, the emitter on Metal2 in between.
@@ -115,6 +116,7 @@ for x, side in zip(columns, ORDER):
     strap("Metal2", x - 0.5, 1.75, x + 0.5, bus, "collector, each HBT", HBT)
     if not loads[net] < x < loads[net] + LOAD[0]:
         via(x, bus, "Metal2", "Metal3", 2, 2, path="collector, each HBT", current=HBT)
+        on_bus[net].append(x)
 
     # base to its bus
     bus = BASE_IN if side == "A" else BASE_VB
@@ -130,11 +132,17 @@ for x, side in zip(columns, ORDER):
     via(x + 2.25, emitter_pad, "Metal1", "Metal2", 7, 1, path="emitter, each HBT", current=HBT)
     via(x + 2.25, tail_pad, "Metal1", "Metal2", 7, 1, path="emitter, each HBT", current=HBT)
 
-for y, width in ((BASE_IN, BASE_WIDTH), (BASE_VB, BASE_WIDTH)):
-    box("Metal3", EDGE_LEFT, y - width / 2, last + 1.0, y + width / 2)
-for y, net in ((COLL_OUTN, "outn"), (COLL_OUTP, "outp")):
-    strap("Metal3", first - 1.0, y - COLL_WIDTH / 2, last + 1.0, y + COLL_WIDTH / 2,
-          f"{net} bus, each half", SIDE / 2)
+box("Metal3", EDGE_LEFT, BASE_IN - BASE_WIDTH / 2, last + 1.0, BASE_IN + BASE_WIDTH / 2)
+box("Metal3", VB_X - 1.0, BASE_VB - BASE_WIDTH / 2, last + 1.0, BASE_VB + BASE_WIDTH / 2)
+# Each bus segment is only as wide as the collectors beyond it need, because
+# the bus capacitance costs gain at 8 GHz.
+for net, y in (("outn", COLL_OUTN), ("outp", COLL_OUTP)):
+    feed = loads[net] + LOAD[0] / 2
+    for direction in (-1, 1):
+        outboard = sorted((x for x in on_bus[net] if (x - feed) * direction > 0), key=lambda x: -direction * x)
+        for count, (far, near) in enumerate(zip(outboard, outboard[1:] + [feed]), start=1):
+            width = steps.width_for(count * HBT, "Metal3") + 0.1
+            strap("Metal3", far, y - width / 2, near, y + width / 2, f"{net} bus", count * HBT, across=width)
 
 # tail bus over the lower terminals
 tail_top = tail_pad + 0.25
@@ -149,7 +157,6 @@ box("Metal1", TERM_X + 0.02, BASE_VB - BASE_WIDTH / 2, TERM_X + TERM[0] - 0.02, 
 via(TERM_X + 1.5, BASE_IN, "Metal1", "Metal3")
 via(TERM_X + 1.5, BASE_VB - 0.15, "Metal1", "Metal3")
 pin("Metal3", "in", EDGE_LEFT, BASE_IN - BASE_WIDTH / 2, EDGE_LEFT + 2.0, BASE_IN + BASE_WIDTH / 2)
-pin("Metal3", "vb", EDGE_LEFT, BASE_VB - BASE_WIDTH / 2, EDGE_LEFT + 2.0, BASE_VB + BASE_WIDTH / 2)
 
 # ------------------------------------------------------------------------------
 # Loads and common-mode resistor, mirrored about the centre
@@ -274,5 +281,6 @@ for x in (-4.0, 30.0, 80.0):
 # top plates to vb
 via(VB_X, BASE_VB, "Metal3", "TopMetal1", 3, 3)
 box("TopMetal1", VB_X - 1.0, cap_top - 1.0, VB_X + 1.0, BASE_VB + 1.0)
+pin("TopMetal1", "vb", EDGE_LEFT, VB_PIN - 1.0, VB_X + 1.0, VB_PIN + 1.0)
 
 drawing.write(sys.argv[1])
