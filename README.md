@@ -170,12 +170,20 @@ signed off. SIGNOFF OPEN means that every failing item is listed in
 
 | Command      | What it does |
 |--------------|--------------|
-| `make check` | installs the pinned Python packages, runs pytest on the measurement package, builds the layouts, then `signoff run` on `signoff/rf_balun.toml`, `signoff/gilbert_core.toml` and `signoff/aboard_mixer.toml` (the test command of CI) |
-| `make demo`  | installs the same packages, builds the layouts, and runs the whole chain at RF 5 GHz and the typical corner: conversion gain and supply current |
+| `make check` | makes the Python environment, runs pytest on the measurement package, builds the layouts and the model, then `signoff run` on `signoff/rf_balun.toml`, `signoff/gilbert_core.toml` and `signoff/aboard_mixer.toml` (the test command of CI) |
+| `make demo`  | makes the same environment, builds the layouts, and runs the whole chain at RF 5 GHz and the typical corner: conversion gain and supply current |
 | `make results` | the table above, from `make schematic` and the last whole run |
 | `make model` | compiles `model/aboard_mixer.va` with OpenVAF |
 | `make curves` | the typical curves in `doc/plots` from the last whole run, or from the run folder given as `RUN=`. `COMMIT=` must name the commit that the run was made at, because every figure names it; the default, HEAD, is right only for a run of the checkout as it stands |
 | `make design DECK=name` | one single-block design bench of `bench/design`, run in `build/design` |
+
+The first `make` target that needs Python creates a virtual environment in
+`build/venv` from the `python3` that comes first on the PATH, installs the
+packages pinned in `pyproject.toml` there, and puts it first on the PATH of
+every recipe, so that signoff's posts and commands use it too. Nothing is
+installed into a shared Python, so a stock Debian Python that refuses
+system-wide installs serves, and each clone has its own environment. `make
+clean` removes it with the rest of `build/`.
 
 The benches in `bench/` are plain ngspice decks of the whole chain. Their
 figures are taken by the `aboardmix` package (numpy, scipy, scikit-rf), whose
