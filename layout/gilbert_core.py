@@ -164,9 +164,10 @@ def hbt(name, x, y, flip, collector_band, base_band):
     strap("Metal2", x - wire / 2, pad_y, x + wire / 2, pad_y + up, path, current, across=wire)
     via(x, collector_band[0], "Metal2", "Metal3", columns, 2, path=path, current=current)
 
-    # base at the inner end of its strip
+    # The base leaves at the inner end of its strip, or the outer end in a
+    # flipped row, so that the two base stubs of a quad column never line up.
     side = -1 if x < 0 else 1
-    bx = x - side * (BASE.right - 0.2)
+    bx = x - side * up * (BASE.right - 0.2)
     vwire("Metal1", bx, y + up * BASE.center().y, y - up * 2.1, 0.4)
     via(bx, y - up * 2.0, "Metal1", "Metal2", 1, 1)
     vwire("Metal2", bx, y - up * 2.0, base_band[0], 0.4)
@@ -444,7 +445,7 @@ hwire("Metal3", vbp_y, -RBIAS_X, RBIAS_X, 0.6)
 # RF coupling capacitors, bottom plate on the base track
 # ------------------------------------------------------------------------------
 CCOUPLE = um("ccouple", "w")
-CAP_Y = -36.0
+CAP_Y = Y_BOTTOM + 0.6      # plate rim on the lower edge
 for side, band in ((-1, BP_TRACK), (1, BN_TRACK)):
     inner = side * (RF_END + 7.5)
     origin = inner if side > 0 else inner - CCOUPLE
