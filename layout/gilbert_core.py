@@ -42,6 +42,7 @@ MOS_GAP   = 1.0        # centre line to the sinks
 CROSS     = 1.2        # centre line to the jogs where a track pair crosses
 SPINE     = 25.3       # vss spines on Metal4, tying every shield
 JOIN      = 7.1        # output joins between the quad rows, and the loads
+CN_STUB   = 3.0        # cn track past its outer collectors, to match cp's capacitance
 
 Y_LOAD    = 38.0
 Y_UPPER   = 29.04      # upper quad row, bases down
@@ -214,7 +215,7 @@ for x in [(a + b) / 2 for a, b in zip(row, row[1:]) if a * b > 0]:
 track(SHIELD_RF, -RF_END, RF_END)
 
 track(CP_TRACK, rf_x[0], rf_x[-1])
-track(CN_TRACK, rf_x[1], rf_x[-2])
+track(CN_TRACK, rf_x[1] - CN_STUB, rf_x[-2] + CN_STUB)
 for band in (CP_TRACK, CN_TRACK):
     strap("Metal3", -1, band[0] - band[1] / 2, 1, band[0] + band[1] / 2, "cp and cn tracks", QUAD,
           across=band[1])
