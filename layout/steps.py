@@ -115,6 +115,8 @@ class Drawing:
 
     def taps(self, x1, x2, y):
         """A horizontal ptap1 row from x1 to x2 with its bottom at y; returns its Metal1 strap."""
+        if x2 - x1 < 0.78:
+            raise ValueError(f"a tap row from {x1} to {x2} is shorter than one tap or runs backwards")
         span = grid(x2 - x1, 0.01)
         cell = self.device("ptap1", w="0.78u", l=f"{span:.2f}u")
         # turned by 90 degrees, the row spans x1 to x1 + span and y to y + 0.78
