@@ -2,7 +2,7 @@
 * aboard_mixer.spice   top level, blocks with pad and wire estimates
 * ==============================================================================
 
-.subckt aboard_mixer rf lo if vcc vss
+.subckt aboard_mixer rf lo if en vcc vss
 
 * ------------------------------------------------------------------------------
 * Signal path
@@ -13,7 +13,7 @@ Xlo_match   lo    lo_in   vss                                    lo_match
 Xlo_balun   lo_in lo_p lo_n vblo vgt vgc vcc vss                 lo_balun
 Xcore       rf_p rf_n lo_p lo_n if_p if_n vbp vgt vgc vcc vss    gilbert_core
 Xif_balun   if_p if_n if vbce vgt vgc vcc vss                    if_balun
-Xbias       vgt vgc vbrf vblo vbp vbce vcc vss                   bias
+Xbias       vgt vgc vbrf vblo vbp vbce en vcc vss                bias
 
 * ------------------------------------------------------------------------------
 * Pad estimates
@@ -21,6 +21,7 @@ Xbias       vgt vgc vbrf vblo vbp vbce vcc vss                   bias
 Cpad_rf     rf    vss  40f
 Cpad_lo     lo    vss  40f
 Cpad_if     if    vss  40f
+Cpad_en     en    vss  40f
 Cpad_vcc    vcc   vss  40f
 
 * ------------------------------------------------------------------------------
