@@ -96,7 +96,8 @@ def main():
             "Rrf rf 0 50",
             "Rlo lo 0 50",
             "Rif if 0 50",
-            "Xdut rf lo if vcc 0 aboard_mixer",
+            "Ren vcc en 1k",
+            "Xdut rf lo if en vcc 0 aboard_mixer",
             ".option method=gear reltol=1e-4",
         ])
 

@@ -75,7 +75,7 @@ def main():
             f".include {netlist}",
             ".include top_split.spice",
             ".param frf=5e9 fif=200e6 flo={frf - fif}",
-            ports(-200, -5) + "Xdut    rf lo if vcc 0 aboard_mixer",
+            ports(-200, -5) + "Xdut    rf lo if en vcc 0 aboard_mixer",
             ".option method=gear reltol=1e-4",
             ".control",
             "set num_threads=1",

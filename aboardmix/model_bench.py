@@ -56,6 +56,7 @@ Rrf     rfs  rf   50 noisy=0
 Vlo     los  0    dc 0 ac {lo_ac} sin(0 {lo_emf:.6g} {{flo}})
 Rlo     los  lo   50 noisy=0
 Rif     if   0    50 noisy=0
+Ren     vcc  en   1k noisy=0
 """
 
 
@@ -66,7 +67,7 @@ def chain_deck(title, header, netlist, frf, body, prf=PRF, plo=PLO, rf_ac=0, lo_
         f".include {netlist}",
         f".include {ROOT / 'top' / 'aboard_mixer.spice'}",
         f".param frf={frf:.6g} fif={FIF:.6g} flo={{frf - fif}}",
-        ports(prf, plo, rf_ac, lo_ac) + "Xdut    rf lo if vcc 0 aboard_mixer",
+        ports(prf, plo, rf_ac, lo_ac) + "Xdut    rf lo if en vcc 0 aboard_mixer",
         extra,
         ".option method=gear reltol=1e-4",
         ".control",

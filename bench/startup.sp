@@ -16,7 +16,8 @@ Vcc     vcc  0    pwl(0 0 {tdelay} 0 {tdelay + trise} {vdd})
 Rrf     rf   0    50
 Rlo     lo   0    50
 Rif     if   0    50
-Xdut    rf lo if vcc 0 aboard_mixer
+Ren     vcc  en   1k
+Xdut    rf lo if en vcc 0 aboard_mixer
 
 * Guess for the running state only. The post checks that the operating point
 * draws the running current.

@@ -30,7 +30,8 @@ Rrf     rfs  rf   50 noisy=0
 Vlo     los  0    dc 0 sin(0 {lo_emf} {flo})
 Rlo     los  lo   50 noisy=0
 Rif     if   0    50 noisy=0
-Xdut    rf lo if vcc 0 aboard_mixer
+Ren     vcc  en   1k noisy=0
+Xdut    rf lo if en vcc 0 aboard_mixer
 
 * ------------------------------------------------------------------------------
 * Transient

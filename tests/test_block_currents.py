@@ -9,7 +9,7 @@ from aboardmix.block_currents import mean_current, split_supply
 from aboardmix.rawfile import Plot
 
 TOP = """* top
-.subckt aboard_mixer rf lo if vcc vss
+.subckt aboard_mixer rf lo if en vcc vss
 Xa   rf  mid vcc vss  first
 Xb   mid if  vss      second
 Cpad vcc vss 40f

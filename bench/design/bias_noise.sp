@@ -10,7 +10,8 @@ bias_noise   tail current noise from the bias cell, settled-state part
 .option method=gear reltol=1e-4
 
 Vcc   vcc 0 pwl(0 0 10n {vdd})
-Xbias vgt vgc vbrf vblo vbp vbce vcc 0 bias
+Ren   vcc en 1k
+Xbias vgt vgc vbrf vblo vbp vbce en vcc 0 bias
 Xload vgt vgc vbrf vblo vbp vbce vcc 0 bias_load
 
 .control

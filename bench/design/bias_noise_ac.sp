@@ -13,7 +13,8 @@ bias_noise_ac   noise of a unit tail on the bias cell and on ideal gates
 .option method=gear reltol=1e-4
 
 Vcc   vcc 0 dc {vdd} ac 1
-Xbias vgt vgc vbrf vblo vbp vbce vcc 0 bias
+Ren   vcc en 1k
+Xbias vgt vgc vbrf vblo vbp vbce en vcc 0 bias
 Xload vgt vgc vbrf vblo vbp vbce vcc 0 bias_load
 
 * unit tail on the bias cell, noiseless 1 kohm sense to a 0.54 V top

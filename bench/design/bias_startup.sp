@@ -11,7 +11,8 @@ bias_startup   supply ramps of 10 ns and 10 us into the bias cell
 
 .param trise=10n tzero=0
 Vcc   vcc 0 pwl(0 0 {tzero} 0 {tzero+trise} {vdd})
-Xbias vgt vgc vbrf vblo vbp vbce vcc 0 bias
+Ren   vcc en 1k
+Xbias vgt vgc vbrf vblo vbp vbce en vcc 0 bias
 Xload vgt vgc vbrf vblo vbp vbce vcc 0 bias_load
 
 .save v(vcc) i(vcc) i(v.xload.vlow) v(xbias.start) v(vgt)
