@@ -1,13 +1,14 @@
 # ==============================================================================
-# netlist.py   kit HBTs of a hierarchical SPICE netlist
+# netlist.py   kit HBTs and MOS devices of a hierarchical SPICE netlist
 # ==============================================================================
-"""Finds every kit HBT of a netlist with its nodes as ngspice names them."""
+"""Finds every kit HBT and MOS device of a netlist with its nodes as ngspice names them."""
 
 from pathlib import Path
 
 from . import MeasurementError
 
 HBT_MODELS = ("npn13g2",)
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 
 def _logical_lines(path, seen):
@@ -86,8 +87,12 @@ def read_hierarchy(path):
     return subcircuits, top
 
 
-def hbts(path):
-    """List of (instance, collector, base, emitter) for every kit HBT, flattened."""
+def devices(path, models, terminals):
+    """List of (instance, model, nodes) for every device of the given models, flattened.
+
+    nodes holds the first `terminals` nodes of each device line, as ngspice
+    names them from the top of the deck.
+    """
     subcircuits, top = read_hierarchy(path)
     found = []
 
@@ -97,10 +102,10 @@ def hbts(path):
         for name, nodes, model in instances:
             actual = [mapping(node) for node in nodes]
             full = prefix + name
-            if model in HBT_MODELS:
-                if len(actual) < 3:
-                    raise MeasurementError(f"HBT {full} has fewer than three nodes")
-                found.append((full, actual[0], actual[1], actual[2]))
+            if model in models:
+                if len(actual) < terminals:
+                    raise MeasurementError(f"{model} {full} has fewer than {terminals} nodes")
+                found.append((full, model, actual[:terminals]))
             elif model in subcircuits:
                 ports, body = subcircuits[model]
                 if len(ports) != len(actual):
@@ -118,8 +123,22 @@ def hbts(path):
                 expand(body, inner, full + ".", depth + 1)
 
     expand(top, lambda node: node, "", 0)
+    return found
+
+
+def hbts(path):
+    """List of (instance, collector, base, emitter) for every kit HBT, flattened."""
+    found = [(name, *nodes) for name, _, nodes in devices(path, HBT_MODELS, 3)]
     if not found:
         raise MeasurementError(f"netlist {path} holds no kit HBT")
+    return found
+
+
+def mosfets(path):
+    """List of (instance, model, drain, gate, source, bulk) for every kit MOS device, flattened."""
+    found = [(name, model, *nodes) for name, model, nodes in devices(path, MOS_MODELS, 4)]
+    if not found:
+        raise MeasurementError(f"netlist {path} holds no kit MOS device")
     return found
 
 

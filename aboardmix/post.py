@@ -19,6 +19,7 @@ from . import MeasurementError
 from .compression import input_p1db
 from .netlist import hbts, resistors_between
 from .noise import device_totals, dsb_noise_figure_db, group_power
+from .powerdown import WAKE_NODES, device_stress, wake_time
 from .rawfile import last_plot, read
 from .sparams import worst_s11_db
 from .spectrum import conversion_gain_db, dbm, differential_gain_db, isolation_db, tone_amplitudes
@@ -182,6 +183,18 @@ def headroom():
     print(f"swing, IF port: {_swing(plot, 'if', None):.3f} V peak")
     emit("vbc_peak_v", forward, "V, largest forward base-collector voltage")
     emit("vcb_dc_min_v", dc_vcb[lowest], "V, smallest collector-base voltage at DC")
+
+    # every MOS terminal pair, bulk included
+    stress = device_stress(plot, folder / "run.sp")
+    for key in sorted(key for key in stress if key.startswith(("lv", "hv"))):
+        volts, device, what = stress[key]
+        print(f"largest {key}: {volts:.3f} V, {what} of {device}")
+    emit("lv_gate_max_v", stress["lv_gate"][0], "V, sg13_lv VGS, VGD, VGB and VDS")
+    emit("lv_junction_max_v", stress["lv_junction"][0], "V, sg13_lv VDB and VSB")
+    if "hv_gate" in stress:
+        emit("hv_gate_max_v", stress["hv_gate"][0], "V, sg13_hv VGS, VGD, VGB and VDS")
+        emit("hv_junction_max_v", stress["hv_junction"][0], "V, sg13_hv VDB and VSB")
+    emit("mos_max_v", stress["lv"][0], f"V, sg13_lv, every terminal pair, {netlist_source(folder)}")
     emit("vce_max_v", peak, f"V, {netlist_source(folder)}")
 
 
@@ -251,6 +264,22 @@ def core_gain():
     emit("core_gain_db", gain, f"dB, Gilbert outputs over RF pair inputs, differential, {netlist_source()}")
 
 
+def wakeup():
+    folder = run_folder()
+    start = condition("twake")
+    plot = last_plot(folder / "wakeup.raw", "tran")
+    nodes = {name: voltage(plot, f"xdut.{name}").real for name in WAKE_NODES}
+    result = wake_time(plot["time"].real, -plot["i(vcc)"].real, nodes, start)
+    print(f"standby current before the edge {result['standby'] * 1e6:.2f} uA; "
+          f"running current {result['running'] * 1e3:.3f} mA at the end of the run")
+    for name, value in result["times"].items():
+        print(f"settled, {name}: {value * 1e9:.2f} ns")
+    print(f"last to settle: {result['limiting']}")
+    emit("inrush_peak_ma", result["peak"] * 1e3, "mA, largest supply current after the en edge")
+    emit("inrush_charge_nc", result["charge"] * 1e9, "nC, drawn above the running current after the edge")
+    emit("wake_ns", result["wake"] * 1e9, f"ns after the start of the en edge, {netlist_source(folder)}")
+
+
 BENCHES = {
     "core_gain": core_gain,
     "conversion": conversion,
@@ -260,6 +289,7 @@ BENCHES = {
     "headroom": headroom,
     "noise": noise,
     "startup": startup,
+    "wakeup": wakeup,
 }
 
 

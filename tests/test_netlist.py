@@ -4,7 +4,7 @@
 import pytest
 
 from aboardmix import MeasurementError
-from aboardmix.netlist import hbts, resistors_between
+from aboardmix.netlist import hbts, mosfets, resistors_between
 
 CELLS = """\
 .subckt pair inp inn outp outn tail vss
@@ -80,3 +80,32 @@ def test_resistors_between_ports_by_connection(tmp_path):
     assert resistors_between(deck, "gilbert_core", "vcc", "outp") == ["x17"]
     with pytest.raises(MeasurementError, match="no subcircuit"):
         resistors_between(deck, "if_balun", "vcc", "outp")
+
+
+MOS_CELLS = """\
+.subckt tail d g vss
+XM1 d g vss vss sg13_lv_nmos w=8u l=0.5u ; unit
+X12 vss g d vss sg13_lv_nmos ad=2.28p pd=12.38u as=2.28p ps=12.38u w=12u l=0.5u pre_layout=0
+XH1 d g vss vss sg13_hv_nmos w=1u l=1u
+.ends tail
+"""
+
+
+def test_mosfets_flattened_with_their_models(tmp_path):
+    (tmp_path / "cells.spice").write_text(MOS_CELLS)
+    (tmp_path / "run.sp").write_text("title\n.include cells.spice\nXt out in 0 tail\nXP1 out in vcc vcc sg13_lv_pmos w=2u l=1u\n.end\n")
+    assert mosfets(tmp_path / "run.sp") == [
+        ("xt.xm1", "sg13_lv_nmos", "out", "in", "0", "0"),
+        ("xt.x12", "sg13_lv_nmos", "0", "in", "out", "0"),
+        ("xt.xh1", "sg13_hv_nmos", "out", "in", "0", "0"),
+        ("xp1", "sg13_lv_pmos", "out", "in", "vcc", "vcc"),
+    ]
+
+
+def test_mosfets_fail_without_a_device_or_a_terminal(tmp_path):
+    (tmp_path / "run.sp").write_text("title\nXQ1 c b e 0 npn13G2\n.end\n")
+    with pytest.raises(MeasurementError, match="no kit MOS"):
+        mosfets(tmp_path / "run.sp")
+    (tmp_path / "run.sp").write_text("title\nXM1 d g s sg13_lv_nmos w=1u l=1u\n.end\n")
+    with pytest.raises(MeasurementError, match="fewer than 4"):
+        mosfets(tmp_path / "run.sp")

@@ -63,6 +63,7 @@ HEADROOM_DECK = """headroom test
 .subckt pair c b e vss
 Xq1 c b e vss npn13G2
 Xq2 b b e vss npn13G2
+Xm1 e b vss vss sg13_lv_nmos w=1u l=1u
 .ends pair
 Xdut a b e 0 pair
 """
@@ -92,6 +93,9 @@ def test_headroom_skips_diodes_and_takes_the_worst_junction(tmp_path, monkeypatc
     assert printed["vbc_peak_v"] == pytest.approx(0.15, abs=1e-3)
     assert printed["vcb_dc_min_v"] == pytest.approx(1.5 - 1.55, abs=1e-6)
     assert printed["vce_max_v"] == pytest.approx(0.9, abs=1e-3)
+    # the NMOS has its gate on the 1.55 V base and its drain on the 0.7 V emitter
+    assert printed["mos_max_v"] == pytest.approx(1.55, abs=1e-6)
+    assert printed["lv_junction_max_v"] == pytest.approx(0.7, abs=1e-6)
 
     (tmp_path / "run.sp").write_text(HEADROOM_DECK.replace("Xq1 c b e", "Xq1 b b e"))
     with pytest.raises(MeasurementError, match="diode-connected"):

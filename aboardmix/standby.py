@@ -1,0 +1,87 @@
+# ==============================================================================
+# standby.py   standby current by block and device stress, en low
+# ==============================================================================
+"""Standby bench: supply ramp with en at 0.3 V through the bench's 1 kohm.
+
+The top level is copied with a 0 V sense source in the supply of each block,
+as block_currents does, so the standby current is printed by block.
+"""
+
+import sys
+
+from . import MeasurementError
+from .block_currents import TOP, mean_current, split_supply
+from .powerdown import device_stress
+from .rawfile import last_plot
+from .spice import signoff_environment, simulate
+
+EN_LOW = 0.3
+RAMP = 10e-9
+STOP = 1.5e-6
+WINDOW = 100e-9            # mean current over the end of the run
+STRESS_FROM = 200e-9       # device stress from here on, after the ramp's own charging
+
+
+def deck(header, netlist, names):
+    saves = " ".join(f"i(v.xdut.vsense_{name})" for name in names)
+    return "\n".join([
+        "aboard-mixer standby",
+        f".include {header}",
+        f".include {netlist}",
+        ".include top_split.spice",
+        f"Vcc     vcc  0    pwl(0 0 1n 0 {1e-9 + RAMP:g} {{vdd}})",
+        f"Ven     ens  0    {EN_LOW:g}",
+        "Ren     ens  en   1k",
+        "Rrf     rf   0    50",
+        "Rlo     lo   0    50",
+        "Rif     if   0    50",
+        "Xdut    rf lo if en vcc 0 aboard_mixer",
+        ".option method=gear reltol=1e-4",
+        ".control",
+        "set num_threads=1",
+        "set filetype=binary",
+        f"tran 0.1n {STOP:g} 0 2n",
+        f"write standby.raw all {saves}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def main():
+    try:
+        folder, header, netlist = signoff_environment()
+        top, names = split_supply(TOP.read_text())
+        (folder / "top_split.spice").write_text(top)
+        simulate(folder, "standby", deck(header, netlist, names))
+
+        plot = last_plot(folder / "standby.raw", "tran")
+        start = STOP - WINDOW
+        blocks = {name: mean_current(plot, f"i(v.xdut.vsense_{name})", start) for name in names}
+        whole = -mean_current(plot, "i(vcc)", start)
+        for name, value in blocks.items():
+            print(f"{name}_ua = {value * 1e6:.4g}   (uA, mean of the last {WINDOW * 1e9:g} ns)")
+        print(f"pads_and_wires_ua = {(whole - sum(blocks.values())) * 1e6:.4g}   (uA, supply less the blocks)")
+
+        stress = device_stress(plot, folder / "standby.sp", STRESS_FROM)
+        for key in sorted(stress):
+            volts, device, what = stress[key]
+            print(f"largest {key}: {volts:.3f} V, {what} of {device}")
+        print(f"vbe_max_v = {stress['vbe'][0]:.4g}   (V, npn13G2, en low)")
+        print(f"vbc_max_v = {stress['vbc'][0]:.4g}   (V, npn13G2, en low)")
+        print(f"lv_gate_max_v = {stress['lv_gate'][0]:.4g}   (V, sg13_lv VGS, VGD, VGB and VDS, en low)")
+        print(f"lv_junction_max_v = {stress['lv_junction'][0]:.4g}   (V, sg13_lv VDB and VSB, en low)")
+        if "hv_gate" in stress:
+            print(f"hv_gate_max_v = {stress['hv_gate'][0]:.4g}   (V, sg13_hv VGS, VGD, VGB and VDS, en low)")
+            print(f"hv_junction_max_v = {stress['hv_junction'][0]:.4g}   (V, sg13_hv VDB and VSB, en low)")
+        print(f"vce_max_v = {stress['vce'][0]:.4g}   (V, npn13G2, en low, from {STRESS_FROM * 1e9:g} ns)")
+        print(f"mos_max_v = {stress['lv'][0]:.4g}   (V, sg13_lv, every terminal pair, en low)")
+        print(f"idd_ua = {whole * 1e6:.4g}   (uA, en at {EN_LOW:g} V, mean of the last {WINDOW * 1e9:g} ns)")
+    except (MeasurementError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
