@@ -115,7 +115,7 @@ RECORD      = { echo "Made by 'make $@' at commit $$(git rev-parse --short HEAD)
                 echo "their schematics; signoff's lines say 'schematic' for such a mixed run."; \
                 echo; echo '```'; cat $(1); echo '```'; } > doc/records/$@.md
 
-.PHONY: crossings startup-mismatch schematic quad-noise iip3
+.PHONY: crossings startup-mismatch wakeup-mismatch schematic quad-noise iip3
 
 crossings: setup layout
 	mkdir -p build/crossings doc/records
@@ -133,6 +133,13 @@ startup-mismatch: setup layout
 	  --out build/startup_mismatch > build/startup_mismatch.log 2>&1; \
 	  echo "exit status $$?" >> build/startup_mismatch.log
 	$(call RECORD,build/startup_mismatch.log)
+
+wakeup-mismatch: setup layout
+	mkdir -p build doc/records
+	signoff sim bench/records/wakeup_mismatch.toml wakeup --corner tt,slow_cold -j 3 \
+	  --out build/wakeup_mismatch > build/wakeup_mismatch.log 2>&1; \
+	  echo "exit status $$?" >> build/wakeup_mismatch.log
+	$(call RECORD,build/wakeup_mismatch.log)
 
 # The bench prints its own figures and phases to each run's command.log, which
 # the record keeps below signoff's lines. A failed run still writes the record,
