@@ -161,7 +161,7 @@ Xrf_nd     rfk   rfk   vss   vss  sg13_lv_nmos w=4u l=0.5u           ; 0.75 V at
 * power-down the base rises to vcc and the helpers hold vbrf a VBE below it.
 Xrf_nha    vcc   rfh   vbrf  vss  npn13G2                            ; two, 3 mA each at power-up
 Xrf_nhb    vcc   rfh   vbrf  vss  npn13G2
-Xrf_rh     vcc   rfh   vss   rppd w=0.5u l=19.7u b=0                 ; 10 k, base current for milliamps, 0.6 V drop at 60 uA
+Xrf_rh     vcc   rfh   vss   rppd w=0.5u l=9.83u b=0                 ; 5 k, base current for milliamps, 0.3 V drop at 60 uA
 Xrf_pca    rfc   rfc   vcc   vcc  sg13_lv_pmos w=20u l=0.5u          ; two diodes hold the helper base
 Xrf_pcb    rfh   rfh   rfc   rfc  sg13_lv_pmos w=20u l=0.5u          ; within 1.3 V of vcc
 Xrf_rx     rfh   rfx   vss   rppd w=0.5u l=42.06u b=0                ; 21.5 k, keeps ns2 under 1.3 V
@@ -186,7 +186,7 @@ Xlo_nd     lok   lok   vss   vss  sg13_lv_nmos w=4u l=0.5u
 * vblo pull-up helper
 Xlo_nha    vcc   loh   vblo  vss  npn13G2                            ; as vbrf
 Xlo_nhb    vcc   loh   vblo  vss  npn13G2
-Xlo_rh     vcc   loh   vss   rppd w=0.5u l=19.7u b=0
+Xlo_rh     vcc   loh   vss   rppd w=0.5u l=9.83u b=0
 Xlo_pca    loc   loc   vcc   vcc  sg13_lv_pmos w=20u l=0.5u
 Xlo_pcb    loh   loh   loc   loc  sg13_lv_pmos w=20u l=0.5u
 Xlo_rx     loh   lox   vss   rppd w=0.5u l=42.06u b=0
