@@ -136,7 +136,7 @@ Xig_m      igm   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 
 * vbrf replica
 Xrf_rdrop  vcc   rfp   vss   rppd w=1u l=14.13u b=0                  ; 3.7 k, 0.74 V at 200 uA
-Xrf_prep   rfg   rfg   rfp   rfp  sg13_lv_pmos w=120u l=0.5u ng=12   ; 1.7 uA/um, as the follower
+Xrf_prep   rfg   rfg   rfp   rfp  sg13_lv_pmos w=60u l=0.5u ng=6     ; 3.3 uA/um, as the follower
 Xrf_rs     rfg   rfs   vss   rppd w=1u l=20.16u b=0                  ; 5.25 k, sink top and cascode gate
 Xrf_nsa    rfs   igc   rfm   vss  sg13_lv_nmos w=8u l=0.5u           ; two tail units
 Xrf_nsb    rfs   igc   rfm   vss  sg13_lv_nmos w=8u l=0.5u
@@ -148,7 +148,7 @@ Xrf_nmb    rfm   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 * can sink milliamps while the balun decoupling settles at start-up.
 Xrf_ps     rft   rfp   vcc   vcc  sg13_lv_pmos w=120u l=0.13u ng=12  ; 20 mV at 300 uA, on with the replica
 Xrf_rtop   rft   vbrf  vss   rppd w=2u l=18.84u b=0                  ; 2.47 k, 300 uA
-Xrf_pf     rfd   rfg   vbrf  vbrf sg13_lv_pmos w=180u l=0.5u ng=18   ; 300 uA at the replica density, wide for gm
+Xrf_pf     rfd   rfg   vbrf  vbrf sg13_lv_pmos w=90u l=0.5u ng=9     ; 300 uA at the replica density
 Xrf_pc     rfk   rfs   rfd   rfd  sg13_lv_pmos w=30u l=0.5u ng=3     ; splits the drop
 Xrf_nd     rfk   rfk   vss   vss  sg13_lv_nmos w=4u l=0.5u           ; 0.75 V at 300 uA
 
@@ -164,12 +164,12 @@ Xrf_nhb    vcc   rfh   vbrf  vss  npn13G2
 Xrf_rh     vcc   rfh   vss   rppd w=0.5u l=9.83u b=0                 ; 5 k, base current for milliamps, 0.3 V drop at 60 uA
 Xrf_pca    rfc   rfc   vcc   vcc  sg13_lv_pmos w=20u l=0.5u          ; two diodes hold the helper base
 Xrf_pcb    rfh   rfh   rfc   rfc  sg13_lv_pmos w=20u l=0.5u          ; within 1.3 V of vcc
-Xrf_rx     rfh   rfx   vss   rppd w=0.5u l=42.06u b=0                ; 21.5 k, keeps ns2 under 1.3 V
+Xrf_rx     rfh   rfx   vss   rppd w=0.5u l=70.4u b=0                 ; 36 k, keeps ns2 under 1.3 V
 Xrf_ns2    rfx   rfk   vss   vss  sg13_lv_nmos w=1.6u l=1u           ; 1/5 of nd, 60 uA
 
 * vblo replica
 Xlo_rdrop  vcc   lop   vss   rppd w=1u l=14.13u b=0                  ; as vbrf
-Xlo_prep   log   log   lop   lop  sg13_lv_pmos w=120u l=0.5u ng=12
+Xlo_prep   log   log   lop   lop  sg13_lv_pmos w=60u l=0.5u ng=6
 Xlo_rs     log   los   vss   rppd w=1u l=20.16u b=0
 Xlo_nsa    los   igc   lom   vss  sg13_lv_nmos w=8u l=0.5u
 Xlo_nsb    los   igc   lom   vss  sg13_lv_nmos w=8u l=0.5u
@@ -179,7 +179,7 @@ Xlo_nmb    lom   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 * vblo follower
 Xlo_ps     lot   lop   vcc   vcc  sg13_lv_pmos w=120u l=0.13u ng=12  ; as vbrf
 Xlo_rtop   lot   vblo  vss   rppd w=2u l=18.84u b=0                  ; as vbrf
-Xlo_pf     lod   log   vblo  vblo sg13_lv_pmos w=180u l=0.5u ng=18
+Xlo_pf     lod   log   vblo  vblo sg13_lv_pmos w=90u l=0.5u ng=9
 Xlo_pc     lok   los   lod   lod  sg13_lv_pmos w=30u l=0.5u ng=3
 Xlo_nd     lok   lok   vss   vss  sg13_lv_nmos w=4u l=0.5u
 
@@ -189,7 +189,7 @@ Xlo_nhb    vcc   loh   vblo  vss  npn13G2
 Xlo_rh     vcc   loh   vss   rppd w=0.5u l=9.83u b=0
 Xlo_pca    loc   loc   vcc   vcc  sg13_lv_pmos w=20u l=0.5u
 Xlo_pcb    loh   loh   loc   loc  sg13_lv_pmos w=20u l=0.5u
-Xlo_rx     loh   lox   vss   rppd w=0.5u l=42.06u b=0
+Xlo_rx     loh   lox   vss   rppd w=0.5u l=70.4u b=0
 Xlo_ns2    lox   lok   vss   vss  sg13_lv_nmos w=1.6u l=1u
 
 * ------------------------------------------------------------------------------
@@ -197,7 +197,7 @@ Xlo_ns2    lox   lok   vss   vss  sg13_lv_nmos w=1.6u l=1u
 * ------------------------------------------------------------------------------
 
 * vbp drop
-Xbp_ps     bpu   vp    vcc   vcc  sg13_lv_pmos w=10u l=0.13u         ; 100 uA, off with the reference
+Xbp_ps     bpu   vp    vcc   vcc  sg13_lv_pmos w=60u l=0.13u ng=6    ; 15 mV at 100 uA, off with the reference
 Xbp_rdrop  bpu   bpb   vss   rppd w=1u l=28.70u b=0                  ; 7.45 k, 0.74 V, RF pair VCB >= 0 at -40 C
 Xbp_rs     bpb   bps   vss   rppd w=1u l=62u b=0                     ; 16 k, keeps the sink under 1.3 V
 Xbp_ns     bps   igc   bpm   vss  sg13_lv_nmos w=8u l=0.5u           ; tail unit
@@ -212,7 +212,7 @@ Xbp_nfc    bpt   igc   bpn   vss  sg13_lv_nmos w=32u l=0.5u ng=4     ; 4 units, 
 Xbp_nfm    bpn   igt   vss   vss  sg13_lv_nmos w=32u l=0.5u ng=4
 
 * vbce drop
-Xce_ps     ceu   vp    vcc   vcc  sg13_lv_pmos w=10u l=0.13u         ; as vbp
+Xce_ps     ceu   vp    vcc   vcc  sg13_lv_pmos w=60u l=0.13u ng=6    ; as vbp
 Xce_rdrop  ceu   ceb   vss   rppd w=1u l=27.34u b=0                  ; 7.1 k, vbce 40 mV lower for the IF CE peak VBC
 Xce_rs     ceb   ces   vss   rppd w=1u l=62u b=0
 Xce_ns     ces   igc   cem   vss  sg13_lv_nmos w=8u l=0.5u
