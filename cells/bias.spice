@@ -156,9 +156,10 @@ Xrf_nd     rfk   rfk   vss   vss  sg13_lv_nmos w=4u l=0.5u           ; 0.75 V at
 * The follower only sinks, and the balun decoupling to vss would charge
 * through rtop alone. Two npn13G2 followers pull vbrf up at power-up. Once
 * vbrf has settled, the copy of the follower current pulls their base down to
-* a VBE near 0.4 V, where they carry nanoamps. With their collectors on vcc no junction sees more than VCC
-* - vbrf, where an NMOS helper would take 2.3 to 2.9 V source to bulk. In
-* power-down the base rises to vcc and the helpers hold vbrf a VBE below it.
+* a VBE near 0.4 V, where they carry nanoamps. With their collectors on vcc
+* no junction sees more than VCC - vbrf, where an NMOS helper would take 2.3
+* to 2.9 V source to bulk. In power-down the base rises to vcc and the
+* helpers hold vbrf a VBE below it.
 Xrf_nha    vcc   rfh   vbrf  vss  npn13G2                            ; two, 3 mA each at power-up
 Xrf_nhb    vcc   rfh   vbrf  vss  npn13G2
 Xrf_rh     vcc   rfh   vss   rppd w=0.5u l=9.83u b=0                 ; 5 k, base current for milliamps, 0.3 V drop at 60 uA
