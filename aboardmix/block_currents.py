@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError
-from .model_bench import ports
+from .decks import ports
 from .rawfile import last_plot
 from .spice import signoff_environment, simulate
 

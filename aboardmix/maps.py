@@ -11,13 +11,15 @@ from pathlib import Path
 import numpy as np
 
 from . import COLOURS, CORNERS, MeasurementError, model_card
-from .model_bench import FIF, PLO, model_deck, model_gain, node, simulate
+from .decks import FIF, model_deck
+from .model_bench import model_gain
+from .spice import simulate
+from .post import voltage
 from .rawfile import last_plot
-from .spectrum import available_emf
 from .two_tone import SETTLE, WINDOW, evaluate, measure
 
 FREQUENCIES = np.arange(1, 21) * 0.5e9
-SPACING = 50e6                   # as bench/two_tone.sp
+SPACING = 50e6                   # fsep of bench/ports.spice
 LEVELS = (-30.0, -24.0)          # dBm a tone, as make iip3
 
 
@@ -25,26 +27,14 @@ LEVELS = (-30.0, -24.0)          # dBm a tone, as make iip3
 # Model runs
 # ------------------------------------------------------------------------------
 
-def two_tone_sources(tone_dbm):
-    emf, lo_emf = available_emf(tone_dbm), available_emf(PLO)
-    return f"""Vcc     vcc  0    0
-Vrf     rfs  rfs2 dc 0 sin(0 {emf:.6g} {{frf}})
-Vrf2    rfs2 0    dc 0 sin(0 {emf:.6g} {{frf + {SPACING:g}}})
-Rrf     rfs  rf   50 noisy=0
-Vlo     los  0    dc 0 sin(0 {lo_emf:.6g} {{flo}})
-Rlo     los  lo   50 noisy=0
-Rif     if   0    50 noisy=0
-"""
-
-
 def two_tone(folder, parameters, frf, tone_dbm):
     """Products of one two-tone run of the model, measured as the transistors' runs."""
     name = f"two_tone_{frf / 1e9:g}g_{tone_dbm:+.0f}"
     stop = SETTLE + WINDOW
     simulate(folder, name, model_deck(frf, parameters, f"tran 1p {stop:g} 0 2p\nwrite {name}.raw v(if) v(rfs)",
-                                      sources=two_tone_sources(tone_dbm)))
+                                      prf=tone_dbm, two_tones=True))
     plot = last_plot(folder / f"{name}.raw", "tran")
-    return measure(plot["time"].real, node(plot, "if").real, node(plot, "rfs").real, frf, FIF, SPACING,
+    return measure(plot["time"].real, voltage(plot, "if").real, voltage(plot, "rfs").real, frf, FIF, SPACING,
                    tone_dbm)
 
 

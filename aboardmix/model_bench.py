@@ -7,186 +7,37 @@ import json
 import math
 import os
 import sys
-from pathlib import Path
+from collections import namedtuple
 
 import numpy as np
 
 from . import MeasurementError
-from . import model_card
 from . import model_fit as fit
 from .netlist import resistors_between
 from .noise import device_totals, dsb_noise_figure_db, group_power
 from .rawfile import last_plot, read
 from .sparams import worst_s11_db
-from .spectrum import (available_emf, clean_tone, conversion_gain_db, dbm, isolation_db, mixing_products,
+from .spectrum import (clean_tone, conversion_gain_db, dbm, isolation_db, mixing_products,
                        tone_amplitudes)
+from .decks import (FIF, HOLD_SOURCE, HOLD_STEPS, INJECTIONS, OSDI, PLO, PRF, blocks_body, chain_deck,
+                    model_deck, transient_body)
+from .post import voltage
 from .spice import signoff_environment, simulate
 
-ROOT = Path(__file__).resolve().parent.parent
-OSDI = ROOT / "build" / "model" / "aboard_mixer.osdi"
 LOAD = 50.0
-FIF = 200e6
-PRF = -30.0                       # dBm, small-signal conversion
-PLO = -5.0                        # dBm
 LIMIT_LEVELS = (-16.0, -6.0)      # dBm, RF compression of the held path
-HOLD = 12e-3                      # A into the lo_balun input, quad fully held
-HOLD_STEPS = ("0.25m 0.5m 0.75m 1m 1.25m 1.5m 2m 2.5m 3m 4m 6m 12m")
-RF_SWEEP = "ac lin 20 0.5e9 10e9"
 LO_BAND = (0.8e9, 7.8e9)          # LO of RF 1 to 8 GHz
-LO_SWEEP = "ac lin 20 0.3e9 9.8e9"
 
-
-# ------------------------------------------------------------------------------
-# Decks
-# ------------------------------------------------------------------------------
-
-def ports(prf, plo, rf_ac=0, lo_ac=0):
-    """Supply, 50 ohm sources and IF load, as in bench/ports.spice."""
-    rf_emf, lo_emf = available_emf(prf), available_emf(plo)
-    return f"""Vcc     vcc  0    {{vdd}}
-Vrf     rfs  0    dc 0 ac {rf_ac} sin(0 {rf_emf:.6g} {{frf}})
-Rrf     rfs  rf   50 noisy=0
-Vlo     los  0    dc 0 ac {lo_ac} sin(0 {lo_emf:.6g} {{flo}})
-Rlo     los  lo   50 noisy=0
-Rif     if   0    50 noisy=0
-Ren     vcc  en   1k noisy=0
-"""
-
-
-def chain_deck(title, header, netlist, frf, body, prf=PRF, plo=PLO, rf_ac=0, lo_ac=0, extra=""):
-    return "\n".join([
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'top' / 'aboard_mixer.spice'}",
-        f".param frf={frf:.6g} fif={FIF:.6g} flo={{frf - fif}}",
-        ports(prf, plo, rf_ac, lo_ac) + "Xdut    rf lo if en vcc 0 aboard_mixer",
-        extra,
-        ".option method=gear reltol=1e-4",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        body,
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-HOLD_SOURCE = "Ihold   xdut.vblo  xdut.lo_in  dc 0"
-INJECTIONS = "Iload   xdut.if_n  xdut.if_p  dc 0 ac 0\nIout    0  if  dc 0 ac 0"
-
-
-def blocks_body(frf):
-    flo = frf - FIF
-    return f"""
-* quad held
-alter @vlo[sin] = [ 0 0 {flo:.6g} ]
-alter @vrf[sin] = [ 0 0 {frf:.6g} ]
-alter ihold dc = {HOLD:g}
-op
-write held_op.raw v(xdut.lo_p) v(xdut.lo_n) i(vcc)
-
-* RF path into the Gilbert loads
-{RF_SWEEP}
-write rf_ac.raw v(rf) v(rfs) v(xdut.rf_p) v(xdut.rf_n) v(xdut.if_p) v(xdut.if_n)
-ac lin 1 {frf:.6g} {frf:.6g}
-write rf_point.raw v(rf) v(rfs) v(xdut.if_p) v(xdut.if_n)
-noise v(xdut.if_p, xdut.if_n) vrf lin 1 {frf:.6g} {frf:.6g} 1
-write noise_rf.raw all
-noise v(if) vrf lin 1 {FIF:.6g} {FIF:.6g} 1
-write noise_if.raw all
-
-* Gilbert load and if_balun, by current into the core outputs
-alter @vrf[acmag] = 0
-alter @iload[acmag] = 1
-{RF_SWEEP}
-write load_ac.raw v(xdut.if_p) v(xdut.if_n)
-ac lin 1 {frf:.6g} {frf:.6g}
-write load_rf.raw v(xdut.if_p) v(xdut.if_n)
-ac lin 1 {FIF:.6g} {FIF:.6g}
-write load_if.raw v(xdut.if_p) v(xdut.if_n) v(if)
-
-* IF output impedance with the 50 ohm load
-alter @iload[acmag] = 0
-alter @iout[acmag] = 1
-ac lin 1 {FIF:.6g} {FIF:.6g}
-write out_if.raw v(if)
-alter @iout[acmag] = 0
-
-* quad steering against its drive
-alter @vrf[acmag] = 1
-set appendwrite
-foreach hold {HOLD_STEPS}
-  alter ihold dc = $hold
-  op
-  write steering_op.raw v(xdut.lo_p) v(xdut.lo_n)
-  ac lin 1 {FIF:.6g} {FIF:.6g}
-  write steering_ac.raw v(xdut.if_p) v(xdut.if_n)
-end
-unset appendwrite
-
-* quad at balance, LO path
-alter ihold dc = 0
-alter @vrf[acmag] = 0
-alter @vlo[acmag] = 1
-op
-{LO_SWEEP}
-write lo_ac.raw v(lo) v(los) v(xdut.lo_p) v(xdut.lo_n)
-"""
-
-
-def transient_body(name, frf, rf_on, lo_on, hold):
-    flo = frf - FIF
-    lines = []
-    if not rf_on:
-        lines.append(f"alter @vrf[sin] = [ 0 0 {frf:.6g} ]")
-    if not lo_on:
-        lines.append(f"alter @vlo[sin] = [ 0 0 {flo:.6g} ]")
-    if hold:
-        lines.append(f"alter ihold dc = {HOLD:g}")
-    stop = "20n" if name == "chain" else "8n" if name == "lo_drive" else "5n"
-    lines.append(f"tran 1p {stop} 0 2p")
-    lines.append(f"write {name}.raw v(if) v(rf) v(rfs) v(lo) v(los) v(xdut.lo_p) v(xdut.lo_n) "
-                 "v(xdut.if_p) v(xdut.if_n)")
-    return "\n".join(lines)
-
-
-def model_deck(frf, parameters, body, prf=PRF, plo=PLO, rf_ac=0, lo_ac=0, sources=None):
-    """Deck of the model between the bench's ports; `sources` replaces them."""
-    checked = model_card.check(parameters, "the model parameters of this deck")
-    card = " ".join(f"{name}={value:.8g}" for name, value in sorted(checked.items()))
-    return "\n".join([
-        "aboard-mixer model",
-        f".param frf={frf:.6g} fif={FIF:.6g} flo={{frf - fif}} vdd=0",
-        (sources or ports(prf, plo, rf_ac, lo_ac)) + "Nmix    rf lo if 0 mixer",
-        f".model mixer aboard_mixer {card}",
-        "* tight tolerances, so third-order products 60 dB down stay above the numerical floor",
-        ".option reltol=1e-6 vntol=1e-10 abstol=1e-15",
-        ".control",
-        f"pre_osdi {OSDI}",
-        "set num_threads=1",
-        "set filetype=binary",
-        body,
-        ".endc",
-        ".end",
-        "",
-    ])
+# what one step of the fit gives: parameters, notes, block and port figures
+Step = namedtuple("Step", "parameters notes blocks ports")
 
 
 # ------------------------------------------------------------------------------
 # Readings
 # ------------------------------------------------------------------------------
 
-def node(plot, name):
-    for key in (f"v({name})", name):
-        if key in plot:
-            return plot[key]
-    raise MeasurementError(f"{name} is not in plot {plot.name!r}")
-
-
 def differential(plot, positive="xdut.if_p", negative="xdut.if_n"):
-    return node(plot, positive) - node(plot, negative)
+    return voltage(plot, positive) - voltage(plot, negative)
 
 
 def whole_periods(frequencies, span):
@@ -203,7 +54,7 @@ def fundamentals(plot, names, frequency, span):
     time = plot["time"].real
     values = []
     for name in names:
-        value = differential(plot, *name) if isinstance(name, tuple) else node(plot, name)
+        value = differential(plot, *name) if isinstance(name, tuple) else voltage(plot, name)
         (amplitude,) = tone_amplitudes(time, value.real, [frequency], window)
         values.append(amplitude)
     return values
@@ -213,44 +64,55 @@ def fundamentals(plot, names, frequency, span):
 # Fit
 # ------------------------------------------------------------------------------
 
-def characterise(folder, netlist, frf):
-    """Model parameters and the loaded block figures from the block runs."""
-    parameters, notes = {}, []
-
-    # The held state must be running.
+def held_supply(folder):
+    """Supply current of the held state, refused where the chain is not running."""
     held = last_plot(folder / "held_op.raw")
-    supply = -float(np.real(node(held, "i(vcc)")[0])) if "i(vcc)" in held else math.nan
-    drive_held = float(np.real(differential(held, "xdut.lo_p", "xdut.lo_n")[0]))
-    if not supply > 5e-3 or abs(drive_held) < 0.1:
+    supply = -float(np.real(voltage(held, "i(vcc)")[0])) if "i(vcc)" in held else math.nan
+    drive = float(np.real(differential(held, "xdut.lo_p", "xdut.lo_n")[0]))
+    if not supply > 5e-3 or abs(drive) < 0.1:
         raise MeasurementError(f"the held state is not running (supply {supply * 1e3:.2f} mA, "
-                               f"quad drive {drive_held * 1e3:.1f} mV)")
+                               f"quad drive {drive * 1e3:.1f} mV)")
+    return Step({}, [], {"held_supply_ma": supply * 1e3}, {})
 
-    # RF port and RF path to the pair current
+
+def rf_path(folder, frf):
+    """RF port and the RF path to the pair current."""
     rf = last_plot(folder / "rf_ac.raw", "ac")
     load = last_plot(folder / "load_ac.raw", "ac")
     frequency = rf["frequency"].real
-    port = node(rf, "rf")
-    port_current = (node(rf, "rfs") - port) / LOAD
-    parameters["r_rf_in"], parameters["c_rf_in"] = fit.parallel_rc(frequency, port / port_current)
-    load_impedance = differential(load)
-    pair_current = differential(rf) / load_impedance
-    rf_fit, rf_worst = fit.rf_path(frequency, pair_current / port)
+    port = voltage(rf, "rf")
+    port_current = (voltage(rf, "rfs") - port) / LOAD
+    parameters = dict(zip(("r_rf_in", "c_rf_in"), fit.parallel_rc(frequency, port / port_current)))
+    rf_fit, worst = fit.rf_path(frequency, differential(rf) / differential(load) / port)
     parameters.update(rf_fit)
-    notes.append(f"RF path fit, worst error {rf_worst:.3f} dB over {frequency.size} points "
-                 f"{frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz")
+    at = int(np.argmin(abs(frequency - frf)))
+    front = 20 * math.log10(abs(complex(differential(rf, "xdut.rf_p", "xdut.rf_n")[at] / port[at])))
+    note = (f"RF path fit, worst error {worst:.3f} dB over {frequency.size} points "
+            f"{frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz")
+    return Step(parameters, [note], {"rf_front_gain_db": front}, {})
 
-    # Gilbert load and if_balun at the IF
+
+def output_impedance(folder):
+    """IF port impedance at 200 MHz with the 50 ohm load in parallel."""
+    return complex(voltage(last_plot(folder / "out_if.raw", "ac"), "if")[0])
+
+
+def gilbert_load(folder):
+    """Gilbert load and if_balun at the IF."""
     load_if = last_plot(folder / "load_if.raw", "ac")
     z_load = complex(differential(load_if)[0])
     admittance = 1 / z_load
-    parameters["r_load"] = 1 / admittance.real
-    parameters["c_load"] = admittance.imag / (2 * math.pi * FIF)
-    if_gain = abs(complex(node(load_if, "if")[0]) / z_load)
-    out_if = last_plot(folder / "out_if.raw", "ac")
-    z_out_loaded = complex(node(out_if, "if")[0])
+    if_gain = abs(complex(voltage(load_if, "if")[0]) / z_load)
+    z_out_loaded = output_impedance(folder)
+    parameters = {"r_load": 1 / admittance.real, "c_load": admittance.imag / (2 * math.pi * FIF)}
     parameters["a_if"], parameters["r_if_out"] = fit.output_stage(if_gain, z_out_loaded, LOAD)
+    z_out = 1 / (1 / z_out_loaded - 1 / LOAD)
+    return Step(parameters, [], {"gilbert_load_ohm": abs(z_load), "if_balun_gain_db": 20 * math.log10(if_gain)},
+                {"if_s22_db": 20 * math.log10(abs((z_out - LOAD) / (z_out + LOAD)))})
 
-    # quad steering
+
+def steering(folder):
+    """Quad steering against its held drive."""
     steps_op = read(folder / "steering_op.raw")
     steps_ac = read(folder / "steering_ac.raw")
     if len(steps_op) != len(steps_ac) or len(steps_op) != len(HOLD_STEPS.split()):
@@ -258,50 +120,59 @@ def characterise(folder, netlist, frf):
                                f"responses for {len(HOLD_STEPS.split())} steps")
     drive = np.array([float(np.real(differential(p, "xdut.lo_p", "xdut.lo_n")[0])) for p in steps_op])
     output = np.array([abs(complex(differential(p)[0])) for p in steps_ac])
-    switch_fit, switch_worst = fit.switching(drive, output / output[-1])
-    parameters.update(switch_fit)
-    notes.append(f"quad steering fit, worst error {switch_worst:.4f} over {drive.size} held steps")
+    parameters, worst = fit.switching(drive, output / output[-1])
+    return Step(parameters, [f"quad steering fit, worst error {worst:.4f} over {drive.size} held steps"], {}, {})
 
-    # LO port and LO path at balance
+
+def lo_path(folder):
+    """LO port and LO path with the quad at balance."""
     lo = last_plot(folder / "lo_ac.raw", "ac")
-    lo_frequency = lo["frequency"].real
-    lo_port = node(lo, "lo")
-    lo_current = (node(lo, "los") - lo_port) / LOAD
-    parameters["r_lo_in"], parameters["c_lo_in"] = fit.parallel_rc(lo_frequency, lo_port / lo_current)
-    lo_s11 = worst_s11_db(lo_frequency, lo_port, lo_current, LO_BAND[0], LO_BAND[1])
-    lo_fit, lo_worst = fit.lo_path(lo_frequency, differential(lo, "xdut.lo_p", "xdut.lo_n") / lo_port)
+    frequency = lo["frequency"].real
+    port = voltage(lo, "lo")
+    current = (voltage(lo, "los") - port) / LOAD
+    parameters = dict(zip(("r_lo_in", "c_lo_in"), fit.parallel_rc(frequency, port / current)))
+    lo_fit, worst = fit.lo_path(frequency, differential(lo, "xdut.lo_p", "xdut.lo_n") / port)
     parameters.update(lo_fit)
-    notes.append(f"LO path fit, worst error {lo_worst:.3f} dB over {lo_frequency.size} points")
+    return Step(parameters, [f"LO path fit, worst error {worst:.3f} dB over {frequency.size} points"], {},
+                {"lo_s11_max_db": worst_s11_db(frequency, port, current, LO_BAND[0], LO_BAND[1])})
 
-    # LO drive and feedthrough, LO running alone
+
+def lo_drive(folder, frf, parameters):
+    """LO drive limit and feedthrough, LO running alone."""
     flo = frf - FIF
-    drive_run = last_plot(folder / "lo_drive.raw", "tran")
-    port_lo, drive_lo, leak = fundamentals(drive_run, ["lo", ("xdut.lo_p", "xdut.lo_n"), "if"], flo, 4e-9)
-    linear_drive = port_lo * float(fit.lo_path_magnitude(flo, lo_fit["a_lo"], lo_fit["f_lo_highpass"],
-                                                          lo_fit["f_lo_pole"]))
-    parameters["v_lo_max"] = fit.lo_limit(linear_drive, drive_lo)
-    parameters["lo_if_leak"] = leak / drive_lo * (parameters["r_if_out"] + LOAD) / LOAD
-    notes.append(f"LO drive at the quad {drive_lo * 1e3:.1f} mV from {port_lo * 1e3:.1f} mV at the port "
-                 f"({linear_drive * 1e3:.1f} mV small-signal)")
+    run = last_plot(folder / "lo_drive.raw", "tran")
+    port, drive, leak = fundamentals(run, ["lo", ("xdut.lo_p", "xdut.lo_n"), "if"], flo, 4e-9)
+    linear = port * float(fit.lo_path_magnitude(flo, parameters["a_lo"], parameters["f_lo_highpass"],
+                                                parameters["f_lo_pole"]))
+    fitted = {"v_lo_max": fit.lo_limit(linear, drive),
+              "lo_if_leak": leak / drive * (parameters["r_if_out"] + LOAD) / LOAD}
+    note = (f"LO drive at the quad {drive * 1e3:.1f} mV from {port * 1e3:.1f} mV at the port "
+            f"({linear * 1e3:.1f} mV small-signal)")
+    return Step(fitted, [note], {"lo_drive_mv": drive * 1e3},
+                {"lo_rf_isolation_db": isolation_db(fundamentals(run, ["rf"], flo, 4e-9)[0], PLO, LOAD),
+                 "lo_if_nominal_db": isolation_db(leak, PLO, LOAD)})
 
-    # RF compression, quad held
+
+def rf_limit(folder, frf):
+    """Compression of the RF path with the quad held."""
     point = last_plot(folder / "rf_point.raw", "ac")
-    load_rf = last_plot(folder / "load_rf.raw", "ac")
-    small = abs(complex(differential(point)[0]) / complex(node(point, "rf")[0]))
-    z_rf = abs(complex(differential(load_rf)[0]))
-    linear_current, ratios = [], []
+    small = abs(complex(differential(point)[0]) / complex(voltage(point, "rf")[0]))
+    z_rf = abs(complex(differential(last_plot(folder / "load_rf.raw", "ac"))[0]))
+    linear_current, ratios, notes = [], [], []
     for level in LIMIT_LEVELS:
         run = last_plot(folder / f"limit_{level:+.0f}.raw", "tran")
-        port_rf, output_rf = fundamentals(run, ["rf", ("xdut.if_p", "xdut.if_n")], frf, 2e-9)
-        linear_current.append(port_rf * small / z_rf)
-        ratios.append(output_rf / port_rf / small)
-        notes.append(f"held RF path at {level:+.0f} dBm: port {port_rf * 1e3:.1f} mV, "
+        port, output = fundamentals(run, ["rf", ("xdut.if_p", "xdut.if_n")], frf, 2e-9)
+        linear_current.append(port * small / z_rf)
+        ratios.append(output / port / small)
+        notes.append(f"held RF path at {level:+.0f} dBm: port {port * 1e3:.1f} mV, "
                      f"compression {-20 * math.log10(ratios[-1]):.2f} dB")
-    limit_fit, limit_worst = fit.rf_limit(linear_current, ratios)
-    parameters.update(limit_fit)
-    notes.append(f"limit fit, worst error {limit_worst:.3f} dB over {len(ratios)} levels")
+    parameters, worst = fit.rf_limit(linear_current, ratios)
+    notes.append(f"limit fit, worst error {worst:.3f} dB over {len(ratios)} levels")
+    return Step(parameters, notes, {}, {})
 
-    # noise
+
+def noise_sources(folder, netlist):
+    """Input noise voltage at the RF port and output noise current at the IF port."""
     # The netlist reader takes the first line as a title, as in a deck.
     titled = folder / "netlist_titled.spice"
     titled.write_text(f"model bench netlist\n.include {netlist}\n")
@@ -312,32 +183,31 @@ def characterise(folder, netlist, frf):
     load_and_output = ("xdut.xif_balun.", *loads)
     noise_rf = last_plot(folder / "noise_rf.raw", "noise")
     noise_if = last_plot(folder / "noise_if.raw", "noise")
-    rf_device = float(np.real(noise_rf["onoise_spectrum"][0])) ** 2 - group_power(device_totals(noise_rf), load_and_output)
+    rf_device = (float(np.real(noise_rf["onoise_spectrum"][0])) ** 2
+                 - group_power(device_totals(noise_rf), load_and_output))
     if_device = group_power(device_totals(noise_if), load_and_output)
-    emf_to_output = abs(complex(differential(point)[0]) / complex(node(point, "rfs")[0]))
-    port_over_emf = abs(complex(node(point, "rf")[0]) / complex(node(point, "rfs")[0]))
     if rf_device <= 0 or if_device <= 0:
         raise MeasurementError(f"noise of {rf_device:.3g} and {if_device:.3g} V^2/Hz cannot be referred")
-    parameters["en_rf"] = math.sqrt(rf_device) / emf_to_output * port_over_emf
-    parameters["in_if"] = math.sqrt(if_device) / abs(z_out_loaded)
+    point = last_plot(folder / "rf_point.raw", "ac")
+    emf_to_output = abs(complex(differential(point)[0]) / complex(voltage(point, "rfs")[0]))
+    port_over_emf = abs(complex(voltage(point, "rf")[0]) / complex(voltage(point, "rfs")[0]))
+    parameters = {"en_rf": math.sqrt(rf_device) / emf_to_output * port_over_emf,
+                  "in_if": math.sqrt(if_device) / abs(output_impedance(folder))}
+    return Step(parameters, [], {"port_over_emf": port_over_emf}, {})
 
-    z_out = 1 / (1 / z_out_loaded - 1 / LOAD)
-    ports_figures = {
-        "lo_s11_max_db": lo_s11,
-        "if_s22_db": 20 * math.log10(abs((z_out - LOAD) / (z_out + LOAD))),
-        "lo_rf_isolation_db": isolation_db(fundamentals(drive_run, ["rf"], flo, 4e-9)[0], PLO, LOAD),
-        "lo_if_nominal_db": isolation_db(leak, PLO, LOAD),
-    }
-    blocks = {
-        "rf_front_gain_db": 20 * math.log10(abs(complex(
-            (node(rf, "xdut.rf_p") - node(rf, "xdut.rf_n"))[np.argmin(abs(frequency - frf))]
-            / port[np.argmin(abs(frequency - frf))]))),
-        "gilbert_load_ohm": abs(z_load),
-        "if_balun_gain_db": 20 * math.log10(if_gain),
-        "lo_drive_mv": drive_lo * 1e3,
-        "port_over_emf": port_over_emf,
-        "held_supply_ma": supply * 1e3,
-    }
+
+def characterise(folder, netlist, frf):
+    """Model parameters and the loaded block figures from the block runs."""
+    results = [held_supply(folder), rf_path(folder, frf), gilbert_load(folder), steering(folder), lo_path(folder)]
+    fitted = {name: value for result in results for name, value in result.parameters.items()}
+    results += [lo_drive(folder, frf, fitted), rf_limit(folder, frf), noise_sources(folder, netlist)]
+
+    parameters, notes, blocks, ports_figures = {}, [], {}, {}
+    for result in results:
+        parameters.update(result.parameters)
+        notes += result.notes
+        blocks.update(result.blocks)
+        ports_figures.update(result.ports)
     return parameters, blocks, ports_figures, notes
 
 
@@ -353,8 +223,8 @@ def model_gain(folder, frf, parameters, name="model"):
 def conversion_gain_of(path, frf):
     plot = last_plot(path, "tran")
     time = plot["time"].real
-    amplitude = clean_tone(time, node(plot, "if").real, FIF, mixing_products(frf, FIF), 10e-9)
-    (emf,) = tone_amplitudes(time, node(plot, "rfs").real, [frf], 10e-9)
+    amplitude = clean_tone(time, voltage(plot, "if").real, FIF, mixing_products(frf, FIF), 10e-9)
+    (emf,) = tone_amplitudes(time, voltage(plot, "rfs").real, [frf], 10e-9)
     return conversion_gain_db(amplitude, dbm(emf / 2, LOAD), LOAD)
 
 
@@ -412,7 +282,7 @@ def main():
                                              transient_body("chain", frf, True, True, False)))
         chain_db = conversion_gain_of(folder / "chain.raw", frf)
         chain = last_plot(folder / "chain.raw", "tran")
-        (rf_leak,) = tone_amplitudes(chain["time"].real, node(chain, "if").real, [frf], 10e-9)
+        (rf_leak,) = tone_amplitudes(chain["time"].real, voltage(chain, "if").real, [frf], 10e-9)
         ports_figures["rf_if_isolation_db"] = isolation_db(rf_leak, PRF, LOAD)
 
         (folder / "model_parameters.json").write_text(json.dumps(

@@ -4,6 +4,7 @@ aboard-mixer input compression, whole chain
 * ==============================================================================
 .include $ROOT/top/aboard_mixer.spice
 .include $ROOT/bench/ports.spice
+Xdut    rf lo if en vcc 0 aboard_mixer
 
 .param prf   = -30
 .param plo   = -5
@@ -11,7 +12,6 @@ aboard-mixer input compression, whole chain
 .param fif   = 200e6
 .param flo   = {frf - fif}
 .csparam frf = {frf}
-.param rf_ac = 0
 .option method=gear reltol=1e-4
 
 .control

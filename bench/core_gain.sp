@@ -4,6 +4,7 @@ aboard-mixer Gilbert core conversion gain inside the whole chain
 * ==============================================================================
 .include $ROOT/top/aboard_mixer.spice
 .include $ROOT/bench/ports.spice
+Xdut    rf lo if en vcc 0 aboard_mixer
 .include $ROOT/cells/rf_match.spice
 .include $ROOT/cells/rf_balun.spice
 .include $ROOT/cells/lo_match.spice
@@ -15,7 +16,6 @@ aboard-mixer Gilbert core conversion gain inside the whole chain
 .param plo   = -5
 .param fif   = 200e6
 .param flo   = {frf - fif}
-.param rf_ac = 0
 .option method=gear reltol=1e-4
 
 .control

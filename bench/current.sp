@@ -4,13 +4,13 @@ aboard-mixer supply current, whole chain
 * ==============================================================================
 .include $ROOT/top/aboard_mixer.spice
 .include $ROOT/bench/ports.spice
+Xdut    rf lo if en vcc 0 aboard_mixer
 
 .param prf   = -200
 .param plo   = -5
 .param frf   = 5e9
 .param fif   = 200e6
 .param flo   = {frf - fif}
-.param rf_ac = 0
 .option method=gear reltol=1e-4
 
 .control

@@ -4,12 +4,12 @@ aboard-mixer breakdown headroom, whole chain
 * ==============================================================================
 .include $ROOT/top/aboard_mixer.spice
 .include $ROOT/bench/ports.spice
+Xdut    rf lo if en vcc 0 aboard_mixer
 
 .param prf   = -18
 .param plo   = -5
 .param fif   = 200e6
 .param flo   = {frf - fif}
-.param rf_ac = 0
 
 * The RF level is restated here so that a run can set prf as a condition
 * (--at prf=0). Rows that leave it alone run at -18 dBm.

@@ -1,16 +1,24 @@
 * ==============================================================================
-* ports.spice   supply, 50 ohm sources and IF load
+* ports.spice   supply, 50 ohm sources, IF load and en
 * ==============================================================================
 * The source and load resistors are noiseless, so .noise sees the mixer alone.
+* A second RF tone (rf2_emf, fsep above frf) is off unless a deck sets it, and
+* so is the AC drive of each source.
 
-.param rf_emf = {2*sqrt(2*50*1m*pwr(10, prf/10))}
-.param lo_emf = {2*sqrt(2*50*1m*pwr(10, plo/10))}
+.param rf_emf  = {2*sqrt(2*50*1m*pwr(10, prf/10))}
+.param lo_emf  = {2*sqrt(2*50*1m*pwr(10, plo/10))}
+.param rf2_emf = 0
+* Two tones 50 MHz apart put their IM3 products clear of the IF tones'
+* difference and second harmonic, where a 100 MHz spacing would place them.
+.param fsep    = 50e6
+.param rf_ac   = 0
+.param lo_ac   = 0
 
 Vcc     vcc  0    {vdd}
-Vrf     rfs  0    dc 0 ac {rf_ac} sin(0 {rf_emf} {frf})
+Vrf     rfs  rf2  dc 0 ac {rf_ac} sin(0 {rf_emf} {frf})
+Vrf2    rf2  0    dc 0 sin(0 {rf2_emf} {frf + fsep})
 Rrf     rfs  rf   50 noisy=0
-Vlo     los  0    dc 0 sin(0 {lo_emf} {flo})
+Vlo     los  0    dc 0 ac {lo_ac} sin(0 {lo_emf} {flo})
 Rlo     los  lo   50 noisy=0
 Rif     if   0    50 noisy=0
 Ren     vcc  en   1k noisy=0
-Xdut    rf lo if en vcc 0 aboard_mixer
