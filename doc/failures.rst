@@ -244,6 +244,25 @@ It is kept with its cause and the fix that was made.
    precedes its underscore, and the totals must add up to the output noise
    within 1 %. The NF estimate rose by 0.001 dB at tt.
 
+5.8 Gain read from a random IF waveform
+   The tone measurement took the 200 MHz Fourier coefficient of whatever the
+   IF held, so a copy of a run with v(if) replaced by finite noise gave a gain
+   of -19.3 dB and exit 0. Fix: the IF tone must stand 20 dB above what is left
+   once it, its harmonics, the tones around the first four LO harmonics and DC
+   are taken out. A real run at RF 5 GHz, tt, leaves it 60 dB clear.
+
+5.9 Model parameter file taken with a key missing
+   The model maps wrote whatever the parameter file held onto the model card,
+   so a missing parameter silently took the Verilog-A default. Fix: the file
+   must hold exactly the parameters that the model declares, each a finite
+   number, and the error names the file and the parameter.
+
+5.10 Set-up refused by a stock Python
+   On a Python that refuses system-wide installs, the first pip install of
+   `make check` stopped, and an editable install into a shared Python bound
+   every clone to the last one installed. Fix: `make` creates a virtual
+   environment under build/ and puts it first on the PATH of every recipe.
+
 6 Layout
 --------
 
@@ -279,6 +298,48 @@ It is kept with its cause and the fix that was made.
    plate on each of bp and bn and 11 fF on rfp and rfn, which the cap_cmim
    model leaves out. The RF differential at the core input falls from 55.0 to
    52.6 mV at tt. It is accepted, because every row keeps its margin.
+
+6.7 rf_balun tail and loads over the via current rule
+   The 6 mA tail reached its cascode drains through 3 Via1 cuts and a 1.0 um
+   Metal2 strap, and each load through 2 cuts, 3 to 5 times the technology
+   LEF's rating. Fix: every strap and cut array sized for a 7.2 mA design tail
+   at half the rule, with a column of Via1 cuts under a Metal2 strip along each
+   MOS source and drain, and three rows of cuts at each resistor terminal.
+
+6.8 0.16 dB of gain at 8 GHz lost to wide collector buses
+   Uniform 2 um collector buses in the rf_balun added output capacitance, and
+   the chain gain at RF 8 GHz, fast_hot, fell from 6.12 to 5.96 dB. Fix: each
+   bus segment only as wide as the current beyond it needs (0.55 to 1.9 um).
+
+6.9 Via2 arrays merged at the rf_balun loads
+   The outn load's Via2 array landed on the cut array of the collector below
+   it. Fix: that collector joins the load's Metal2 strap directly.
+
+6.10 Tap row drawn right to left
+   A ptap1 row asked for with its ends in the wrong order came out with a
+   negative length and failed pSD.a and pSD.k. Fix: the script passes its ends
+   in order, and the shared tap step refuses a row that runs backwards.
+
+6.11 Via3 and Via4 arrays over 3 x 3 too tight
+   The 5 x 5 vcc via stack of the gilbert_core failed V3.b1 and V4.b1, which
+   ask for a wider spacing in large arrays. Fix: an 8 x 3 array.
+
+6.12 LO lines of the core unbalanced by 18 %
+   The Metal3 tracks ran cp, cn, lop, lon, so lop carried 2.40 fF to cn and
+   lon 1.05 fF, and the isolation without mismatch was 66.7 dB. Fix: the lower
+   quad row is flipped so that both rows face one LO band of vss, LO, vss, LO,
+   vss, lop and lon cross at the centre, the output pairs cross the same way,
+   and the cn track runs 3 um past its outer collectors to match cp. The
+   isolation without mismatch is 74.97 dB. Moving the jog layer, the crossing
+   direction and the middle shield each changed it by 0.4 dB or less, and what
+   holds it 1 dB under the 76 dB of averaged couplings was not found.
+
+6.13 Planted core faults that shorted or floated a net
+   Against the reworked core, the swapped-LO patch put both base stubs of a
+   quad column at one x and shorted lop to lon, and the miswired device left a
+   collector on a track too short to reach it. Fix: the flipped row takes its
+   bases at the outer strip ends, and every output track reaches the outer
+   columns.
 
 7 Model
 -------
@@ -317,3 +378,42 @@ It is kept with its cause and the fix that was made.
    the fit would have measured the hold instead of the slip. Fix: the
    if_balun series resistor at ten times its length, which leaves the blocks
    before it untouched.
+
+8 Power-down
+------------
+
+8.1 Pull-up helpers outside the MOS card while running
+   The sg13_lv NMOS helpers on vbrf and vblo had their bulk at vss, so they
+   carried 2.59 V source to bulk and 3.6 V drain to bulk at fast_hot. Fix: two
+   npn13G2 followers each. With a 60 kohm base feed their current gain limited
+   them and start-up took 68 ns at slow_cold, so the feed is 5 kohm, and the
+   drain resistor of ns2 became 36 kohm to keep ns2 under 1.3 V.
+
+8.2 Reference heads leaking in power-down
+   A 500 kohm and then a 100 kohm pull-up on vp could not hold the heads off
+   against about 2 uA of leakage through amp_no at 3.4 V, and standby drew
+   117 uA at fast_hot. Fix: a PMOS pull-up on vp, gated from pdh.
+
+8.3 runh behind a fast supply ramp
+   runh lagged a 10 ns supply ramp, so the bias started as if en were low.
+   Fix: a 50 kohm pull-up. A 33 kohm pull-down then drove runh 1.48 V below
+   VCC, past its clamp, so the line is a 50 kohm and 100 kohm divider.
+
+8.4 vbp and vbce held too slowly
+   Dividers on vbp and vbce themselves settled in microseconds, and the IF CE
+   stage reached a VCE of 1.83 V meanwhile. Fix: the holds act on the follower
+   bases, so the followers charge their own decoupling.
+
+8.5 Pull-up switch deadlocked at slow_cold
+   With the vbrf pull-up switch gated by the helper base, the helper could not
+   lift vbrf past VCC - 0.8 V and the switch never closed. Fix: the switch is
+   gated by the replica node.
+
+8.6 Base-level drop switches too narrow
+   A 10 um switch in the vbp and vbce drops took 87 mV, which raised the RF
+   pair VCE to 1.40 V and the slow_cold gain by 1.8 dB. Fix: 60 um switches.
+
+8.7 Doubled vbrf follower
+   A follower of twice the width woke vbrf about 10 ns sooner but put 1.34 V on
+   Xlo_pc, so it was not kept.
+
