@@ -35,7 +35,8 @@ logic testbench, synthesis flow or logic fault applies.
 2 Pins
 ------
 
-The top cell ``aboard_mixer`` has the five pins below.
+The top cell ``aboard_mixer`` has the six pins below, in the order of its
+subcircuit (``aboard_mixer rf lo if en vcc vss``).
 
 .. list-table::
    :header-rows: 1
@@ -53,6 +54,12 @@ The top cell ``aboard_mixer`` has the five pins below.
    * - if
      - output
      - IF output, 50 ohm, DC-blocked on chip
+   * - en
+     - input
+     - Enable, active high. Reads 0.3 V and below as low and 0.9 V and above as
+       high at every corner, so 1.2 V logic can drive it. Takes any level up to
+       VCC through a 12 kohm series rppd and a two-diode clamp. A 1 Mohm
+       pull-down holds an open en low, so an unconnected IP stays off.
    * - vcc
      - supply
      - 3.0 to 3.6 V
@@ -84,6 +91,10 @@ edge of what was simulated, and no margin beyond it was characterised.
    * - LO input power
      - -5 dBm
      - Only the nominal LO level was simulated.
+   * - en input voltage
+     - VCC
+     - The series rppd and the clamp hold the input gates near 1.7 V at most
+       with en at VCC, which every locked bench applies.
    * - Junction temperature
      - -40 to 85 C
      - Temperature range of the corners.
@@ -134,6 +145,16 @@ The electrical characteristics hold under the conditions in this table.
      - 50
      -
      - ohm
+   * - en high
+     - 0.9
+     -
+     - VCC
+     - V
+   * - en low
+     - 0
+     -
+     - 0.3
+     - V
 
 5 Electrical characteristics
 ----------------------------
