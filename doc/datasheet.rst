@@ -30,7 +30,7 @@ logic testbench, synthesis flow or logic fault applies.
     RF pad ─ rf_match ─ rf_balun ══ AC ══╗
                                          gilbert_core ══ if_balun ─ IF pad
     LO pad ─ lo_match ─ lo_balun ══ DC ══╝
-                   bias ─ tail gates and VCC-referenced base levels to every block
+    en pad ─────── bias ─ tail gates and VCC-referenced base levels to every block
 
 2 Pins
 ------

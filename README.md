@@ -13,7 +13,7 @@ first design goal. The supply is 3.0 to 3.6 V and the temperature range is
  RF pad ─ rf_match ─ rf_balun ══ AC ══╗
                                       gilbert_core ══ if_balun ─ IF pad
  LO pad ─ lo_match ─ lo_balun ══ DC ══╝
-                bias ─ tail gates and VCC-referenced base levels to every block
+ en pad ─────── bias ─ tail gates and VCC-referenced base levels to every block
 ```
 
 ## 1 Results
