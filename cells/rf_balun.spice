@@ -67,7 +67,10 @@ Xr2h      e2h  tail vss  rppd     w=3u  l=0.66u   b=0
 * ------------------------------------------------------------------------------
 * Tail, 6 mA
 * ------------------------------------------------------------------------------
-Xdrop     tail cd   vss  rppd     w=6u  l=2.04u   b=0   ; 100 ohm, keeps cascode VDS below 1.3 V
+* The drop takes the supply range above the cascode, so its drain stays
+* under 1.3 V to bulk at fast_hot (1.44 V with 100 ohm) and keeps 0.17 V of
+* VDS at slow_cold.
+Xdrop     tail cd   vss  rppd     w=6u  l=2.73u   b=0   ; 130 ohm
 Xcasc     cd   vgc  cs   vss  sg13_lv_nmos w=480u l=0.5u ng=40   ; 60 units
 Xmirror   cs   vgt  vss  vss  sg13_lv_nmos w=480u l=0.5u ng=40   ; 60 units, 6 mA
 .ends rf_balun
