@@ -72,7 +72,9 @@ Xr2h      e2h  tail vss  rppd     w=8u  l=0.4u    b=0
 * ------------------------------------------------------------------------------
 * Tail, 4 mA
 * ------------------------------------------------------------------------------
-Xdrop     tail cd   vss  rppd     w=4u  l=2.43u   b=0   ; 175 ohm, keeps cascode VDS below 1.3 V
+* As in the rf_balun, the drop holds the cascode drain under 1.3 V to bulk
+* at fast_hot (1.40 V with 175 ohm), with its LO ripple on top.
+Xdrop     tail cd   vss  rppd     w=4u  l=2.97u   b=0   ; 210 ohm
 Xcasc     cd   vgc  cs   vss  sg13_lv_nmos w=320u l=0.5u ng=27   ; 40 units
 Xmirror   cs   vgt  vss  vss  sg13_lv_nmos w=320u l=0.5u ng=27   ; 40 units, 4 mA
 .ends lo_balun
