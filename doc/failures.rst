@@ -417,3 +417,19 @@ It is kept with its cause and the fix that was made.
    A follower of twice the width woke vbrf about 10 ns sooner but put 1.34 V on
    Xlo_pc, so it was not kept.
 
+8.8 Tail cascode drains over 1.3 V to bulk while running (mos_headroom, attempts 1 and 2)
+   At 3.6 V and 85 C the rf_balun tail cascode drain peaked at 1.439 V, which
+   is its drain-bulk voltage because its bulk is at vss. Attempt 1 lengthened
+   the rf_balun tail drop from 100 to 130 ohm (schematic and layout): the
+   drain fell to 1.251 V at fast_hot and its VDS at slow_cold to 0.17 V, with
+   the tail current 0.4 to 0.6 % lower, and the lo_balun cascode became the
+   limit at 1.401 V. Attempt 2 lengthened the lo_balun tail drop from 175 to
+   210 ohm: its drain fell to 1.250 V, and the row read 1.374 V, still missed.
+   The limit is now the gilbert_core sink cascodes, whose drains are the RF
+   pair emitters at VCC - 0.70 V - 2 VBE (1.29 V at fast_hot) with the RF
+   swing on top, and six replica and follower sinks of the bias cell at 1.30
+   to 1.36 V. A series drop in the core sinks would take the same 0.1 V at
+   slow_cold, where the cascode has only 0.19 V of VDS, so the remaining cure
+   is a vbp that falls further below VCC as the supply rises, and longer
+   drops above the bias cell's sinks.
+
