@@ -94,21 +94,24 @@ def _waveform(plot, node, window):
     raise MeasurementError(f"node {node} is not in the run")
 
 
-def device_stress(plot, netlist, start=0.0):
+def device_stress(plot, netlist, start=0.0, keep=None):
     """Largest device voltages of a run from `start` on, against the kit's own limits.
 
     Returns a dictionary of (volts, device, what) tuples: vce, vbe and vbc of
     the npn13G2; lv (every pair), lv_gate (VGS, VGD, VGB, VDS) and
     lv_junction (VDB, VSB) of sg13_lv devices; hv_gate and hv_junction of
-    sg13_hv devices, where there are any.
+    sg13_hv devices, where there are any. `keep` takes a device name and
+    chooses the devices that count (every one by default); the HBT figures
+    are left out when it keeps no HBT.
     """
     time = np.asarray(plot["time"].real, dtype=float)
     window = time >= start
     if np.count_nonzero(window) < 2:
         raise MeasurementError(f"fewer than two samples after {start * 1e9:g} ns")
+    keep = keep or (lambda name: True)
 
     figures = {}
-    transistors = hbts(netlist)
+    transistors = [device for device in hbts(netlist) if keep(device[0])]
     best = {"vce": None, "vbe": None, "vbc": None}
     for name, collector, base, emitter in transistors:
         c, b, e = (_waveform(plot, node, window) for node in (collector, base, emitter))
@@ -116,9 +119,10 @@ def device_stress(plot, netlist, start=0.0):
             peak = float(np.max(value))
             if best[key] is None or peak > best[key][0]:
                 best[key] = (peak, name, key.upper())
-    figures.update(best)
+    if transistors:
+        figures.update(best)
 
-    devices = mosfets(netlist)
+    devices = [device for device in mosfets(netlist) if keep(device[0])]
     for family in ("lv", "hv"):
         chosen = [device for device in devices if device[1].startswith(f"sg13_{family}_")]
         if not chosen:

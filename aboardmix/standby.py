@@ -20,6 +20,11 @@ RAMP = 10e-9
 STOP = 1.5e-6
 WINDOW = 100e-9            # mean current over the end of the run
 STRESS_FROM = 200e-9       # device stress from here on, after the ramp's own charging
+BIAS = "xdut.xbias."
+CLASSES = {
+    "bias cell": lambda name: name.startswith(BIAS),
+    "blocks":    lambda name: not name.startswith(BIAS),
+}
 
 
 def deck(header, netlist, names):
@@ -67,6 +72,9 @@ def main():
         for key in sorted(stress):
             volts, device, what = stress[key]
             print(f"largest {key}: {volts:.3f} V, {what} of {device}")
+        for label, keep in CLASSES.items():
+            for key, (volts, device, what) in sorted(device_stress(plot, folder / "standby.sp", STRESS_FROM, keep).items()):
+                print(f"largest {key}, {label}: {volts:.3f} V, {what} of {device}")
         print(f"vbe_max_v = {stress['vbe'][0]:.4g}   (V, npn13G2, en low)")
         print(f"vbc_max_v = {stress['vbc'][0]:.4g}   (V, npn13G2, en low)")
         print(f"lv_gate_max_v = {stress['lv_gate'][0]:.4g}   (V, sg13_lv VGS, VGD, VGB and VDS, en low)")

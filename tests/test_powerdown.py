@@ -173,3 +173,22 @@ def test_device_stress_fails_on_a_missing_node_or_device(tmp_path):
         device_stress(stress_plot({"vcc": 3.3, "n1": 2.0, "n2": 0.9, "n3": 0.5}), tmp_path / "run.sp")
     with pytest.raises(MeasurementError, match="fewer than two"):
         device_stress(stress_plot({"vcc": 3.3, "n1": 2.0, "n2": 0.9, "n3": 0.5}), tmp_path / "run.sp", 1.0)
+
+
+def test_device_stress_by_class_in_either_order(tmp_path):
+    (tmp_path / "run.sp").write_text(NETLIST)
+    plot = stress_plot({"vcc": 3.3, "n1": 2.0, "n2": 0.9, "n3": 0.5})
+    nmos = device_stress(plot, tmp_path / "run.sp", keep=lambda name: name != "xdut.xm2")
+    pmos = device_stress(plot, tmp_path / "run.sp", keep=lambda name: name == "xdut.xm2")
+    # the NMOS alone has 0.9 V gate to source, the PMOS alone 2.8 V gate to bulk
+    assert nmos["lv"] == (pytest.approx(0.9), "xdut.xm1", "VDS")
+    assert pmos["lv"] == (pytest.approx(2.8), "xdut.xm2", "VGB")
+    assert nmos["vce"] == (pytest.approx(2.4), "xdut.xq1", "VCE")
+    assert "vce" not in pmos and "hv_gate" not in pmos
+
+
+def test_device_stress_fails_on_a_class_without_mos(tmp_path):
+    (tmp_path / "run.sp").write_text(NETLIST)
+    plot = stress_plot({"vcc": 3.3, "n1": 2.0, "n2": 0.9, "n3": 0.5})
+    with pytest.raises(MeasurementError, match="no sg13_lv"):
+        device_stress(plot, tmp_path / "run.sp", keep=lambda name: name == "xdut.xq1")
