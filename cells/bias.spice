@@ -146,11 +146,11 @@ Xrf_nmb    rfm   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 * vbrf follower
 * A cascode and a diode take the place of a drain resistor, so the follower
 * can sink milliamps while the balun decoupling settles at start-up.
-Xrf_ps     rft   rfp   vcc   vcc  sg13_lv_pmos w=120u l=0.13u ng=12  ; 20 mV at 300 uA, on with the replica
-Xrf_rtop   rft   vbrf  vss   rppd w=2u l=18.84u b=0                  ; 2.47 k, 300 uA
-Xrf_pf     rfd   rfg   vbrf  vbrf sg13_lv_pmos w=90u l=0.5u ng=9     ; 300 uA at the replica density
-Xrf_pc     rfk   rfs   rfd   rfd  sg13_lv_pmos w=30u l=0.5u ng=3     ; splits the drop
-Xrf_nd     rfk   rfk   vss   vss  sg13_lv_nmos w=4u l=0.5u           ; 0.75 V at 300 uA
+Xrf_ps     rft   rfp   vcc   vcc  sg13_lv_pmos w=240u l=0.13u ng=24  ; 20 mV at 600 uA, on with the replica
+Xrf_rtop   rft   vbrf  vss   rppd w=4u l=18.84u b=0                  ; 1.24 k, 600 uA
+Xrf_pf     rfd   rfg   vbrf  vbrf sg13_lv_pmos w=180u l=0.5u ng=18   ; 600 uA at the replica density
+Xrf_pc     rfk   rfs   rfd   rfd  sg13_lv_pmos w=60u l=0.5u ng=6     ; splits the drop
+Xrf_nd     rfk   rfk   vss   vss  sg13_lv_nmos w=8u l=0.5u           ; 0.75 V at 600 uA
 
 * vbrf pull-up helper
 * The follower only sinks, and the balun decoupling to vss would charge
@@ -166,7 +166,7 @@ Xrf_rh     vcc   rfh   vss   rppd w=0.5u l=9.83u b=0                 ; 5 k, base
 Xrf_pca    rfc   rfc   vcc   vcc  sg13_lv_pmos w=20u l=0.5u          ; two diodes hold the helper base
 Xrf_pcb    rfh   rfh   rfc   rfc  sg13_lv_pmos w=20u l=0.5u          ; within 1.3 V of vcc
 Xrf_rx     rfh   rfx   vss   rppd w=0.5u l=70.4u b=0                 ; 36 k, keeps ns2 under 1.3 V
-Xrf_ns2    rfx   rfk   vss   vss  sg13_lv_nmos w=1.6u l=1u           ; 1/5 of nd, 60 uA
+Xrf_ns2    rfx   rfk   vss   vss  sg13_lv_nmos w=1.6u l=1u           ; 1/10 of nd, 60 uA
 
 * vblo replica
 Xlo_rdrop  vcc   lop   vss   rppd w=1u l=14.13u b=0                  ; as vbrf
@@ -178,11 +178,11 @@ Xlo_nma    lom   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 Xlo_nmb    lom   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 
 * vblo follower
-Xlo_ps     lot   lop   vcc   vcc  sg13_lv_pmos w=120u l=0.13u ng=12  ; as vbrf
-Xlo_rtop   lot   vblo  vss   rppd w=2u l=18.84u b=0                  ; as vbrf
-Xlo_pf     lod   log   vblo  vblo sg13_lv_pmos w=90u l=0.5u ng=9
-Xlo_pc     lok   los   lod   lod  sg13_lv_pmos w=30u l=0.5u ng=3
-Xlo_nd     lok   lok   vss   vss  sg13_lv_nmos w=4u l=0.5u
+Xlo_ps     lot   lop   vcc   vcc  sg13_lv_pmos w=240u l=0.13u ng=24  ; as vbrf
+Xlo_rtop   lot   vblo  vss   rppd w=4u l=18.84u b=0                  ; as vbrf
+Xlo_pf     lod   log   vblo  vblo sg13_lv_pmos w=180u l=0.5u ng=18
+Xlo_pc     lok   los   lod   lod  sg13_lv_pmos w=60u l=0.5u ng=6
+Xlo_nd     lok   lok   vss   vss  sg13_lv_nmos w=8u l=0.5u
 
 * vblo pull-up helper
 Xlo_nha    vcc   loh   vblo  vss  npn13G2                            ; as vbrf
