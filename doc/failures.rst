@@ -433,3 +433,43 @@ It is kept with its cause and the fix that was made.
    is a vbp that falls further below VCC as the supply rises, and longer
    drops above the bias cell's sinks.
 
+8.9 Wake-up of 51 to 74 ns (wake_up, three attempts)
+   In power-down the npn13G2 helpers hold vbrf and vblo a VBE below VCC, 60
+   to 135 mV above their running level, and on wake-up the PMOS followers
+   pull the 42 pF balun decoupling down with a time constant near 20 ns.
+   Attempt 1 fed the helper bases through a PMOS switch and held them one
+   diode lower: the standby level fell 230 to 510 mV below running, and
+   wake-up took 54 / 95 / 60 ns (tt / slow_cold / fast_hot). Attempt 2 set a
+   drop of about 4 % of VCC with a 40 kohm feed: the offset followed VCC while
+   the helper VBE does not, and wake-up took 42 / 85 / 65 ns. Neither was
+   kept. Attempt 3 doubled the vbrf and vblo followers to 600 uA at the same
+   current density (rtop 1.24 kohm), which halves the settling time constant,
+   and was kept: 57.3 / 62.0 / 53.7 ns, with the supply current 0.6 mA
+   higher. The overshoot when rtop switches on before the follower sinks now
+   sets the time, so the row stays open.
+
+8.10 en level shifter drain at VCC in power-down (standby_headroom_hv, three attempts)
+   The sg13_hv NMOS that pulls runh down while running has its drain pulled
+   to VCC through 150 kohm when en is low, against 3.0 V VDS and 1.6 V
+   drain-bulk on its card. Attempt 1 held that drain with 50 kohm to vss: the
+   hv figures fell to 1.22 / 1.18 / 1.31 V, but runh sagged 0.8 V, the PMOS
+   switches conducted and standby drew 130 / 102 / 241 uA. Attempt 2 made a
+   cross-coupled shifter with 1 Mohm branches, 500 kohm holds and kick
+   capacitors: 1.19 / 1.08 / 1.31 V, but it powered up running with en low
+   (112 / 87 / 223 uA). Attempt 3 weakened its pdh pull-up: standby met (36 /
+   28 / 84 uA) with 1.32 / 1.35 / 1.17 V, but with en high the latch stayed
+   in power-down and the chain did not start. All three were reverted. A
+   resistor-held drain passes at least 1/1.5 of the running current through
+   runh's pull-up, so the shifter needs a topology with real pull-down
+   strength.
+
+8.11 MOS terminal pairs over 1.3 V in power-down (standby_headroom_mos)
+   With the tails off, an HBT's VCE plus its tail cascode's drain voltage
+   equals VCC, because the loads carry no current: the rf_balun cascode drain
+   sits at 2.06 / 1.60 / 2.44 V. VCE <= 1.6 V and a drain-bulk of 1.3 V sum to
+   2.9 V, under the 3.0 to 3.6 V supply, so no hold inside this topology meets
+   both. Inside the bias cell, each stack off at zero current puts VCC across
+   one device (xig_p VDS 3.30 / 3.02 / 3.59 V), and a hold to a diode or rail
+   through its few kohm would take 50 to 400 uA a stack against about 19 uA of
+   standby budget left. No design attempt was simulated.
+
