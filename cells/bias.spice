@@ -137,7 +137,7 @@ Xig_m      igm   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 * vbrf replica
 Xrf_rdrop  vcc   rfp   vss   rppd w=1u l=14.13u b=0                  ; 3.7 k, 0.74 V at 200 uA
 Xrf_prep   rfg   rfg   rfp   rfp  sg13_lv_pmos w=60u l=0.5u ng=6     ; 3.3 uA/um, as the follower
-Xrf_rs     rfg   rfs   vss   rppd w=1u l=20.16u b=0                  ; 5.25 k, sink top and cascode gate
+Xrf_rs     rfg   rfs   vss   rppd w=1u l=22.47u b=0                  ; 5.84 k, sink top under 1.3 V at 3.6 V
 Xrf_nsa    rfs   igc   rfm   vss  sg13_lv_nmos w=8u l=0.5u           ; two tail units
 Xrf_nsb    rfs   igc   rfm   vss  sg13_lv_nmos w=8u l=0.5u
 Xrf_nma    rfm   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
@@ -171,7 +171,7 @@ Xrf_ns2    rfx   rfk   vss   vss  sg13_lv_nmos w=1.6u l=1u           ; 1/10 of n
 * vblo replica
 Xlo_rdrop  vcc   lop   vss   rppd w=1u l=14.13u b=0                  ; as vbrf
 Xlo_prep   log   log   lop   lop  sg13_lv_pmos w=60u l=0.5u ng=6
-Xlo_rs     log   los   vss   rppd w=1u l=20.16u b=0
+Xlo_rs     log   los   vss   rppd w=1u l=22.47u b=0                  ; as vbrf, also holds lo_pc under 1.3 V
 Xlo_nsa    los   igc   lom   vss  sg13_lv_nmos w=8u l=0.5u
 Xlo_nsb    los   igc   lom   vss  sg13_lv_nmos w=8u l=0.5u
 Xlo_nma    lom   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
@@ -198,11 +198,14 @@ Xlo_ns2    lox   lok   vss   vss  sg13_lv_nmos w=1.6u l=1u
 * ------------------------------------------------------------------------------
 
 * vbp drop
+* The drop is a divider share of the switched supply, a quarter of VCC. It is
+* 0.75 V at 3.0 V, where the RF pair VCB at -40 C is least, and 0.9 V at
+* 3.6 V, which holds the Gilbert sink cascode drains (the RF pair emitters)
+* under 1.3 V to bulk.
 Xbp_ps     bpu   vp    vcc   vcc  sg13_lv_pmos w=60u l=0.13u ng=6    ; 15 mV at 100 uA, off with the reference
-Xbp_rdrop  bpu   bpb   vss   rppd w=1u l=28.70u b=0                  ; 7.45 k, 0.74 V, RF pair VCB >= 0 at -40 C
-Xbp_rs     bpb   bps   vss   rppd w=1u l=62u b=0                     ; 16 k, keeps the sink under 1.3 V
-Xbp_ns     bps   igc   bpm   vss  sg13_lv_nmos w=8u l=0.5u           ; tail unit
-Xbp_nm     bpm   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
+Xbp_rdrop  bpu   bpb   vss   rppd w=1u l=31.90u b=0                  ; 8.29 k, 0.75 V at 3.0 V
+Xbp_rs     bpb   bps   vss   rppd w=1u l=94.81u b=0                  ; 24.65 k, 0.25 VCC across rdrop
+Xbp_ns     bps   igc   vss   vss  sg13_lv_nmos w=10u l=0.13u         ; divider switch, 20 mV at 100 uA, off with igc
 
 * vbp follower
 Xbp_rc     vcc   bpc   vss   rppd w=1u l=2.82u b=0                   ; 0.8 k, VCE 1.3 V at -40 C
@@ -215,7 +218,7 @@ Xbp_nfm    bpn   igt   vss   vss  sg13_lv_nmos w=32u l=0.5u ng=4
 * vbce drop
 Xce_ps     ceu   vp    vcc   vcc  sg13_lv_pmos w=60u l=0.13u ng=6    ; as vbp
 Xce_rdrop  ceu   ceb   vss   rppd w=1u l=27.34u b=0                  ; 7.1 k, vbce 40 mV lower for the IF CE peak VBC
-Xce_rs     ceb   ces   vss   rppd w=1u l=62u b=0
+Xce_rs     ceb   ces   vss   rppd w=1u l=65.85u b=0                  ; 17.1 k, keeps the sink under 1.3 V
 Xce_ns     ces   igc   cem   vss  sg13_lv_nmos w=8u l=0.5u
 Xce_nm     cem   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 
@@ -223,7 +226,7 @@ Xce_nm     cem   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 Xce_rc     vcc   cec   vss   rppd w=1u l=2.82u b=0                   ; 0.8 k, 460 uA with the CE base
 Xce_q      cec   ceb   cee   vss  npn13G2
 Xce_rser   cee   vbce  vss   rppd w=2u l=1.28u b=0
-Xce_re     cee   cet   vss   rppd w=1u l=7.45u b=0
+Xce_re     cee   cet   vss   rppd w=1u l=8.45u b=0                   ; 2.2 k, keeps the sink under 1.3 V
 Xce_nfc    cet   igc   cen   vss  sg13_lv_nmos w=32u l=0.5u ng=4
 Xce_nfm    cen   igt   vss   vss  sg13_lv_nmos w=32u l=0.5u ng=4
 
