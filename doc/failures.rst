@@ -417,7 +417,7 @@ It is kept with its cause and the fix that was made.
    A follower of twice the width woke vbrf about 10 ns sooner but put 1.34 V on
    Xlo_pc, so it was not kept.
 
-8.8 Tail cascode drains over 1.3 V to bulk while running (mos_headroom, attempts 1 and 2)
+8.8 Cascode drains over 1.3 V to bulk while running (mos_headroom, three attempts)
    At 3.6 V and 85 C the rf_balun tail cascode drain peaked at 1.439 V, which
    is its drain-bulk voltage because its bulk is at vss. Attempt 1 lengthened
    the rf_balun tail drop from 100 to 130 ohm (schematic and layout): the
@@ -431,7 +431,13 @@ It is kept with its cause and the fix that was made.
    to 1.36 V. A series drop in the core sinks would take the same 0.1 V at
    slow_cold, where the cascode has only 0.19 V of VDS, so the remaining cure
    is a vbp that falls further below VCC as the supply rises, and longer
-   drops above the bias cell's sinks.
+   drops above the bias cell's sinks. Attempt 3 did both: the vbp drop became
+   a quarter of VCC (8.29 kohm over 24.65 kohm, switched off in power-down),
+   0.75 V at 3.0 V as before and 0.90 V at 3.6 V, and longer drops were put
+   above the replica sinks (Xrf_rs and Xlo_rs, 5.84 kohm) and the vbce sinks
+   (Xce_rs 17.1 kohm, Xce_re 2.2 kohm). The row reads 1.012 / 1.046 / 1.275 V
+   and is met. The RF pair VCB at slow_cold is unchanged, and the next worst
+   device is the if_balun sink cascode at 1.275 V.
 
 8.9 Wake-up of 51 to 74 ns (wake_up, three attempts)
    In power-down the npn13G2 helpers hold vbrf and vblo a VBE below VCC, 60
