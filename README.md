@@ -75,7 +75,7 @@ wires them with the estimated pad and wire capacitances.
 | lo_balun     | in outp outn vb vgt vgc vcc vss               | Same topology, 4 mA, 80 ohm loads, DC-coupled to the quad bases |
 | gilbert_core | rfp rfn lop lon outp outn vbp vgt vgc vcc vss | AC-coupled RF pair of 4 npn13G2 a side, 170 ohm bridged degeneration, cascoded sinks, cross-coupled quad, 310 ohm loads |
 | if_balun     | inp inn out vbce vgt vgc vcc vss              | Input clamp, push-pull of a CC stage and a CE stage on a capacitive divider, 36 ohm series resistor and DC block to the 50 ohm port |
-| bias         | vgt vgc vbrf vblo vbp vbce en vcc vss         | rppd-referenced current (-615 ppm/K) with one regulation loop, start-up and windup clamp, tail gates and base levels, power-down from en with a hold on every stack |
+| bias         | vgt vgc vbrf vblo vbp vbce en vcc vss         | rppd-referenced current (-615 ppm/K) with one regulation loop, start-up and windup clamp, tail gates and base levels, power-down from en with switched tails and held base levels |
 
 The matching inductors are an ideal L with a series resistor, because the
 kit has no inductor model. Everything else is a kit device: npn13G2 as
