@@ -80,7 +80,8 @@ wires them with the estimated pad and wire capacitances.
 The matching inductors are an ideal L with a series resistor, because the
 kit has no inductor model. Everything else is a kit device: npn13G2 as
 repeated single-emitter instances, sg13_lv_nmos and sg13_lv_pmos, rppd and
-cap_cmim.
+cap_cmim, and two sg13_hv_nmos at the en input, whose gates take the clamp
+level of up to 1.9 V.
 
 ## 3 Drawn blocks
 
