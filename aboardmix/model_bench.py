@@ -17,7 +17,7 @@ from .netlist import resistors_between
 from .noise import device_totals, dsb_noise_figure_db, group_power
 from .rawfile import last_plot, read
 from .sparams import worst_s11_db
-from .spectrum import (clean_tone, conversion_gain_db, dbm, isolation_db, mixing_products,
+from .spectrum import (bench_tones, clean_tone, conversion_gain_db, dbm, isolation_db,
                        tone_amplitudes)
 from .decks import (FIF, HOLD_SOURCE, HOLD_STEPS, INJECTIONS, OSDI, PLO, PRF, blocks_body, chain_deck,
                     model_deck, transient_body)
@@ -223,7 +223,7 @@ def model_gain(folder, frf, parameters, name="model"):
 def conversion_gain_of(path, frf):
     plot = last_plot(path, "tran")
     time = plot["time"].real
-    amplitude = clean_tone(time, voltage(plot, "if").real, FIF, mixing_products(frf, FIF), 10e-9)
+    amplitude = clean_tone(time, voltage(plot, "if").real, FIF, bench_tones(FIF), 10e-9)
     (emf,) = tone_amplitudes(time, voltage(plot, "rfs").real, [frf], 10e-9)
     return conversion_gain_db(amplitude, dbm(emf / 2, LOAD), LOAD)
 

@@ -18,7 +18,7 @@ from .noise import device_totals, dsb_noise_figure_db, group_power
 from .powerdown import WAKE_NODES, device_stress, wake_time
 from .rawfile import last_plot, read
 from .sparams import worst_s11_db
-from .spectrum import (clean_tone, conversion_gain_db, dbm, differential_gain_db, isolation_db, mixing_products,
+from .spectrum import (bench_tones, clean_tone, conversion_gain_db, dbm, differential_gain_db, isolation_db,
                        tone_amplitudes)
 from .transient import largest_difference, settle_time
 
@@ -107,7 +107,7 @@ def conversion_gain(path, frf, fif):
 
 def if_tone(plot, frf, fif):
     """IF amplitude at the port, refused where the IF does not stand clear of the rest."""
-    return clean_tone(plot["time"], voltage(plot, "if"), fif, mixing_products(frf, fif), WINDOW)
+    return clean_tone(plot["time"], voltage(plot, "if"), fif, bench_tones(fif), WINDOW)
 
 
 def conversion():

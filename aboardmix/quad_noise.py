@@ -14,7 +14,7 @@ from . import MeasurementError
 from .netlist import read_hierarchy, resistors_between
 from .noise import device_totals, dsb_noise_factor, group_power
 from .rawfile import last_plot
-from .spectrum import clean_tone, mixing_products, tone_amplitudes
+from .spectrum import bench_tones, clean_tone, tone_amplitudes
 from .spice import simulate as run
 
 # ------------------------------------------------------------------------------
@@ -253,7 +253,7 @@ def measure(folder, includes):
     time = tran["time"]
     if time[-1] < STOP * (1 - 1e-6):
         raise MeasurementError(f"the transient stopped at {time[-1]:.4g} s")
-    amplitude = clean_tone(time, tran["v(if)"], FIF, mixing_products(FRF, FIF), WINDOW)
+    amplitude = clean_tone(time, tran["v(if)"], FIF, bench_tones(FIF), WINDOW)
     (emf,) = tone_amplitudes(time, tran["v(rfs)"], [FRF], WINDOW)
     gain = amplitude / emf
     wave = fold_period(time, tran["v(xdut.lo_p)"] - tran["v(xdut.lo_n)"], FLO, WINDOW, PHASES)

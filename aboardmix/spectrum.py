@@ -7,6 +7,8 @@ import numpy as np
 
 from . import MeasurementError
 
+GRID_TOP = 50e9                  # highest grid tone fitted, past the fifth LO harmonic at RF 8 GHz
+
 
 def dbm(amplitude, resistance):
     """Power in dBm of a sine of this peak amplitude in this resistance."""
@@ -99,12 +101,13 @@ def tone_over_rest_db(time, value, tone, others, window):
     return float(10 * np.log10(wanted / max(rest, wanted * 1e-15)))
 
 
-def mixing_products(frf, fif, harmonics=4):
-    """IF harmonics and the tones around each LO harmonic that a mixer output carries."""
-    flo = frf - fif
-    tones = [k * fif for k in range(2, harmonics + 2)]
-    tones += [m * flo + k * fif for m in range(1, harmonics + 1) for k in (-1, 0, 1)]
-    return sorted(tone for tone in tones if tone > 0 and abs(tone - fif) > 1.0)
+def bench_tones(fif, top=GRID_TOP):
+    """Every tone of a bench's grid (the multiples of the IF) up to `top`, but the IF itself.
+
+    Every RF, LO and IF tone of the benches lies on this grid, so what is left
+    once they are fitted is noise, settling and numerical error.
+    """
+    return [k * fif for k in range(2, int(top / fif + 1e-9) + 1)]
 
 
 def clean_tone(time, value, tone, others, window, margin_db=20.0):
@@ -125,7 +128,7 @@ def differential_gain_db(time, input_pair, output_pair, input_hz, output_hz, win
     if len(inputs) != 2 or len(outputs) != 2:
         raise MeasurementError("a differential gain needs two input and two output waveforms")
     (source,) = tone_amplitudes(time, inputs[0] - inputs[1], [input_hz], window)
-    result = clean_tone(time, outputs[0] - outputs[1], output_hz, mixing_products(input_hz, output_hz), window)
+    result = clean_tone(time, outputs[0] - outputs[1], output_hz, bench_tones(output_hz), window)
     if not source > 0 or not result > 0:
         raise MeasurementError("a tone of zero amplitude has no gain in dB")
     return 20 * math.log10(result / source)

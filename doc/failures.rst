@@ -248,8 +248,18 @@ It is kept with its cause and the fix that was made.
    The tone measurement took the 200 MHz Fourier coefficient of whatever the
    IF held, so a copy of a run with v(if) replaced by finite noise gave a gain
    of -19.3 dB and exit 0. Fix: the IF tone must stand 20 dB above what is left
-   once it, its harmonics, the tones around the first four LO harmonics and DC
-   are taken out. A real run at RF 5 GHz, tt, leaves it 60 dB clear.
+   once every tone of the bench's 200 MHz grid up to 50 GHz and DC are taken
+   out. A real run at RF 5 GHz, tt, leaves it 72 dB clear, and white noise
+   leaves it more than 30 dB under.
+
+5.11 Planted LO swap refused instead of caught
+   A first purity check fitted only the IF harmonics and the tones next to
+   the first four LO harmonics. Under the planted quad LO swap the IF falls
+   18 dB below the RF source while the LO tones at 4.8, 14.4 and 24 GHz rise
+   30 dB above it, so the IF stood only 4.8 dB clear, the post exited with an
+   error, and the fault run counted a crash, which is no catch. Fix: the whole
+   200 MHz grid is fitted, the faulty IF stands 41 dB clear and reads
+   -18.1 dB, and function_tt fails as it must.
 
 5.9 Model parameter file taken with a key missing
    The model maps wrote whatever the parameter file held onto the model card,

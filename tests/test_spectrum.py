@@ -6,7 +6,7 @@ import pytest
 
 from aboardmix import MeasurementError
 from aboardmix.spectrum import (available_emf, clean_tone, conversion_gain_db, dbm, isolation_db,
-                                mixing_products, tone_amplitudes, tone_over_rest_db)
+                                bench_tones, tone_amplitudes, tone_over_rest_db)
 
 
 def two_tones(step=1e-12):
@@ -137,12 +137,21 @@ def test_clean_tone_refuses_noise_and_a_buried_tone():
         clean_tone(*if_with_spur(0.02), 200e6, [4.8e9], 10e-9)
     noise = np.random.default_rng(5).normal(0.0, 0.05, time.size)
     with pytest.raises(MeasurementError, match="stands only"):
-        clean_tone(time, noise, 200e6, mixing_products(5e9, 200e6), 10e-9)
+        clean_tone(time, noise, 200e6, bench_tones(200e6), 10e-9)
     with pytest.raises(MeasurementError, match="no tone"):
         tone_over_rest_db(time, np.zeros_like(time), 200e6, [], 10e-9)
 
 
-def test_mixing_products_of_low_side_injection():
-    products = mixing_products(5e9, 200e6)
-    assert 200e6 not in products
-    assert {400e6, 1e9, 4.6e9, 4.8e9, 5e9, 9.6e9, 19.4e9} <= set(products)
+def test_bench_tones_cover_the_grid_but_the_if():
+    tones = bench_tones(200e6)
+    assert 200e6 not in tones
+    assert {400e6, 4.6e9, 4.8e9, 5e9, 9.6e9, 19.4e9, 50e9} <= set(tones)
+    assert len(tones) == 249 and max(tones) == 50e9
+
+
+def test_small_if_beside_strong_grid_tones_is_taken():
+    """A miswired quad leaves a small IF under LO tones 30 dB larger: still a clean reading."""
+    time, _ = mixer_output()
+    value = (0.001 * np.sin(2 * np.pi * 200e6 * time) + 0.04 * np.sin(2 * np.pi * 4.8e9 * time)
+             + 0.003 * np.cos(2 * np.pi * 14.4e9 * time) + 0.001 * np.sin(2 * np.pi * 24e9 * time))
+    assert clean_tone(time, value, 200e6, bench_tones(200e6), 10e-9) == pytest.approx(0.001, rel=2e-3)
