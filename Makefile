@@ -69,12 +69,12 @@ lock:
 clean:
 	rm -rf build
 
-# The schematic columns come from 'make schematic', the extracted ones from the
-# last whole run.
+# tables of the locked rows and of the project's own rows, from the last whole run
+RESULTS ?= build/signoff/aboard_mixer/spec/values.csv
+
 results:
-	$(PYTHON) -m aboardmix.results signoff/aboard_mixer.limits.toml \
-	  schematic=build/schematic/spec/values.csv \
-	  extracted=build/signoff/aboard_mixer/spec/values.csv
+	$(PYTHON) -m aboardmix.results signoff/aboard_mixer.limits.toml extracted=$(RESULTS)
+	$(PYTHON) -m aboardmix.results $(CONFIG) extracted=$(RESULTS)
 
 # ------------------------------------------------------------------------------
 # Typical curves of a whole run, written to doc/plots

@@ -20,47 +20,68 @@ first design goal. The supply is 3.0 to 3.6 V and the temperature range is
 
 The table below gives every row of the specification with the worst figure
 of each corner (tt: 3.3 V, 27 C; slow_cold: ss, 3.0 V, -40 C; fast_hot: ff,
-3.6 V, 85 C), first with every block simulated from its schematic and then
-with the rf_balun and the gilbert_core simulated from their extracted
-layouts. The whole chain is simulated as transistors with pad and wire
-estimates in both. The noise figure is an estimate from .noise with the quad
-held switched. Rows that the specification sets at tt alone, and the
-isolation row with its 30 fixed-seed mismatch samples at tt, were not run at
-the other corners. The table was made by `make results` from two runs:
-`make schematic` at commit 3e97cf9 (schematic columns) and the
-clean-clone CI run of commit 86327ff (extracted columns), both on
-2026-12-23, with the same circuits. In the extracted columns the rf_balun
-and the gilbert_core come from their layouts and the other blocks from
-their schematics, and model_agreement compares the model with them. The CI
-run ended SIGNOFF PASS for all three configurations.
+3.6 V, 85 C). The whole chain is simulated as transistors with pad and wire
+estimates, the rf_balun and the gilbert_core from their extracted layouts
+and the other blocks from their schematics, with en tied to VCC through
+1 kohm. The noise figure is an estimate from .noise with the quad held
+switched. Rows that the specification sets at tt alone, and the isolation
+row with its 30 fixed-seed mismatch samples at tt, were not run at the other
+corners. The table was made by `make results` from the clean-clone CI run of
+commit 5f03601 on 2026-12-23, which ended SIGNOFF PASS for the two drawn
+blocks and SIGNOFF OPEN for the whole mixer, with four rows of the project's
+own in `signoff/pending` (section 1.1).
 
-| Row | Limit | tt (schematic) | slow_cold (schematic) | fast_hot (schematic) | tt (extracted) | slow_cold (extracted) | fast_hot (extracted) | Status |
-|---|---|---|---|---|---|---|---|---|
-| function_tt | >= 3 dB | 8.358 | not run | not run | 7.66 | not run | not run | met |
-| function | >= 3 dB | 8.358 | 9.545 | 7.415 | 7.66 | 8.77 | 6.803 | met |
-| conversion_gain | >= 3 dB | 8.24 | 9.048 | 7.313 | 6.947 | 8.226 | 6.122 | met |
-| noise_figure | <= 15 dB | 9.117 | 8.213 | 9.801 | 9.284 | 8.37 | 9.96 | met |
-| rf_s11 | <= -8 dB | -12.01 | -10.93 | -13.24 | -11.98 | -10.92 | -13.19 | met |
-| input_p1db | >= -18 dBm | -11.95 | not run | not run | -11.4 | not run | not run | met |
-| lo_if_isolation | >= 30 dB | 43.18 | not run | not run | 47.87 | not run | not run | met |
-| supply_current | <= 36 mA | 24.29 | not run | not run | 24.29 | not run | not run | met |
-| bias_startup | <= 50 ns | 19.69 | 18.17 | 17.96 | 19.79 | 18.41 | 18.12 | met |
-| vce_breakdown | <= 1.6 V | 1.264 | 1.337 | 1.201 | 1.263 | 1.336 | 1.201 | met |
-| bias_stability | >= 45 deg | 66.17 | 75.81 | 65.6 | 66.18 | 75.81 | 65.6 | met |
-| model_agreement | <= 1 dB | not run | not run | not run | 0.08633 | 0.05343 | 0.1864 | met |
-| noise_figure_stretch | <= 12 dB | 9.117 | not run | not run | 9.284 | not run | not run | met (stretch) |
-| gain_10g_stretch | >= 0 dB | 8.177 | 9.743 | 7.168 | 6.395 | 7.742 | 5.578 | met (stretch) |
+| Row | Limit | tt (extracted) | slow_cold (extracted) | fast_hot (extracted) | Status |
+|---|---|---|---|---|---|
+| function_tt | >= 3 dB | 7.62 | not run | not run | met |
+| function | >= 3 dB | 7.62 | 8.948 | 6.744 | met |
+| conversion_gain | >= 3 dB | 6.946 | 8.518 | 6.095 | met |
+| noise_figure | <= 15 dB | 9.299 | 8.35 | 9.982 | met |
+| rf_s11 | <= -8 dB | -11.97 | -10.91 | -13.18 | met |
+| input_p1db | >= -18 dBm | -11.54 | not run | not run | met |
+| lo_if_isolation | >= 30 dB | 47.54 | not run | not run | met |
+| supply_current | <= 36 mA | 24.87 | not run | not run | met |
+| bias_startup | <= 50 ns | 25.65 | 20.24 | 23.44 | met |
+| vce_breakdown | <= 1.6 V | 1.352 | 1.336 | 1.369 | met |
+| bias_stability | >= 45 deg | 64.88 | 75 | 64.1 | met |
+| model_agreement | <= 1 dB | 0.08618 | 0.09908 | 0.1857 | met |
+| noise_figure_stretch | <= 12 dB | 9.299 | not run | not run | met (stretch) |
+| gain_10g_stretch | >= 0 dB | 6.422 | 8.074 | 5.577 | met (stretch) |
 
 model_agreement compares the Verilog-A model, fitted at each corner from the
-blocks, with the transistor chain at RF 5 GHz (section 4). The project's own
-row model_gain holds the model's own conversion gain at RF 5 GHz to the
-specification's 3 dB, so that a circuit slip which the model follows is still
-caught. In the CI run the model's gain at RF 5 GHz read 7.75, 8.72 and
-6.99 dB at tt, slow_cold and fast_hot.
+blocks, with the transistor chain at RF 5 GHz (section 4).
 
-The project's own configuration adds one row, bias_startup_slow_ramps, which
-holds start-up after 100 ns and 1 us supply ramps to the same 50 ns. In the
-CI run it read 28.5 ns at worst (slow_cold, 100 ns ramp).
+### 1.1 Rows of the project's own
+
+The project's configuration adds the rows below, from the same run. The
+power-down rows are explained in section 2.1. Four of them are missed and
+stand in `signoff/pending` with their best figures, after the attempts
+recorded in `doc/failures.rst` (section 8).
+
+| Row | Limit | tt (extracted) | slow_cold (extracted) | fast_hot (extracted) | Status |
+|---|---|---|---|---|---|
+| bias_startup_slow_ramps | <= 50 ns | 20.76 | 33.45 | 16.04 | met |
+| model_gain | >= 3 dB | 7.706 | 8.849 | 6.93 | met |
+| lo_if_isolation_nominal | >= 70 dB | 76.79 | not run | not run | met |
+| standby_current | <= 100 uA | 33.94 | 25.9 | 81.56 | met |
+| wake_up | <= 50 ns | 57.2 | 61.5 | 53.59 | missed |
+| standby_headroom | <= 1.6 V | 1.4 | 1.476 | 1.367 | met |
+| standby_headroom_mos | <= 1.3 V | 3.296 | 3.017 | 3.586 | missed |
+| standby_headroom_hv | <= 3 V | 3.3 | 3 | 3.583 | missed |
+| standby_headroom_hv_junction | <= 1.6 V | 3.3 | 3 | 3.583 | missed |
+| mos_headroom | <= 1.3 V | 1.012 | 1.046 | 1.275 | met |
+| hv_headroom | <= 3 V | 1.596 | 1.716 | 1.487 | met |
+| hv_headroom_junction | <= 1.6 V | 0.003603 | 0.002197 | 0.005521 | met |
+
+bias_startup_slow_ramps holds start-up after 100 ns and 1 us supply ramps,
+where the reference amplifier would wind up without its clamp. model_gain
+holds the model's own conversion gain at RF 5 GHz to the specification's
+3 dB, so that a circuit slip which the model follows is still caught.
+lo_if_isolation_nominal is the LO-to-IF isolation without mismatch, which
+guards the balance of the drawn core's crossed LO and output bands; the
+30-sample row beside it reads 47.54 dB at worst and 57.64 dB as the median.
+mos_headroom and the hv rows cover every MOS terminal pair of the running
+chain, and the standby rows the same with en low.
 
 ## 2 Blocks
 
@@ -83,29 +104,153 @@ repeated single-emitter instances, sg13_lv_nmos and sg13_lv_pmos, rppd and
 cap_cmim, and two sg13_hv_nmos at the en input, whose gates take the clamp
 level of up to 1.9 V.
 
+### 2.1 Power-down
+
+The top level is `aboard_mixer rf lo if en vcc vss`. With en high the mixer
+runs as before, and with en low every tail is off. en reads 0.3 V and below
+as low and 0.9 V and above as high at every corner, so 1.2 V logic can drive
+it, and it takes any level up to VCC. It enters through a 12 kohm rppd and a
+two-diode npn13G2 clamp into two sg13_hv gates, and a 1 Mohm pull-down holds
+an open en low. Three limited-swing lines switch the bias cell: pd for the
+NMOS switches (0.33 VCC in power-down), runh for the PMOS switches and pdh.
+In power-down the reference heads, the amplifier tail, the start-up divider
+and the second stage are off, vgt is pulled to ground while vgc follows pd
+at 1.0 to 1.2 V, the base-level pull-ups are switched off, vbrf and vblo are
+held a VBE below VCC by their npn13G2 helpers, and vbp and vbce by dividers
+on their follower bases.
+
+The standby current splits between the blocks as below (clean-clone CI run
+of commit 5f03601, standby bench, en at 0.3 V through 1 kohm, mean of the
+last 100 ns).
+
+| Block | tt (uA) | slow_cold (uA) | fast_hot (uA) |
+|---|---|---|---|
+| rf_balun | 0.51 | 5.48 | 11.71 |
+| lo_balun | 0.23 | 0.02 | 7.76 |
+| gilbert_core | 0.06 | 0.01 | 6.17 |
+| if_balun | 2.68 | 2.30 | 9.27 |
+| bias | 30.46 | 18.10 | 46.64 |
+| Total (standby_current) | 33.94 | 25.90 | 81.56 |
+
+After a 1 ns en edge from 0 to 0.9 V the supply current settles within 2 %
+in 42, 51 and 37 ns at tt, slow_cold and fast_hot, and vbrf and vblo settle
+last, at 57.2, 61.5 and 53.6 ns, so wake_up is missed against its 50 ns. The
+inrush peak equals the running current (24.7, 23.3 and 26.8 mA) and the
+charge drawn above it is under 0.1 pC, because the held bias levels leave
+little to charge. The wake-up mismatch run (`make wakeup-mismatch`) is in
+section 5.
+
+Three power-down limits are not met. No sg13_lv device may see more than
+1.3 V on any terminal pair, but with en low a bias cell stack that carries no
+current puts the supply across one device (xig_p, 3.59 V at fast_hot), and a
+tail cascode's drain sits at VCC less the VCE of the HBT above it, so VCE
+within 1.6 V and a drain-bulk within 1.3 V cannot both hold at 3.0 to 3.6 V
+in this topology. The sg13_hv NMOS that drives runh has its drain pulled to
+VCC with en low (3.58 V against 3.0 V VDS and 1.6 V drain-bulk). Every
+HBT stays within 1.6 V of VCE in power-down (standby_headroom, 1.48 V at
+worst).
+
 ## 3 Drawn blocks
 
 The rf_balun and the gilbert_core are drawn by one KLayout script each
-(`layout/rf_balun.py`, `layout/gilbert_core.py`) from the kit's PCells, and
-`make layout` writes their GDS to `build/gds`. Each has a configuration of
-kind analog in `signoff/` with DRC, LVS, C-only extraction and one row of
-its own, whose bench includes the bias cell and the neighbouring blocks as
-schematics. The whole mixer's configuration simulates both from their
-extracted netlists. The figures below come from the CI run of commit
-86327ff, on the extracted layouts.
+(`layout/rf_balun.py`, `layout/gilbert_core.py`) from the kit's PCells, with
+the drawing steps they share in `layout/steps.py`, and `make layout` writes
+their GDS to `build/gds`. Each has a configuration of kind analog in
+`signoff/` with DRC, LVS, C-only extraction and one row of its own, whose
+bench includes the bias cell and the neighbouring blocks as schematics. The
+whole mixer's configuration simulates both from their extracted netlists.
+The figures below come from the clean-clone CI run of commit 5f03601, on
+the extracted layouts.
 
 | Block        | Size              | Wiring  | Row        | Limit    | tt      | slow_cold | fast_hot |
 |--------------|-------------------|---------|------------|----------|---------|-----------|----------|
-| rf_balun     | 388 x 147 um      | 373 fF  | balun_gain | >= 7 dB  | 8.50 | 9.23   | 7.80  |
-| gilbert_core | 192 x 89 um       | 313 fF  | core_gain  | >= 3.5 dB| 4.14 | 4.81   | 3.72  |
+| rf_balun     | 388 x 160 um      | 567 fF  | balun_gain | >= 7 dB  | 8.46    | 9.19      | 7.76     |
+| gilbert_core | 192 x 95 um       | 393 fF  | core_gain  | >= 3.5 dB| 4.17    | 5.07      | 3.73     |
 
 balun_gain is the differential rf_balun output over the RF source EMF at
 5 GHz. core_gain is the differential 200 MHz at the core outputs over the
-differential 5 GHz at the RF pair inputs. The gilbert_core places its quad
-as a common-centroid cross-quad with dummies at the row ends, and its RF
-pair interleaved about the degeneration resistor. The rf_balun interleaves
-the driven and the AC-grounded sides of its pair. `make layout-plots` draws
-the pictures in `doc/plots`.
+differential 5 GHz at the RF pair inputs. The rf_balun interleaves the driven
+and the AC-grounded sides of its pair between a tied-off dummy at each end.
+The gilbert_core places its quad as a common-centroid cross-quad with
+dummies at the row ends, and its RF pair interleaved about the degeneration
+resistor. Its lower quad row is flipped, so that both rows face one band of
+vss, lop, vss, lon and vss on Metal3. lop and lon cross at the centre line,
+the two output pairs cross the same way, and the cn track runs 3 um past its
+outer collectors to match cp. Without mismatch the LO-to-IF isolation is
+76.79 dB (lo_if_isolation_nominal), against 66.7 dB before the bands were
+crossed.
+
+Both cells are ready to be placed:
+
+- Every port is a shape on its metal's pin purpose at the cell edge, with
+  its label.
+- Every HBT row has a vss-tied ptap1 row beside it, wired to vss on metal,
+  and every dummy is strapped to its tap row.
+- Every strap and cut array carries its design current with twice the
+  margin of the current-density rules of the kit's technology LEF (Metal1
+  1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, 0.4 mA a Via1 to
+  Via4 cut, 1.4 mA a TopVia1 cut). Each script prints its table and fails if
+  a ratio exceeds 0.5 or a pin is not at the edge. The design currents are
+  the fast_hot ones with some margin (a 7.2 mA tail in the rf_balun, 2.2 mA
+  sinks in the core).
+
+The tables below are printed by the two layout scripts (`make layout`, into
+`build/gds/*.density.md`). Current is the largest design current on the
+path, and the strap and cut columns name the entry with the tightest ratio.
+
+rf_balun:
+
+| Path | Current (mA) | Narrowest strap | Fewest cuts | Ratio |
+|---|---|---|---|---|
+| collector, each HBT | 0.45 | Metal1 1.85 um | 4 x Via2 | 0.28 |
+| emitter, each HBT | 0.45 | Metal2 0.70 um | 7 x Via1 | 0.32 |
+| outn bus | 1.80 | Metal3 1.90 um | none | 0.47 |
+| outp bus | 1.80 | Metal3 1.90 um | none | 0.47 |
+| tail bus, each half | 3.60 | Metal2 4.50 um | none | 0.40 |
+| load, outn | 3.60 | Metal2 4.00 um | 27 x Via1 | 0.45 |
+| load, outn, Metal1 beside the contacts | 1.20 | Metal1 3.96 um | none | 0.30 |
+| load, outp | 3.60 | Metal2 4.00 um | 27 x Via1 | 0.45 |
+| load, outp, Metal1 beside the contacts | 1.20 | Metal1 3.96 um | none | 0.30 |
+| common-mode resistor | 7.20 | Metal2 11.00 um | 57 x Via1 | 0.33 |
+| common-mode resistor, Metal1 beside the contacts | 2.40 | Metal1 7.96 um | none | 0.30 |
+| vcc | 7.20 | Metal2 7.60 um | none | 0.47 |
+| tail drop | 7.20 | Metal2 7.60 um | 42 x Via1 | 0.47 |
+| tail drop, Metal1 beside the contacts | 2.40 | Metal1 5.96 um | none | 0.40 |
+| cascode source, each strip | 0.36 | Metal2 0.50 um | 28 x Via1 | 0.36 |
+| cascode drain, each strip | 0.36 | Metal2 0.50 um | 28 x Via1 | 0.36 |
+| mirror source, each strip | 0.36 | Metal2 0.50 um | 28 x Via1 | 0.36 |
+| mirror drain, each strip | 0.36 | Metal2 0.50 um | 28 x Via1 | 0.36 |
+| cascode drains, each half | 3.60 | Metal2 4.00 um | none | 0.45 |
+| cascode source to mirror drain | 0.36 | Metal2 1.34 um | none | 0.13 |
+| vss | 7.20 | Metal2 9.00 um | none | 0.40 |
+
+gilbert_core:
+
+| Path | Current (mA) | Narrowest strap | Fewest cuts | Ratio |
+|---|---|---|---|---|
+| RF collectors | 0.55 | Metal2 0.80 um | 4 x Via2 | 0.34 |
+| RF emitters | 0.55 | Metal2 0.60 um | 3 x Via2 | 0.46 |
+| cp and cn tracks | 1.10 | Metal3 1.20 um | none | 0.46 |
+| emitter tracks | 2.20 | Metal3 2.40 um | none | 0.46 |
+| quad collectors | 1.10 | Metal1 2.40 um | 6 x Via1 | 0.46 |
+| quad emitters | 1.10 | Metal4 1.20 um | 6 x Via3 | 0.46 |
+| output tracks | 1.10 | Metal3 1.20 um | 6 x Via3 | 0.46 |
+| output joins | 1.10 | Metal4 1.20 um | 6 x Via3 | 0.46 |
+| load terminals | 2.20 | Metal1 4.60 um | 12 x Via1 | 0.48 |
+| vcc rail | 2.20 | Metal3 2.40 um | none | 0.46 |
+| vcc pin | 4.40 | TopMetal1 4.60 um | 24 x Via3 | 0.46 |
+| tail fingers | 0.22 | Metal1 0.70 um | 3 x Via1 | 0.31 |
+| tail source bar | 0.22 | Metal1 1.20 um | none | 0.18 |
+| tail drain bar | 1.10 | Metal2 1.40 um | none | 0.39 |
+| cascode fingers | 0.29 | Metal1 0.70 um | 3 x Via1 | 0.42 |
+| cascode source bar | 0.73 | Metal1 1.60 um | none | 0.46 |
+| cascode drain bar | 1.10 | Metal2 1.40 um | none | 0.39 |
+| tail to vss | 2.20 | none | 80 x Via1 | 0.07 |
+| tail to cascode | 1.10 | Metal2 1.20 um | 6 x Via1 | 0.46 |
+| cascode to emitters | 1.10 | Metal4 1.20 um | 6 x Via2 | 0.46 |
+| vss rail | 2.20 | Metal2 2.60 um | none | 0.42 |
+
+`make layout-plots` draws the pictures in `doc/plots`.
 
 ![rf_balun layout](doc/plots/rf_balun_layout.png)
 ![gilbert_core layout](doc/plots/gilbert_core_layout.png)
@@ -136,13 +281,16 @@ the model are in section 8 of the datasheet, `doc/datasheet.rst`.
 
 The runs below are make targets outside CI, with the drawn blocks extracted.
 Each record in `doc/records` names the commit that made it and keeps
-signoff's own lines, failures too.
+signoff's own lines, failures too. Every record but the wake-up mismatch run
+was made before the power-down was added to the bias cell, so its figures
+belong to the chain of its own commit.
 
 | Target | What it runs | Result |
 |---|---|---|
 | `make crossings` | conversion at 5 GHz, s11, noise, current, startup, headroom and bias_loop at ss 3.6 V -40 C, ff 3.0 V 85 C, ss 3.0 V 85 C, and ss and ff with res, cap and hbt at the opposite extremes | Every row held at every crossing. Worst figures: gain at 5 GHz 5.23 dB (ss 3.0 V 85 C), NF 10.85 dB, S11 -10.92 dB, supply current 27.6 mA, start-up 30.8 ns, largest VCE 1.343 V, largest forward VBC 0.287 V at a peak and smallest VCB 7 mV at DC (ss with fast passives at -40 C), phase margin 56.6 deg |
 | `make overdrive` | headroom bench at RF -18, -10, 0 and +5 dBm, RF 1 and 8 GHz, slow_cold and fast_hot | Every VCE at or below 1.562 V up to +5 dBm (the quad at slow_cold, RF 8 GHz), with the forward VBC of the rf_balun reaching 0.90 V at +5 dBm |
 | `make startup-mismatch` | startup bench (10 ns ramp), 30 fixed-seed mismatch samples at tt and slow_cold | Every sample starts: 18.8 to 21.2 ns at tt and 16.4 to 31.2 ns at slow_cold after the end of the ramp |
+| `make wakeup-mismatch` | wakeup bench, 30 fixed-seed mismatch samples at tt and slow_cold | Every sample wakes, in 56.5 to 59.0 ns at tt and 50.2 to 63.1 ns at slow_cold, so every sample misses the 50 ns of wake_up (commit f058e5f) |
 | `make quad-noise` | .noise at the IF with the quad held at 32 phases of one LO cycle (LO -5 dBm at 4.8 GHz, RF 5 GHz), tt, slow_cold and fast_hot | The quad's switching noise adds a noise factor of 1.51, 0.95 and 2.16, so the NF estimate goes from 9.28 to 10.00 dB at tt, 8.37 to 8.94 dB at slow_cold and 9.96 to 10.82 dB at fast_hot |
 | `make iip3` | two_tone bench at tt, RF 1, 5 and 8 GHz, two tones 50 MHz apart at -30 and -24 dBm each, and the same at 5 GHz with the tones 100 MHz apart for comparison | IIP3 -0.85, -0.87 and -0.77 dBm at RF 1, 5 and 8 GHz (lower level, larger IM3 product), with IM3 slopes of 3.05 to 3.10 and the IM3 products 44 dB or more above the floor. With the tones 100 MHz apart the IM3 products share their bins with second-order IF products, and the slopes read 3.64 and 3.68 |
 | `make maps` | the model bench at tt, slow_cold and fast_hot, then the model at RF 0.5 to 10 GHz in 0.5 GHz steps: a -30 dBm tone for the gain, two tones 50 MHz apart at -30 and -24 dBm for the IIP3 | Model gain 7.29 to 7.99 dB (tt), 8.51 to 8.81 dB (slow_cold) and 6.47 to 7.25 dB (fast_hot) over 1 to 8 GHz. Model IIP3 at 1, 5 and 8 GHz: -0.36, -0.21 and 0.22 dBm at tt, against -0.85, -0.87 and -0.77 dBm on the transistors (`make iip3`), so within 1 dB. At slow_cold the model's IM3 slope is 3.8, off 3:1, because its third-order term nearly vanishes there (doc/records/maps.csv, doc/plots/model_*_map.png) |
@@ -173,7 +321,7 @@ signed off. SIGNOFF OPEN means that every failing item is listed in
 |--------------|--------------|
 | `make check` | makes the Python environment, runs pytest on the measurement package, builds the layouts and the model, then `signoff run` on `signoff/rf_balun.toml`, `signoff/gilbert_core.toml` and `signoff/aboard_mixer.toml` (the test command of CI) |
 | `make demo`  | makes the same environment, builds the layouts, and runs the whole chain at RF 5 GHz and the typical corner: conversion gain and supply current |
-| `make results` | the table above, from `make schematic` and the last whole run |
+| `make results` | the table of section 1 from the last whole run, or from runs given as `LABEL=values.csv` |
 | `make model` | compiles `model/aboard_mixer.va` with OpenVAF |
 | `make curves` | the typical curves in `doc/plots` from the last whole run, or from the run folder given as `RUN=`. `COMMIT=` must name the commit that the run was made at, because every figure names it; the default, HEAD, is right only for a run of the checkout as it stands |
 | `make design DECK=name` | one single-block design bench of `bench/design`, run in `build/design` |
@@ -192,43 +340,51 @@ own tests are in `tests/`. `bench/design/` holds the single-block design
 benches, which are not part of the sign-off. OpenVAF must be on the PATH
 too, because `make check` compiles the model before the sign-off.
 
-Three planted faults are [[fault]] entries, each a patch that signoff applies
+Four planted faults are [[fault]] entries, each a patch that signoff applies
 to a copy. `tests/faults/quad_lo_swapped.patch` swaps the LO of one quad pair
-in the gilbert_core layout script, which function_tt must show, and
-`tests/faults/quad_device_miswired.patch` miswires one quad device in the
-same script, which LVS must catch. `tests/faults/if_series_long.patch` types
-the if_balun series resistor at ten times its length. The model refits from
-the faulty block and still agrees with the transistors, so model_agreement
-cannot catch it, and the model's own gain row model_gain must. The IP has no
-logic, because its bias, switching and conversion are analog, so no logic
-testbench, flow or logic fault applies.
+in the gilbert_core layout script, which function_tt must show (the gain at
+tt falls to -18.1 dB), and `tests/faults/quad_device_miswired.patch` miswires
+one quad device in the same script, which LVS must catch.
+`tests/faults/if_series_long.patch` types the if_balun series resistor at ten
+times its length. The model refits from the faulty block and still agrees
+with the transistors, so model_agreement cannot catch it, and the model's own
+gain row model_gain must. `tests/faults/amp_tail_unswitched.patch` leaves the
+bias amplifier's tail on vcc instead of the switched supply, which
+standby_current must catch (156.8 uA at fast_hot). The IP has no logic,
+because its bias, switching and conversion are analog, so no logic testbench,
+flow or logic fault applies.
 
 The datasheet, `doc/datasheet.rst`, gives every figure of the IP with its
 source (model, schematic or extracted layout) and the run that made it.
 
-`.ci/run` checks the tools and runs `make check` with an empty HOME, and
-fails on SIGNOFF FAIL or ERROR. On 8 cores the whole CI run, from a clean
-clone with an empty HOME, took 602 s (commit 86327ff). The wall time of
-each bench in that run, from `python3 -m aboardmix.walltime
-build/signoff/aboard_mixer/spec`, is listed below. Runs go in parallel, and
-the compression sweep's eight serial transients set the length of the spec
-check (429 s). The model bench takes about 2 minutes a corner, and the
-check of the whole mixer's two planted faults took 119 s.
-Alone on the machine, one transient of the conversion bench at tt took 43 s
-with both drawn blocks extracted and 22 s on the schematic.
+`.ci/run` installs the system packages it needs, checks the tools and runs
+`make check` with an empty HOME, and fails on SIGNOFF FAIL or ERROR. On 8
+cores the whole CI run, from a clean clone with an empty HOME, took 1051 s
+(commit 5f03601): 184 pytest tests passed, the rf_balun and the gilbert_core
+ended SIGNOFF PASS and the whole mixer SIGNOFF OPEN, with its three faults
+caught in 330 s. The wall time of each bench in that run, from `python3 -m
+aboardmix.walltime build/signoff/aboard_mixer/spec`, is listed below. Runs go
+in parallel, and the compression sweep's eight serial transients set the
+length of the spec check (618 s). The standby and wakeup benches cost one
+short transient a corner each. Alone on the machine, one transient of the
+conversion bench at tt took 43 s with both drawn blocks extracted and 22 s on
+the schematic (commit 86327ff); the all-extracted transient is not timed yet,
+because three blocks are still schematics.
 
 | Bench | Runs | Median run (s) | Longest run (s) | Sum (core-s) |
 |---|---|---|---|---|
-| bias_loop | 3 | 15.7 | 16.3 | 37 |
-| compression | 1 | 323.6 | 323.6 | 324 |
-| conversion | 15 | 40.4 | 48.0 | 601 |
-| current | 1 | 42.9 | 42.9 | 43 |
-| headroom | 6 | 38.7 | 50.4 | 237 |
-| isolation | 30 | 42.6 | 49.1 | 1299 |
-| model | 3 | 112.3 | 117.7 | 335 |
-| noise | 3 | 44.3 | 46.4 | 133 |
-| s11 | 3 | 1.6 | 1.7 | 5 |
-| startup | 12 | 10.4 | 12.9 | 124 |
+| bias_loop | 3 | 22.5 | 26.4 | 57 |
+| compression | 1 | 480.2 | 480.2 | 480 |
+| conversion | 15 | 63.4 | 69.8 | 935 |
+| current | 1 | 54.9 | 54.9 | 55 |
+| headroom | 6 | 61.5 | 73.5 | 382 |
+| isolation | 31 | 57.9 | 64.5 | 1804 |
+| model | 3 | 148.4 | 161.9 | 455 |
+| noise | 3 | 73.8 | 76.2 | 215 |
+| s11 | 3 | 2.0 | 2.4 | 6 |
+| standby | 3 | 6.9 | 7.3 | 21 |
+| startup | 12 | 13.1 | 16.4 | 162 |
+| wakeup | 3 | 10.5 | 11.5 | 32 |
 
 The design review and its coverage are in `doc/design_review.rst`, and the
 design failures met so far in `doc/failures.rst`.
