@@ -72,7 +72,7 @@ clean:
 # tables of the locked rows and of the project's own rows, from the last whole run
 RESULTS ?= build/signoff/aboard_mixer/spec/values.csv
 
-results:
+results: setup
 	$(PYTHON) -m aboardmix.results signoff/aboard_mixer.limits.toml extracted=$(RESULTS)
 	$(PYTHON) -m aboardmix.results $(CONFIG) extracted=$(RESULTS)
 

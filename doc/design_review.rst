@@ -13,10 +13,14 @@ The plan was worked through by hand before design started, and its failing
 cases were fixed in the plan. A second reading added the start-up case S1.
 The landed chain was then measured again with independent scripts and the
 plan for the drawn core and the model was reviewed a second time (R14 to
-R24). Cases S2 and S3 were found while that work was done.
+R24). Cases S2 and S3 were found while that work was done. A third review
+measured the signed-off mixer again for power-down, hand-over of the drawn
+cells and set-up, and read the plan for them (R25 to R34). Rows R25, R27 and
+R28 are only partly closed, and their open rows stand in signoff/pending.
 The table below gives each case, its severity, the fix and the bench, test or
-run that covers it. Figures named here come from the schematic runs listed in
-the README.
+run that covers it. Figures of R1 to R24 come from the schematic runs listed
+in the README at the time, and those of R25 to R34 from the clean-clone CI
+run of commit 5f03601.
 
 .. list-table::
    :header-rows: 1
@@ -231,4 +235,89 @@ the README.
        degeneration to keep the core gain (failures 1.9, 2.9, 2.10).
      - headroom bench at every corner; `make crossings`;
        signoff/gilbert_core.toml (core_gain).
-
+   * - R25
+     - With en low and the tails off, a balun tail settles near VCC less a
+       VBE at leakage, and the off cascode under it takes 2.3 to 3.0 V.
+     - serious
+     - vbrf and vblo held a VBE below VCC by the npn13G2 helpers, vbp and
+       vbce by dividers on the follower bases, vgt to ground and vgc held by
+       pd at 1.0 to 1.2 V. The HBTs stay inside 1.6 V of VCE. With no
+       current in the loads, VCE plus the cascode drain voltage equals VCC,
+       so a cascode drain-bulk of 1.3 V cannot be held in this topology, and
+       the bias cell's own stacks have no individual holds (failure 8.11).
+     - standby_headroom (HBT VCE, met) and standby_headroom_mos (open, in
+       signoff/pending) at every corner. The crossings were not run in
+       power-down.
+   * - R26
+     - Standby current near 135 uA at fast_hot before any hold, and a
+       start-up branch that re-arms when the reference falls.
+     - serious
+     - The 47 kohm amplifier tail and the start-up divider hang from a
+       switched supply, the second stage is held off, and the reference
+       heads are pulled off (failure 8.2).
+     - standby_current at every corner with the breakdown by block; the
+       planted slip amp_tail_unswitched.
+   * - R27
+     - A rail-to-rail control line puts the full supply on one device, and
+       an sg13_hv input gate sees VCC while every locked bench ties en high.
+     - serious
+     - en through a 12 kohm rppd and a two-diode clamp into sg13_hv gates;
+       pd, runh and pdh are limited-swing lines. The runh shifter's hv drain
+       still rises to VCC with en low (failure 8.10).
+     - hv_headroom and hv_headroom_junction (running, met);
+       standby_headroom_hv and standby_headroom_hv_junction (open).
+   * - R28
+     - A wake-up judged on the supply current alone passes with vbrf 0.6 V
+       off its running value.
+     - moderate
+     - Wake-up ends when the current is within 2 % and the six bias outputs
+       are within 10 mV; vgc held in power-down, so no kick capacitor acts
+       on the en edge; vbrf and vblo followers at 600 uA (failure 8.9).
+     - wake_up at every corner (open, 61.5 ns at slow_cold); `make wakeup-mismatch`
+       (doc/records/wakeup-mismatch.md).
+   * - R29
+     - The power-down rows had no CPU budget.
+     - moderate
+     - Power-down benches in the form of the start-up bench, LO port
+       terminated, one transient a corner each.
+     - The README's wall times of the standby and wakeup benches. The
+       all-extracted transient is not timed yet, because three blocks are
+       still schematics.
+   * - R30
+     - The drawn cells carried 3 to 5 times the via current rating.
+     - serious
+     - Every strap and cut array sized for its design current at half the
+       technology LEF's rule (failure 6.7).
+     - The current-density table that each layout script prints, in the
+       README, every ratio at most 0.48; the script fails above 0.5.
+   * - R31
+     - Quad HBTs 23 to 35 um from a vss tap, dummy taps on floating metal,
+       no dummies at the rf_balun pair's ends.
+     - moderate
+     - Tap rows beside every HBT row wired to vss on metal, every dummy
+       strapped to its tap row, a tied-off dummy at each end of the
+       rf_balun pair.
+     - LVS and DRC of both drawn cells; the layout plots.
+   * - R32
+     - lop carried 18 % more capacitance than lon, and the isolation without
+       mismatch was 66.7 dB.
+     - moderate
+     - LO and output bands crossed at the centre with vss shields, the cn
+       track matched to cp (failure 6.12).
+     - lo_if_isolation_nominal (at least 70 dB at tt, 76.79 dB in the CI
+       run of 5f03601), a row of the project's own.
+   * - R33
+     - A stock Python stopped the set-up at the first pip install.
+     - moderate
+     - A virtual environment under build/, first on the PATH of every
+       recipe (failure 5.10).
+     - A clean-clone run of `make check` and `make demo` with
+       /usr/bin/python3 first on the PATH and an empty HOME.
+   * - R34
+     - The sg13_lv NMOS helpers on vbrf and vblo carried 2.3 to 2.9 V source
+       to bulk while the mixer ran.
+     - moderate
+     - Two npn13G2 followers each (failure 8.1); the running headroom bench
+       covers every MOS terminal pair.
+     - mos_headroom at every corner (1.275 V at worst, met after three
+       attempts, failure 8.8); hv_headroom and hv_headroom_junction.
