@@ -32,6 +32,39 @@ logic testbench, synthesis flow or logic fault applies.
     LO pad ─ lo_match ─ lo_balun ══ DC ══╝
     en pad ─────── bias ─ tail gates and VCC-referenced base levels to every block
 
+The blocks of the chain are listed below, with the tail current that each
+draws at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 64 12
+
+   * - Block
+     - Function
+     - Tail (mA)
+   * - rf_balun
+     - 80 ohm termination, degenerated pair of 8 npn13G2 a side, single-ended
+       to differential with 13 dB of gain (drawn)
+     - 6
+   * - lo_balun
+     - Same topology, 80 ohm loads, DC-coupled to the quad bases
+     - 4
+   * - gilbert_core
+     - AC-coupled RF pair of 4 npn13G2 a side with 170 ohm bridged
+       degeneration, cascoded sinks, cross-quad, 310 ohm loads (drawn)
+     - 2 x 2
+   * - if_balun
+     - Input clamp, push-pull of a CC and a CE stage, 36 ohm series resistor
+       and DC block to the 50 ohm port
+     - 6
+   * - bias
+     - rppd-referenced current with one regulation loop and start-up, tail
+       gates and VCC-referenced base levels, power-down from en
+     - about 3.6 in all
+   * - rf_match, lo_match
+     - 25 pF DC block and 0.5 nH with Q = 10 at 5 GHz
+     - none
+
 2 Pins
 ------
 
@@ -156,14 +189,40 @@ The electrical characteristics hold under the conditions in this table.
      - 0.3
      - V
 
+The corners of every run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 48
+
+   * - Corner
+     - Process
+     - VCC (V)
+     - Temp (C)
+     - Passives and HBTs
+   * - tt
+     - tt
+     - 3.3
+     - 27
+     - typical
+   * - slow_cold
+     - ss
+     - 3.0
+     - -40
+     - worst case (res, cap and hbt wcs)
+   * - fast_hot
+     - ff
+     - 3.6
+     - 85
+     - best case (res, cap and hbt bcs)
+
 5 Electrical characteristics
 ----------------------------
 
 The table gives every row of the specification and the other figures that a
-user needs. Min and max are taken over the three corners (tt: tt, 3.3 V,
-27 C; slow_cold: ss, 3.0 V, -40 C, worst-case passives and HBTs; fast_hot:
-ff, 3.6 V, 85 C, best-case passives and HBTs), and typ is the tt figure. A
-figure marked at tt was run there alone. In the source column, *extracted*
+user needs. Min and max are taken over the three corners of section 4, and
+typ is the tt figure. A figure marked at tt was run there alone. Every bench
+drives en from VCC through 1 kohm, except the standby and wake-up benches. In the source column, *extracted*
 means that the rf_balun and the gilbert_core are simulated from their
 extracted layouts (C only) and the other blocks from their schematics, with
 pad and wire estimates. The runs are named in section 5.1.
@@ -183,18 +242,18 @@ pad and wire estimates. The runs are named in section 5.1.
      - Run
    * - Conversion gain
      - RF 1, 3, 5 and 8 GHz, RF -30 dBm
-     - 6.12
-     - 7.66
-     - 8.92
+     - 6.09
+     - 7.62
+     - 8.98
      - dB
      - >= 3
      - extracted
      - A
    * - Conversion gain
      - RF 5 GHz
-     - 6.80
-     - 7.66
-     - 8.77
+     - 6.74
+     - 7.62
+     - 8.95
      - dB
      - >= 3
      - extracted
@@ -202,8 +261,8 @@ pad and wire estimates. The runs are named in section 5.1.
    * - Conversion gain
      - RF 10 GHz
      - 5.58
-     - 6.39
-     - 7.74
+     - 6.42
+     - 8.07
      - dB
      - >= 0 (stretch)
      - extracted
@@ -217,9 +276,18 @@ pad and wire estimates. The runs are named in section 5.1.
      -
      - model
      - C
+   * - Conversion gain, model
+     - RF 5 GHz
+     - 6.93
+     - 7.71
+     - 8.85
+     - dB
+     - >= 3 (model_gain)
+     - model
+     - A
    * - Model gain error
      - RF 5 GHz, model less transistors, magnitude
-     - 0.05
+     - 0.09
      - 0.09
      - 0.19
      - dB
@@ -228,9 +296,9 @@ pad and wire estimates. The runs are named in section 5.1.
      - A
    * - DSB noise figure, estimate
      - RF 5 GHz, quad held switched
-     - 8.37
-     - 9.28
-     - 9.96
+     - 8.35
+     - 9.30
+     - 9.98
      - dB
      - <= 15, <= 12 at tt (stretch)
      - extracted
@@ -246,9 +314,9 @@ pad and wire estimates. The runs are named in section 5.1.
      - E
    * - RF-port S11
      - 1 to 8 GHz, largest
-     - -13.19
-     - -11.98
-     - -10.92
+     - -13.18
+     - -11.97
+     - -10.91
      - dB
      - <= -8
      - extracted
@@ -256,25 +324,25 @@ pad and wire estimates. The runs are named in section 5.1.
    * - LO-port S11
      - LO 0.8 to 7.8 GHz, largest, small-signal, quad at balance
      - -12.29
-     - -11.35
+     - -11.34
      - -10.50
      - dB
      -
      - extracted
-     - C
+     - A
    * - IF-port S22
      - 200 MHz
      - -15.34
      - -14.47
-     - -13.02
+     - -13.03
      - dB
      -
      - extracted
-     - C
+     - A
    * - Input 1 dB compression
      - RF 5 GHz, tt
      -
-     - -11.4
+     - -11.54
      -
      - dBm
      - >= -18
@@ -300,104 +368,190 @@ pad and wire estimates. The runs are named in section 5.1.
      - C
    * - LO-to-IF isolation
      - LO 5 GHz, 30 fixed-seed mismatch samples, tt, untrimmed
-     - 47.9
-     - 58.16 (median)
-     - 70.0
+     - 47.54
+     - 57.64 (median)
+     - 75.83
      - dB
      - >= 30 (worst sample)
      - extracted
      - A
    * - LO-to-IF isolation, no mismatch
+     - LO 5 GHz, tt
+     -
+     - 76.79
+     -
+     - dB
+     - >= 70 at tt
+     - extracted
+     - A
+   * - LO-to-IF isolation, no mismatch
      - LO 4.8 GHz
-     - 64.8
-     - 66.5
-     - 67.2
+     - 73.89
+     - 76.59
+     - 76.59
      - dB
      -
      - extracted
-     - C
+     - A
    * - LO-to-RF isolation, no mismatch
      - LO 4.8 GHz, into the RF source
-     - 91.1
-     - 91.3
-     - 91.9
+     - 91.95
+     - 93.41
+     - 93.41
      - dB
      -
      - extracted
-     - C
+     - A
    * - RF-to-IF isolation
      - RF 5 GHz at the IF port, LO running
-     - 29.6
-     - 31.2
-     - 31.2
+     - 29.88
+     - 31.94
+     - 31.94
      - dB
      -
      - extracted
-     - C
+     - A
    * - Supply current
-     - LO running, mean of a transient
-     - 23.0
-     - 24.3
-     - 26.3
+     - LO running, mean of a transient, tt
+     -
+     - 24.87
+     -
      - mA
      - <= 36 at tt
      - extracted
-     - A, B
+     - A
+   * - Standby current
+     - en at 0.3 V, mean of a transient
+     - 25.90
+     - 33.94
+     - 81.56
+     - uA
+     - <= 100
+     - extracted
+     - A
+   * - Wake-up time
+     - 1 ns en edge to 0.9 V, current within 2 % and bias outputs within 10 mV
+     - 53.6
+     - 57.2
+     - 61.5
+     - ns
+     - <= 50 (missed)
+     - extracted
+     - A
+   * - Inrush peak current
+     - after the en edge
+     - 23.3
+     - 24.7
+     - 26.8
+     - mA
+     -
+     - extracted
+     - A
+   * - Inrush charge
+     - above the running current, after the en edge
+     -
+     -
+     - 0.1
+     - pC
+     -
+     - extracted
+     - A
    * - Bias start-up
-     - 10 ns supply ramp, to 2 % of the final current
-     - 18.1
-     - 19.8
-     - 19.8
+     - 10 ns and 10 us supply ramps, en high, to 2 % of the final current
+     - 0.0
+     - 25.7
+     - 25.7
      - ns
      - <= 50
      - extracted
      - A
    * - Bias start-up, slow ramps
      - 100 ns and 1 us supply ramps
-     - 3.3
-     - 19.5
-     - 28.5
+     - 3.7
+     - 20.8
+     - 33.4
      - ns
      - <= 50
      - extracted
      - A
    * - Largest VCE of any HBT
      - RF -18 dBm at 1 and 8 GHz
-     - 1.20
-     - 1.26
-     - 1.34
+     - 1.33
+     - 1.35
+     - 1.37
      - V
      - <= 1.6
      - extracted
      - A
    * - Breakdown margin
      - 1.6 V BVCEO less the largest VCE
-     - 0.26
-     - 0.34
-     - 0.40
+     - 0.23
+     - 0.25
+     - 0.27
      - V
      -
      - extracted
      - A
+   * - Largest sg13_lv terminal-pair voltage
+     - running, RF -18 dBm at 1 and 8 GHz
+     - 1.00
+     - 1.01
+     - 1.27
+     - V
+     - <= 1.3
+     - extracted
+     - A
+   * - Largest VCE of any HBT, en low
+     - from 200 ns of the standby run
+     - 1.37
+     - 1.40
+     - 1.48
+     - V
+     - <= 1.6
+     - extracted
+     - A
+   * - Largest sg13_lv terminal-pair voltage, en low
+     - standby run
+     - 3.02
+     - 3.30
+     - 3.59
+     - V
+     - <= 1.3 (missed)
+     - extracted
+     - A
+   * - Largest sg13_hv VDS, en low
+     - en input level shifter
+     - 3.00
+     - 3.30
+     - 3.58
+     - V
+     - <= 3.0 (missed)
+     - extracted
+     - A
    * - Bias loop phase margin
      - about a settled state
-     - 65.6
-     - 66.2
-     - 75.8
+     - 64.1
+     - 64.9
+     - 75.0
      - deg
      - >= 45
      - extracted
      - A
 
 For the conversion gain over 1 to 8 GHz, typ is the tt figure at 5 GHz and
-the tt figures run from 6.95 dB (8 GHz) to 8.10 dB (1 GHz). The LO-to-IF
+the tt figures run from 6.95 dB (8 GHz) to 8.03 dB (1 GHz). The LO-to-IF
 figures without mismatch are nominal. The isolation of the product is the
-worst of the mismatch samples, 47.9 dB, and never the nominal figure.
+worst of the mismatch samples, 47.54 dB, and never the nominal figure.
+Wake-up, the sg13_lv terminal pairs with en low and the en level shifter's
+hv drain miss their limits of the project's own, and stand open
+(section 9.1).
 
 5.1 Runs
 ~~~~~~~~
 
-Every figure of section 5 comes from one of these runs.
+Every figure of section 5 comes from one of these runs. Runs B to F were made
+before the power-down was added to the bias cell, on the chain of their own
+commit.
 
 .. list-table::
    :header-rows: 1
@@ -407,8 +561,9 @@ Every figure of section 5 comes from one of these runs.
      - What was run
    * - A
      - ``signoff run signoff/aboard_mixer.toml`` in the clean-clone CI run of
-       commit 86327ff (``.ci/run`` with an empty HOME), which ended SIGNOFF
-       PASS.
+       commit 5f03601 (``.ci/run`` with an empty HOME), which ended SIGNOFF
+       OPEN with four power-down rows of the project's own in
+       signoff/pending.
    * - B
      - ``make block-currents`` at commit b9248b8 (doc/records/block-currents.md).
    * - C
@@ -610,8 +765,135 @@ steering is taken from the held gain at 12 hold currents, the LO drive and
 the LO feedthrough from a transient with the LO alone, and the limit of the
 RF path from two held transients at -16 and -6 dBm. A fourth transient, the
 transistor chain at RF 5 GHz, is read only for the comparison. Every fit
-runs a fixed number of steps from fixed starting points. The parameters
-fitted at each corner are in doc/records/model_parameters.csv.
+runs a fixed number of steps from fixed starting points.
+
+The parameters fitted at each corner in run A are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 20 20 20
+
+   * - Parameter
+     - Unit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - r_rf_in
+     - ohm
+     - 75.7
+     - 79.92
+     - 71.46
+   * - c_rf_in
+     - fF
+     - 24.77
+     - 34.58
+     - 12.41
+   * - gm_rf
+     - mS
+     - 20.36
+     - 21.04
+     - 20.63
+   * - f_rf_highpass
+     - GHz
+     - 0.138
+     - 0.1833
+     - 0.1588
+   * - f_rf_pole1
+     - GHz
+     - 30.9
+     - 174.8
+     - 29.65
+   * - f_rf_pole2
+     - GHz
+     - 30.9
+     - 175
+     - 29.65
+   * - i_rf_max
+     - mA
+     - 2.013
+     - 1.895
+     - 2.153
+   * - rf_cubic
+     -
+     - 0.2402
+     - 0.3844
+     - 0.2143
+   * - r_lo_in
+     - ohm
+     - 84.93
+     - 90.84
+     - 79.23
+   * - c_lo_in
+     - fF
+     - 0
+     - 0
+     - 0
+   * - a_lo
+     - V/V
+     - 1.24
+     - 1.414
+     - 1.117
+   * - f_lo_highpass
+     - GHz
+     - 0.1283
+     - 0.1089
+     - 0.1536
+   * - f_lo_pole
+     - GHz
+     - 15.58
+     - 14.66
+     - 16.37
+   * - v_lo_max
+     - mV
+     - 425.8
+     - 459.3
+     - 406.1
+   * - v_switch
+     - mV
+     - 128.7
+     - 147.9
+     - 122.4
+   * - switch_cubic
+     -
+     - 0.5385
+     - 1.502
+     - 0.2763
+   * - r_load
+     - ohm
+     - 602.7
+     - 651.9
+     - 552.8
+   * - c_load
+     - fF
+     - 494.9
+     - 538.1
+     - 450.7
+   * - a_if
+     - V/V
+     - 0.6388
+     - 0.641
+     - 0.6393
+   * - r_if_out
+     - ohm
+     - 57.13
+     - 60.05
+     - 55.03
+   * - lo_if_leak
+     - V/V
+     - 0.0002344
+     - 0.0002474
+     - 0.0003523
+   * - en_rf
+     - nV/rtHz
+     - 1.4
+     - 1.28
+     - 1.474
+   * - in_if
+     - pA/rtHz
+     - 51.21
+     - 44.01
+     - 56.82
+
 
 The model departs from the transistors where a parameter cannot follow the
 circuit:
@@ -633,37 +915,61 @@ circuit:
 --------------
 
 ``signoff`` is the sign-off command, and only its last line SIGNOFF PASS is a
-sign-off. CI (``.ci/run``) installs what it needs, builds the layouts and the
-model from source, runs the pytest suite of the measurement package, and
-runs ``signoff run`` on the configurations of the rf_balun, the gilbert_core
-and the whole mixer.
+sign-off. CI (``.ci/run``) installs what it needs, makes a Python
+environment under build/, builds the layouts and the model from source, runs
+the pytest suite of the measurement package, and runs ``signoff run`` on the
+configurations of the rf_balun, the gilbert_core and the whole mixer.
 
-Three planted faults are [[fault]] entries, each a patch applied to a copy:
-a swapped LO on one quad pair in the gilbert_core layout script (caught by
-the conversion gain at tt), a miswired quad device in the same script
-(caught by LVS), and the if_balun series resistor typed at ten times its
-length (caught by the model's own conversion gain, model_gain, because the
-model refits from the faulty block and model_agreement stays met).
+Four planted faults are [[fault]] entries, each a patch applied to a copy.
+They are listed below with the row that catches each and its figure in
+run A.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - quad_lo_swapped
+     - LO of one quad pair swapped in the gilbert_core layout script
+     - function_tt, -18.1 dB at tt
+   * - quad_device_miswired
+     - one quad device miswired in the same script
+     - LVS of the gilbert_core
+   * - if_series_long
+     - if_balun series resistor typed at ten times its length
+     - model_gain, -3.66 / -2.36 / -3.22 dB, because the model refits from
+       the faulty block and model_agreement stays met
+   * - amp_tail_unswitched
+     - bias amplifier tail left on vcc instead of the switched supply
+     - standby_current, 156.8 uA at fast_hot
 
 9.1 Status
 ~~~~~~~~~~
 
-Every row of the specification is met at every corner that it names, with
-the rf_balun and the gilbert_core simulated from their extracted layouts, and
-so are the project's own rows bias_startup_slow_ramps and model_gain and both
-stretch rows. No item stands in signoff/pending.
+Every row of the specification is met at every corner that it names in run
+A, with the rf_balun and the gilbert_core simulated from their extracted
+layouts, and so are both stretch rows. Of the project's own rows, four stand
+open in signoff/pending with their best figures: wake_up (61.5 ns at
+slow_cold against 50 ns), standby_headroom_mos (3.59 V against 1.3 V),
+standby_headroom_hv and standby_headroom_hv_junction (3.58 V against 3.0 and
+1.6 V). The attempts made on each are in the failure notes. The standby MOS
+limit cannot be met by holds in this topology, because with no current in
+the loads an HBT's VCE and its tail cascode's drain voltage add up to VCC.
 
 The following were not run or are not covered:
 
 - Rows that the specification sets at tt alone (input P1dB, supply current
   and the 30 isolation samples) were not run at the other corners.
-- The transistors' IIP3 was run at tt alone, at RF 1, 5 and 8 GHz.
+- The transistors' IIP3 was run at tt alone, at RF 1, 5 and 8 GHz, before
+  the power-down was added.
 - The LO-port S11 is small-signal with the quad at balance, and the isolation
   figures marked "no mismatch" are nominal.
+- The power-down rows were not run at the crossings.
 - LO power other than -5 dBm, ESD and the pads' own parasitics beyond the
   40 fF estimates were not simulated.
 - Only the rf_balun and the gilbert_core are drawn. The other blocks are
   simulated from their schematics with estimated wire capacitance, and the
   matching inductors are an ideal inductance with a series resistor for
   Q = 10 at 5 GHz, because the kit has no inductor model.
-
