@@ -29,7 +29,9 @@ row with its 30 fixed-seed mismatch samples at tt, were not run at the other
 corners. The table was made by `make results` from the clean-clone CI run of
 commit 5f03601 on 2026-12-23, which ended SIGNOFF PASS for the two drawn
 blocks and SIGNOFF OPEN for the whole mixer, with four rows of the project's
-own in `signoff/pending` (section 1.1).
+own in `signoff/pending` (section 1.1). The same list names the parts not
+built yet: the lo_balun, if_balun and bias layouts and the power-down
+crossings.
 
 | Row | Limit | tt (extracted) | slow_cold (extracted) | fast_hot (extracted) | Status |
 |---|---|---|---|---|---|
