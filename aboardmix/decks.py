@@ -25,6 +25,11 @@ def ports(prf, plo, rf_ac=0, lo_ac=0, two_tones=False):
     return "\n".join(lines) + "\n"
 
 
+def control(body, *first):
+    """The .control block of a deck, one thread and binary raw files, and its end."""
+    return [".control", *first, "set num_threads=1", "set filetype=binary", body, ".endc", ".end", ""]
+
+
 def chain_deck(title, header, netlist, frf, body, prf=PRF, plo=PLO, rf_ac=0, lo_ac=0, extra=""):
     return "\n".join([
         title,
@@ -35,13 +40,7 @@ def chain_deck(title, header, netlist, frf, body, prf=PRF, plo=PLO, rf_ac=0, lo_
         ports(prf, plo, rf_ac, lo_ac) + "Xdut    rf lo if en vcc 0 aboard_mixer",
         extra,
         ".option method=gear reltol=1e-4",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        body,
-        ".endc",
-        ".end",
-        "",
+        *control(body),
     ])
 
 
@@ -138,12 +137,5 @@ def model_deck(frf, parameters, body, prf=PRF, plo=PLO, rf_ac=0, lo_ac=0, two_to
         f".model mixer aboard_mixer {card}",
         "* tight tolerances, so third-order products 60 dB down stay above the numerical floor",
         ".option reltol=1e-6 vntol=1e-10 abstol=1e-15",
-        ".control",
-        f"pre_osdi {OSDI}",
-        "set num_threads=1",
-        "set filetype=binary",
-        body,
-        ".endc",
-        ".end",
-        "",
+        *control(body, f"pre_osdi {OSDI}"),
     ])
