@@ -2,7 +2,7 @@
 * bias.spice   rppd-referenced current, tail gates and base levels
 * ==============================================================================
 
-.subckt bias vgt vgc vbrf vblo vbp vbce en vcc vss
+.subckt bias vgt vgc vbrf vblo vbp vbce vcc vss
 
 * ------------------------------------------------------------------------------
 * Reference core
@@ -42,7 +42,7 @@ Xcore_q2h  nq    nq    vss   vss  npn13G2
 * ------------------------------------------------------------------------------
 
 * input stage on a resistor tail, so it runs before the reference does
-Xamp_rt    vsw   tail  vss   rppd w=0.5u l=92.28u b=0                ; 47 k, 40 uA
+Xamp_rt    vcc   tail  vss   rppd w=0.5u l=92.28u b=0                ; 47 k, 40 uA
 Xamp_pa    da    na    tail  tail sg13_lv_pmos w=16u l=1u            ; long for gain and offset
 Xamp_pb    vo    nb    tail  tail sg13_lv_pmos w=16u l=1u
 Xamp_na    da    da    vss   vss  sg13_lv_nmos w=2u l=1u             ; 20 uA load
@@ -69,7 +69,7 @@ Xamp_pd    vp    vp    vcc   vcc  sg13_lv_pmos w=30u l=0.5u ng=3     ; three uni
 
 * The start gate is released by na, which rises with the core long before
 * the tail gates have charged.
-Xstart_ru  vsw   start vss   rppd w=0.5u l=236u b=0                  ; 120 k
+Xstart_ru  vcc   start vss   rppd w=0.5u l=236u b=0                  ; 120 k
 Xstart_rd  start vss   vss   rppd w=0.5u l=117.9u b=0                ; 60 k, gate under 1.3 V at 3.6 V
 Xstart_ns  start na    vss   vss  sg13_lv_nmos w=4u l=0.5u           ; outruns the 25 uA divider
 Xstart_nd  da    start vss   vss  sg13_lv_nmos w=2u l=0.5u           ; takes the load current, vo rises
@@ -92,8 +92,7 @@ Xgt_pf     gtp   vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u
 Xgt_pg     gtp   vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u
 Xgt_ph     gtp   vp    vcc   vcc  sg13_lv_pmos w=10u l=0.5u
 Xgt_rp     gtp   vgc   vss   rppd w=1u l=8.39u b=0                   ; 2.2 k, 1.78 V
-Xgt_ss     gts   pd    vgc   vgc  sg13_lv_pmos w=200u l=0.13u ng=10  ; opens in power-down, 20 mV at 0.8 mA
-Xgt_rs     gts   vgt   vss   rppd w=2u l=2.34u b=0                   ; 338, 0.27 V
+Xgt_rs     vgc   vgt   vss   rppd w=2u l=2.34u b=0                   ; 338, 0.27 V
 Xgt_ca     vgt   vgc   gtm   vss  sg13_lv_nmos w=8u l=0.5u           ; tail unit cascode
 Xgt_cb     vgt   vgc   gtm   vss  sg13_lv_nmos w=8u l=0.5u
 Xgt_cc     vgt   vgc   gtm   vss  sg13_lv_nmos w=8u l=0.5u
@@ -229,60 +228,5 @@ Xce_rser   cee   vbce  vss   rppd w=2u l=1.28u b=0
 Xce_re     cee   cet   vss   rppd w=1u l=8.45u b=0                   ; 2.2 k, keeps the sink under 1.3 V
 Xce_nfc    cet   igc   cen   vss  sg13_lv_nmos w=32u l=0.5u ng=4
 Xce_nfm    cen   igt   vss   vss  sg13_lv_nmos w=32u l=0.5u ng=4
-
-* ------------------------------------------------------------------------------
-* Power-down
-* ------------------------------------------------------------------------------
-
-* en input
-* The input gates are sg13_hv, because the clamp lets eng reach 1.9 V at
-* -40 C. Their threshold, well above the lv one, keeps en at 0.3 V read as
-* low at fast_hot.
-Xen_rpd    en    vss   vss   rppd w=0.5u l=1965u b=0                 ; 1 M, holds an open en low
-Xen_rs     en    eng   vss   rppd w=0.5u l=23.6u b=0                 ; 12 k, clamp current and edge
-Xen_qa     eng   eng   enm   vss  npn13G2                            ; two-diode clamp, eng under 1.9 V
-Xen_qb     enm   enm   vss   vss  npn13G2
-
-* pd, low-side line for NMOS switches, 0.33 VCC in power-down
-Xpd_n      pd    eng   vss   vss  sg13_hv_nmos w=100u l=0.45u ng=4   ; hv gate takes the clamp level, pulls pd at en 0.9 V, slow_cold
-Xpd_rt     vcc   pd    vss   rppd w=0.5u l=1316u b=0                 ; 670 k
-Xpd_rb     pd    vss   vss   rppd w=0.5u l=648u b=0                  ; 330 k
-
-* runh, high-side line for PMOS switches, VCC - 0.33 VCC while running
-Xrh_n      rhx   eng   vss   vss  sg13_hv_nmos w=20u l=0.5u          ; pulls runh to its clamp at en 0.9 V, slow_cold
-Xrh_rs     runh  rhx   vss   rppd w=0.5u l=196.6u b=0                ; 100 k, runh at VCC - 0.33 VCC
-Xrh_ru     vcc   runh  vss   rppd w=0.5u l=98.3u b=0                 ; 50 k, follows a 10 ns supply ramp
-Xrh_pa     rhc   rhc   vcc   vcc  sg13_lv_pmos w=2u l=0.5u           ; two diodes hold runh
-Xrh_pb     runh  runh  rhc   rhc  sg13_lv_pmos w=2u l=0.5u           ; within 1.3 V of vcc
-
-* pdh, high-side line, VCC - 1.1 V in power-down
-Xph_p      pdh   runh  vcc   vcc  sg13_lv_pmos w=2u l=0.5u
-Xph_rd     pdh   vss   vss   rppd w=0.5u l=1965u b=0                 ; 1 M
-Xph_pa     phc   phc   vcc   vcc  sg13_lv_pmos w=2u l=0.5u           ; two diodes hold pdh
-Xph_pb     pdh   pdh   phc   phc  sg13_lv_pmos w=2u l=0.5u           ; within 1.3 V of vcc
-
-* amplifier tail and start-up divider supply
-Xsw_p      vsw   runh  vcc   vcc  sg13_lv_pmos w=10u l=0.13u         ; 65 uA, amplifier and start-up off together
-
-* reference off
-Xpd_vp     vp    pdh   vcc   vcc  sg13_lv_pmos w=10u l=0.13u         ; heads off, against the leakage of amp_no
-Xpd_vo     vo    pd    vss   vss  sg13_lv_nmos w=2u l=0.5u           ; second stage off, start-up cannot re-arm
-
-* tail gates off, cascode gates held
-Xpd_gt     vgt   pd    vss   vss  sg13_lv_nmos w=4u l=0.5u           ; every tail mirror off
-Xpd_ig     igt   pd    vss   vss  sg13_lv_nmos w=2u l=0.5u           ; the cell's own sinks off
-Xpd_gc     pd    vgc   vss   rppd w=0.5u l=393u b=0                  ; 200 k, vgc follows pd, 1.0 to 1.2 V
-
-* base-level holds
-Xrf_rk     vbrf  vss   vss   rppd w=0.5u l=1965u b=0                 ; 1 M, sets the helper current
-Xlo_rk     vblo  vss   vss   rppd w=0.5u l=1965u b=0
-* The follower bases are held at 0.8 VCC, about their running level, so the
-* followers themselves charge vbp and vbce to VCC - 1.3 V after a supply ramp.
-Xbp_ku     vcc   bpb   vss   rppd w=0.5u l=393u b=0                  ; 200 k
-Xbp_kb     bpb   vss   vss   rppd w=0.5u l=1572u b=0                 ; 800 k
-Xbp_kd     vbp   vss   vss   rppd w=0.5u l=590u b=0                  ; 300 k, follower current, drains the ramp's charge
-Xce_ku     vcc   ceb   vss   rppd w=0.5u l=393u b=0                  ; as vbp
-Xce_kb     ceb   vss   vss   rppd w=0.5u l=1572u b=0
-Xce_kd     vbce  vss   vss   rppd w=0.5u l=1179u b=0                 ; 600 k
 
 .ends bias

@@ -5,15 +5,26 @@
 .subckt aboard_mixer rf lo if en vcc vss
 
 * ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+* Headers at 0.5 mm per mA of the block's tt current, so the rails drop alike
+Xenable     en hdrb hdrc dis vbrf vblo vcc vss                    enable
+Xsw_bias    vcc vcc_bias hdrb dis vss                             supply_switch ng=180
+Xsw_rf      vcc vcc_rf   hdrc dis vss                             supply_switch ng=330
+Xsw_lo      vcc vcc_lo   hdrc dis vss                             supply_switch ng=220
+Xsw_core    vcc vcc_core hdrc dis vss                             supply_switch ng=195
+Xsw_if      vcc vcc_if   hdrc dis vss                             supply_switch ng=295
+
+* ------------------------------------------------------------------------------
 * Signal path
 * ------------------------------------------------------------------------------
-Xrf_match   rf    rf_in   vss                                    rf_match
-Xrf_balun   rf_in rf_p rf_n vbrf vgt vgc vcc vss                 rf_balun
-Xlo_match   lo    lo_in   vss                                    lo_match
-Xlo_balun   lo_in lo_p lo_n vblo vgt vgc vcc vss                 lo_balun
-Xcore       rf_p rf_n lo_p lo_n if_p if_n vbp vgt vgc vcc vss    gilbert_core
-Xif_balun   if_p if_n if vbce vgt vgc vcc vss                    if_balun
-Xbias       vgt vgc vbrf vblo vbp vbce en vcc vss                bias
+Xrf_match   rf    rf_in   vss                                     rf_match
+Xrf_balun   rf_in rf_p rf_n vbrf vgt vgc vcc_rf vss               rf_balun
+Xlo_match   lo    lo_in   vss                                     lo_match
+Xlo_balun   lo_in lo_p lo_n vblo vgt vgc vcc_lo vss               lo_balun
+Xcore       rf_p rf_n lo_p lo_n if_p if_n vbp vgt vgc vcc_core vss gilbert_core
+Xif_balun   if_p if_n if vbce vgt vgc vcc_if vss                  if_balun
+Xbias       vgt vgc vbrf vblo vbp vbce vcc_bias vss               bias
 
 * ------------------------------------------------------------------------------
 * Pad estimates
@@ -37,4 +48,6 @@ Cwire_ifp   if_p  vss  10f
 Cwire_ifn   if_n  vss  10f
 Cwire_vgt   vgt   vss  50f
 Cwire_vgc   vgc   vss  50f
+Cwire_hdrc  hdrc  vss  100f
+Cwire_dis   dis   vss  100f
 .ends aboard_mixer
