@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError
-from .decks import ports
+from .decks import RUNNING, ports
 from .rawfile import last_plot
 from .spice import signoff_environment, simulate
 
@@ -76,6 +76,7 @@ def main():
             ".include top_split.spice",
             ".param frf=5e9 fif=200e6 flo={frf - fif}",
             ports(-200, -5) + "Xdut    rf lo if en vcc 0 aboard_mixer",
+            f".include {RUNNING}",
             ".option method=gear reltol=1e-4",
             ".control",
             "set num_threads=1",

@@ -7,6 +7,7 @@ from . import model_card
 
 ROOT = Path(__file__).resolve().parent.parent
 PORTS = ROOT / "bench" / "ports.spice"
+RUNNING = ROOT / "bench" / "running.spice"
 OSDI = ROOT / "build" / "model" / "aboard_mixer.osdi"
 FIF = 200e6
 PRF = -30.0                       # dBm, small-signal conversion
@@ -38,6 +39,7 @@ def chain_deck(title, header, netlist, frf, body, prf=PRF, plo=PLO, rf_ac=0, lo_
         f".include {ROOT / 'top' / 'aboard_mixer.spice'}",
         f".param frf={frf:.6g} fif={FIF:.6g} flo={{frf - fif}}",
         ports(prf, plo, rf_ac, lo_ac) + "Xdut    rf lo if en vcc 0 aboard_mixer",
+        f".include {RUNNING}",
         extra,
         ".option method=gear reltol=1e-4",
         *control(body),

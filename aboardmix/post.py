@@ -15,7 +15,7 @@ from . import MeasurementError
 from .compression import input_p1db
 from .netlist import hbts, resistors_between
 from .noise import device_totals, dsb_noise_figure_db, group_power
-from .powerdown import WAKE_NODES, device_stress, wake_time
+from .powerdown import SLEEP_SPAN, WAKE_NODES, device_stress, figure, gated_by, sleep_time, wake_time
 from .rawfile import last_plot, read
 from .sparams import worst_s11_db
 from .spectrum import (bench_tones, clean_tone, conversion_gain_db, dbm, differential_gain_db, isolation_db,
@@ -25,6 +25,7 @@ from .transient import largest_difference, settle_time
 WINDOW = 10e-9
 LOAD = 50.0
 RAMP_DELAY = 1e-9          # tdelay of bench/startup.sp
+EN_INPUT = "xdut.xenable.eng"   # en behind its series resistor and clamp
 
 
 def run_folder():
@@ -191,11 +192,14 @@ def headroom():
     for key in sorted(key for key in stress if key.startswith(("lv", "hv"))):
         volts, device, what = stress[key]
         print(f"largest {key}: {volts:.3f} V, {what} of {device}")
-    emit("lv_gate_max_v", stress["lv_gate"][0], "V, sg13_lv VGS, VGD, VGB and VDS")
+    emit("lv_gate_max_v", figure(stress, "lv_gate")[0], "V, sg13_lv VGS, VGD, VGB and VDS")
     emit("lv_junction_max_v", stress["lv_junction"][0], "V, sg13_lv VDB and VSB")
-    if "hv_gate" in stress:
-        emit("hv_gate_max_v", stress["hv_gate"][0], "V, sg13_hv VGS, VGD, VGB and VDS")
-        emit("hv_junction_max_v", stress["hv_junction"][0], "V, sg13_hv VDB and VSB")
+    emit("hv_max_v", figure(stress, "hv")[0], "V, sg13_hv, every terminal pair, headers and enable cell")
+    inputs = gated_by(folder / "run.sp", EN_INPUT)
+    en_input = device_stress(plot, folder / "run.sp", keep=inputs.__contains__)
+    print(f"en input devices: {', '.join(sorted(inputs))}")
+    emit("hv_gate_max_v", en_input["hv_gate"][0], "V, VGS, VGD, VGB and VDS of the sg13_hv en input devices")
+    emit("hv_junction_max_v", en_input["hv_junction"][0], "V, VDB and VSB of the sg13_hv en input devices")
     emit("mos_max_v", stress["lv"][0], f"V, sg13_lv, every terminal pair, {netlist_source(folder)}")
     emit("vce_max_v", peak, f"V, {netlist_source(folder)}")
 
@@ -280,6 +284,29 @@ def wakeup():
     emit("inrush_peak_ma", result["peak"] * 1e3, "mA, largest supply current after the en edge")
     emit("inrush_charge_nc", result["charge"] * 1e9, "nC, drawn above the running current after the edge")
     emit("wake_ns", result["wake"] * 1e9, f"ns after the start of the en edge, {netlist_source(folder)}")
+    stress_figures(plot, folder / "run.sp", start, start + result["wake"], "from the en edge to the end of the wake-up")
+
+
+def sleep():
+    folder = run_folder()
+    start = condition("tsleep")
+    plot = last_plot(folder / "sleep.raw", "tran")
+    result = sleep_time(plot["time"].real, -plot["i(vcc)"].real, start)
+    print(f"running current {result['running'] * 1e3:.3f} mA before the edge; "
+          f"standby current {result['standby'] * 1e6:.2f} uA at the end of the run")
+    emit("off_ns", result["off"] * 1e9, "ns after the start of the en edge until the supply current stays under 1 % of running")
+    stress_figures(plot, folder / "run.sp", start, start + SLEEP_SPAN, "for 1 us after en falls")
+
+
+def stress_figures(plot, netlist, start, stop, span):
+    """Largest npn13G2 VCE, sg13_lv and sg13_hv terminal-pair voltages over a span of the run."""
+    stress = device_stress(plot, netlist, start, stop=stop)
+    for key in ("vce", "vbe", "lv", "hv"):
+        volts, device, what = figure(stress, key)
+        print(f"largest {key}: {volts:.3f} V, {what} of {device}")
+    emit("vce_max_v", stress["vce"][0], f"V, npn13G2, {span}")
+    emit("mos_max_v", stress["lv"][0], f"V, sg13_lv, every terminal pair, {span}")
+    emit("hv_max_v", stress["hv"][0], f"V, sg13_hv, every terminal pair, {span}")
 
 
 BENCHES = {
@@ -292,6 +319,7 @@ BENCHES = {
     "noise": noise,
     "startup": startup,
     "wakeup": wakeup,
+    "sleep": sleep,
 }
 
 

@@ -14,6 +14,8 @@ CURRENT_TOLERANCE = 0.02
 NODE_BAND = 10e-3
 SETTLED_SPAN = 50e-9
 STANDBY_FRACTION = 0.1
+SLEEP_SPAN = 1e-6
+OFF_FRACTION = 0.01
 
 GATE_PAIRS = ("gs", "gd", "gb", "ds")
 JUNCTION_PAIRS = ("db", "sb")
@@ -81,6 +83,37 @@ def wake_time(time, current, nodes, start):
             "charge": float(np.trapezoid(excess, time[after]))}
 
 
+def sleep_time(time, current, start):
+    """Power-down figures of a run whose falling en edge starts at `start`.
+
+    Returns a dictionary: off (s, until the supply current stays under 1 %
+    of its running value), running (A, last sample before the edge) and
+    standby (A, last sample of the run).
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 10:
+        raise MeasurementError("the power-down run needs matching time and current vectors")
+    if not np.all(np.isfinite(current)):
+        raise MeasurementError("the supply current holds values that are not finite")
+    before = time < start
+    if not np.any(before):
+        raise MeasurementError("the run holds no sample before the en edge")
+    if time[-1] < start + SLEEP_SPAN:
+        raise MeasurementError(f"the run ends less than {SLEEP_SPAN * 1e6:g} us after the en edge")
+    running = float(current[before][-1])
+    if running < 1e-3:
+        raise MeasurementError(f"the IP draws {running * 1e6:.4g} uA before the edge, so it was not running")
+    standby = float(current[-1])
+    limit = OFF_FRACTION * running
+    if standby > limit:
+        raise MeasurementError(f"the IP still draws {standby * 1e3:.4g} mA at the end of the run, "
+                               f"so it did not power down")
+    above = np.nonzero((time >= start) & (np.abs(current) > limit))[0]
+    off = float(time[above[-1]] - start) if above.size else 0.0
+    return {"off": off, "running": running, "standby": standby}
+
+
 # ------------------------------------------------------------------------------
 # Device stress
 # ------------------------------------------------------------------------------
@@ -94,20 +127,24 @@ def _waveform(plot, node, window):
     raise MeasurementError(f"node {node} is not in the run")
 
 
-def device_stress(plot, netlist, start=0.0, keep=None):
-    """Largest device voltages of a run from `start` on, against the kit's own limits.
+def device_stress(plot, netlist, start=0.0, keep=None, stop=None):
+    """Largest device voltages of a run from `start` to `stop`, against the kit's own limits.
 
     Returns a dictionary of (volts, device, what) tuples: vce, vbe and vbc of
-    the npn13G2; lv (every pair), lv_gate (VGS, VGD, VGB, VDS) and
-    lv_junction (VDB, VSB) of sg13_lv devices; hv_gate and hv_junction of
-    sg13_hv devices, where there are any. `keep` takes a device name and
-    chooses the devices that count (every one by default); the HBT figures
-    are left out when it keeps no HBT.
+    the npn13G2; lv and hv (every pair), lv_gate and hv_gate (VGS, VGD, VGB,
+    VDS) and lv_junction and hv_junction (VDB, VSB) of sg13_lv and sg13_hv
+    devices, where there are any. `keep` takes a device name and chooses the
+    devices that count (every one by default); the HBT figures are left out
+    when it keeps no HBT. `stop` defaults to the end of the run.
     """
     time = np.asarray(plot["time"].real, dtype=float)
     window = time >= start
+    if stop is not None:
+        if stop <= start:
+            raise MeasurementError(f"the stress window ends at {stop * 1e9:g} ns, before it starts")
+        window &= time <= stop
     if np.count_nonzero(window) < 2:
-        raise MeasurementError(f"fewer than two samples after {start * 1e9:g} ns")
+        raise MeasurementError(f"fewer than two samples from {start * 1e9:g} ns on")
     keep = keep or (lambda name: True)
 
     figures = {}
@@ -128,13 +165,28 @@ def device_stress(plot, netlist, start=0.0, keep=None):
         if not chosen:
             continue
         voltages = [terminal_pairs(*(_waveform(plot, node, window) for node in device[2:])) for device in chosen]
-        groups = {"gate": GATE_PAIRS, "junction": JUNCTION_PAIRS}
-        if family == "lv":
-            groups[""] = PAIRS
+        groups = {"gate": GATE_PAIRS, "junction": JUNCTION_PAIRS, "": PAIRS}
         for group, pairs in groups.items():
             volts, index, pair = largest_pair(voltages, pairs)
             key = f"{family}_{group}" if group else family
             figures[key] = (volts, chosen[index][0], f"V{pair.upper()}")
-    if "lv" not in figures:
-        raise MeasurementError("the run holds no sg13_lv device")
+    if not figures:
+        raise MeasurementError("the run holds no kit HBT or MOS device among those chosen")
     return figures
+
+
+def figure(stress, key):
+    """One entry of a device_stress result, or an error that names the missing family."""
+    if key not in stress:
+        family = {"vce": "npn13G2", "vbe": "npn13G2", "vbc": "npn13G2"}.get(key, f"sg13_{key.split('_')[0]}")
+        raise MeasurementError(f"the run holds no {family} device")
+    return stress[key]
+
+
+def gated_by(netlist, node, family="hv"):
+    """Names of the sg13_<family> devices whose gate is `node`."""
+    chosen = {name for name, model, _, gate, _, _ in mosfets(netlist)
+              if model.startswith(f"sg13_{family}_") and gate == node}
+    if not chosen:
+        raise MeasurementError(f"no sg13_{family} device has its gate on {node}")
+    return chosen

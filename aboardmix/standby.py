@@ -3,15 +3,16 @@
 # ==============================================================================
 """Standby bench: supply ramp with en at 0.3 V through the bench's 1 kohm.
 
-The top level is copied with a 0 V sense source in the supply of each block,
-as block_currents does, so the standby current is printed by block.
+The top level is copied with a 0 V sense source in the vcc of each instance
+that takes it, as block_currents does, so the standby current is printed for
+the enable cell and for each header.
 """
 
 import sys
 
 from . import MeasurementError
 from .block_currents import TOP, mean_current, split_supply
-from .powerdown import device_stress
+from .powerdown import device_stress, figure
 from .rawfile import last_plot
 from .spice import signoff_environment, simulate
 
@@ -19,11 +20,11 @@ EN_LOW = 0.3
 RAMP = 10e-9
 STOP = 1.5e-6
 WINDOW = 100e-9            # mean current over the end of the run
-STRESS_FROM = 200e-9       # device stress from here on, after the ramp's own charging
-BIAS = "xdut.xbias."
+STRESS_FROM = 0.0          # device stress over the whole run, supply ramp included
 CLASSES = {
-    "bias cell": lambda name: name.startswith(BIAS),
-    "blocks":    lambda name: not name.startswith(BIAS),
+    "enable cell": lambda name: name.startswith("xdut.xenable."),
+    "headers":     lambda name: name.startswith("xdut.xsw_"),
+    "blocks":      lambda name: not name.startswith(("xdut.xenable.", "xdut.xsw_")),
 }
 
 
@@ -66,7 +67,7 @@ def main():
         whole = -mean_current(plot, "i(vcc)", start)
         for name, value in blocks.items():
             print(f"{name}_ua = {value * 1e6:.4g}   (uA, mean of the last {WINDOW * 1e9:g} ns)")
-        print(f"pads_and_wires_ua = {(whole - sum(blocks.values())) * 1e6:.4g}   (uA, supply less the blocks)")
+        print(f"pads_and_wires_ua = {(whole - sum(blocks.values())) * 1e6:.4g}   (uA, supply less the instances)")
 
         stress = device_stress(plot, folder / "standby.sp", STRESS_FROM)
         for key in sorted(stress):
@@ -75,15 +76,16 @@ def main():
         for label, keep in CLASSES.items():
             for key, (volts, device, what) in sorted(device_stress(plot, folder / "standby.sp", STRESS_FROM, keep).items()):
                 print(f"largest {key}, {label}: {volts:.3f} V, {what} of {device}")
-        print(f"vbe_max_v = {stress['vbe'][0]:.4g}   (V, npn13G2, en low)")
-        print(f"vbc_max_v = {stress['vbc'][0]:.4g}   (V, npn13G2, en low)")
-        print(f"lv_gate_max_v = {stress['lv_gate'][0]:.4g}   (V, sg13_lv VGS, VGD, VGB and VDS, en low)")
-        print(f"lv_junction_max_v = {stress['lv_junction'][0]:.4g}   (V, sg13_lv VDB and VSB, en low)")
-        if "hv_gate" in stress:
-            print(f"hv_gate_max_v = {stress['hv_gate'][0]:.4g}   (V, sg13_hv VGS, VGD, VGB and VDS, en low)")
-            print(f"hv_junction_max_v = {stress['hv_junction'][0]:.4g}   (V, sg13_hv VDB and VSB, en low)")
-        print(f"vce_max_v = {stress['vce'][0]:.4g}   (V, npn13G2, en low, from {STRESS_FROM * 1e9:g} ns)")
-        print(f"mos_max_v = {stress['lv'][0]:.4g}   (V, sg13_lv, every terminal pair, en low)")
+        lines = (("vbe_max_v", "vbe", "npn13G2"), ("vbc_max_v", "vbc", "npn13G2"),
+                 ("lv_gate_max_v", "lv_gate", "sg13_lv VGS, VGD, VGB and VDS"),
+                 ("lv_junction_max_v", "lv_junction", "sg13_lv VDB and VSB"),
+                 ("hv_max_v", "hv", "sg13_hv, every terminal pair"),
+                 ("hv_gate_max_v", "hv_gate", "sg13_hv VGS, VGD, VGB and VDS"),
+                 ("hv_junction_max_v", "hv_junction", "sg13_hv VDB and VSB"),
+                 ("vce_max_v", "vce", "npn13G2"),
+                 ("mos_max_v", "lv", "sg13_lv, every terminal pair"))
+        for name, key, what in lines:
+            print(f"{name} = {figure(stress, key)[0]:.4g}   (V, {what}, en low, supply ramp included)")
         print(f"idd_ua = {whole * 1e6:.4g}   (uA, en at {EN_LOW:g} V, mean of the last {WINDOW * 1e9:g} ns)")
     except (MeasurementError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

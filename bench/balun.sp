@@ -6,6 +6,7 @@ aboard-mixer rf_balun differential gain, whole chain
 * schematics, so that the bias cell sets its tail at every corner.
 .include $ROOT/top/aboard_mixer.spice
 .include $ROOT/bench/ports.spice
+.include $ROOT/bench/running.spice
 Xdut    rf lo if en vcc 0 aboard_mixer
 .include $ROOT/cells/rf_match.spice
 .include $ROOT/cells/lo_match.spice

@@ -4,6 +4,7 @@ aboard-mixer input compression, whole chain
 * ==============================================================================
 .include $ROOT/top/aboard_mixer.spice
 .include $ROOT/bench/ports.spice
+.include $ROOT/bench/running.spice
 Xdut    rf lo if en vcc 0 aboard_mixer
 
 .param prf   = -30

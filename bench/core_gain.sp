@@ -4,6 +4,7 @@ aboard-mixer Gilbert core conversion gain inside the whole chain
 * ==============================================================================
 .include $ROOT/top/aboard_mixer.spice
 .include $ROOT/bench/ports.spice
+.include $ROOT/bench/running.spice
 Xdut    rf lo if en vcc 0 aboard_mixer
 .include $ROOT/cells/rf_match.spice
 .include $ROOT/cells/rf_balun.spice

@@ -9,7 +9,9 @@ aboard-mixer wake-up from power-down, whole chain
 .param tedge  = 1n
 .param enhigh = 0.9
 .param tstop  = {twake + 300n}
+.param tsave  = {twake - 20n}
 .csparam tstop = {tstop}
+.csparam tsave = {tsave}
 
 * No DC values, because ngspice would start the transient from them
 Vcc     vcc  0    pwl(0 0 1n 0 {1n + tramp} {vdd})
@@ -23,8 +25,10 @@ Xdut    rf lo if en vcc 0 aboard_mixer
 .control
 set num_threads=1
 set filetype=binary
-save i(vcc) v(en) xdut.vgt xdut.vgc xdut.vbrf xdut.vblo xdut.vbp xdut.vbce
-tran 0.1n $&tstop 0 1n
-write wakeup.raw i(vcc) v(en) xdut.vgt xdut.vgc xdut.vbrf xdut.vblo xdut.vbp xdut.vbce
+
+* every node from shortly before the edge, for the device stress of the wake-up
+save all i(vcc)
+tran 0.1n $&tstop $&tsave 1n
+write wakeup.raw all i(vcc)
 .endc
 .end

@@ -83,10 +83,15 @@ def test_netlist_source_from_the_cells_of_the_run(tmp_path):
 
 
 HEADROOM_DECK = """headroom test
+.subckt enable en vss
+Xin d eng vss vss sg13_hv_nmos w=1u l=1u
+Xhdr d vss top top sg13_hv_pmos w=1u l=1u
+.ends enable
 .subckt pair c b e vss
 Xq1 c b e vss npn13G2
 Xq2 b b e vss npn13G2
 Xm1 e b vss vss sg13_lv_nmos w=1u l=1u
+Xenable b vss enable
 .ends pair
 Xdut a b e 0 pair
 """
@@ -104,12 +109,15 @@ def test_headroom_skips_diodes_and_takes_the_worst_junction(tmp_path, monkeypatc
     collector = 1.5 + 0.1 * np.sin(2 * np.pi * 1e9 * time)
     base = np.full_like(time, 1.55)
     emitter = np.full_like(time, 0.7)
+    # en input at 1.7 V gate over a 0.1 V drain; a header with 3.0 V gate to source
     names = ["time", "v(a)", "v(b)", "v(e)", "v(xdut.rf_p)", "v(xdut.rf_n)", "v(xdut.lo_p)", "v(xdut.lo_n)",
-             "v(xdut.if_p)", "v(xdut.if_n)", "v(xdut.xif_balun.node)", "v(if)"]
+             "v(xdut.if_p)", "v(xdut.if_n)", "v(xdut.xif_balun.node)", "v(if)",
+             "v(xdut.xenable.eng)", "v(xdut.xenable.d)", "v(xdut.xenable.top)"]
     (tmp_path / "run.sp").write_text(HEADROOM_DECK)
     (tmp_path / "cells.spice").write_text("* The cells\n* pair\n")
+    levels = [np.full_like(time, level) for level in (1.7, 0.1, 3.0)]
     write_raw(tmp_path / "headroom.raw", "Transient Analysis", names,
-               [time, collector, base, emitter] + [np.zeros_like(time)] * 8)
+               [time, collector, base, emitter] + [np.zeros_like(time)] * 8 + levels)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.headroom()
     printed = figures(capsys.readouterr().out)
@@ -119,6 +127,9 @@ def test_headroom_skips_diodes_and_takes_the_worst_junction(tmp_path, monkeypatc
     # the NMOS has its gate on the 1.55 V base and its drain on the 0.7 V emitter
     assert printed["mos_max_v"] == pytest.approx(1.55, abs=1e-6)
     assert printed["lv_junction_max_v"] == pytest.approx(0.7, abs=1e-6)
+    assert printed["hv_max_v"] == pytest.approx(3.0, abs=1e-6)
+    assert printed["hv_gate_max_v"] == pytest.approx(1.7, abs=1e-6)
+    assert printed["hv_junction_max_v"] == pytest.approx(0.1, abs=1e-6)
 
     (tmp_path / "run.sp").write_text(HEADROOM_DECK.replace("Xq1 c b e", "Xq1 b b e"))
     with pytest.raises(MeasurementError, match="diode-connected"):

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from aboardmix import MeasurementError
-from aboardmix.powerdown import device_stress, wake_time
+from aboardmix.powerdown import device_stress, figure, gated_by, sleep_time, wake_time
 from aboardmix.rawfile import Plot
 from aboardmix.transient import largest_pair, settle_within, terminal_pairs
 
@@ -169,8 +169,9 @@ def test_device_stress_fails_on_a_missing_node_or_device(tmp_path):
     with pytest.raises(MeasurementError, match="n3"):
         device_stress(stress_plot({"vcc": 3.3, "n1": 2.0, "n2": 0.9}), tmp_path / "run.sp")
     (tmp_path / "run.sp").write_text(NETLIST.replace("sg13_lv_nmos", "sg13_hv_nmos").replace("sg13_lv_pmos", "sg13_hv_pmos"))
+    stress = device_stress(stress_plot({"vcc": 3.3, "n1": 2.0, "n2": 0.9, "n3": 0.5}), tmp_path / "run.sp")
     with pytest.raises(MeasurementError, match="no sg13_lv"):
-        device_stress(stress_plot({"vcc": 3.3, "n1": 2.0, "n2": 0.9, "n3": 0.5}), tmp_path / "run.sp")
+        figure(stress, "lv")
     with pytest.raises(MeasurementError, match="fewer than two"):
         device_stress(stress_plot({"vcc": 3.3, "n1": 2.0, "n2": 0.9, "n3": 0.5}), tmp_path / "run.sp", 1.0)
 
@@ -190,5 +191,73 @@ def test_device_stress_by_class_in_either_order(tmp_path):
 def test_device_stress_fails_on_a_class_without_mos(tmp_path):
     (tmp_path / "run.sp").write_text(NETLIST)
     plot = stress_plot({"vcc": 3.3, "n1": 2.0, "n2": 0.9, "n3": 0.5})
+    alone = device_stress(plot, tmp_path / "run.sp", keep=lambda name: name == "xdut.xq1")
+    assert figure(alone, "vce")[0] == pytest.approx(2.4)
     with pytest.raises(MeasurementError, match="no sg13_lv"):
-        device_stress(plot, tmp_path / "run.sp", keep=lambda name: name == "xdut.xq1")
+        figure(alone, "lv")
+    with pytest.raises(MeasurementError, match="no kit HBT or MOS"):
+        device_stress(plot, tmp_path / "run.sp", keep=lambda name: False)
+
+
+# ------------------------------------------------------------------------------
+# Stress windows, en input devices and power-down entry
+# ------------------------------------------------------------------------------
+
+def test_device_stress_within_a_window(tmp_path):
+    (tmp_path / "run.sp").write_text(NETLIST)
+    plot = stress_plot({"vcc": 3.3, "n1": 2.0, "n2": 0.9, "n3": 0.5})
+    # the emitter steps from 0.9 V to 0 at 6 ns, so the HBT VCE is 2.4 V before and 3.3 V after
+    plot = Plot("Transient Analysis", {**{name: plot[name] for name in plot.names()},
+                                       "v(n2)": np.where(plot["time"].real >= 6e-9, 0.0, 0.9)})
+    early = device_stress(plot, tmp_path / "run.sp", 0.0, stop=5e-9)
+    late = device_stress(plot, tmp_path / "run.sp", 6e-9)
+    assert early["vce"][0] == pytest.approx(2.4)
+    assert late["vce"][0] == pytest.approx(3.3)
+    # the sg13_hv device: drain 2.0 V over source and bulk at 0, gate 0.5 V
+    assert late["hv"] == (pytest.approx(2.0), "xdut.xh1", "VDS")
+    assert late["hv_junction"] == (pytest.approx(2.0), "xdut.xh1", "VDB")
+    assert late["hv_gate"][0] == pytest.approx(2.0)
+    with pytest.raises(MeasurementError, match="before it starts"):
+        device_stress(plot, tmp_path / "run.sp", 6e-9, stop=5e-9)
+
+
+def test_gated_by_names_the_devices_of_a_gate_node(tmp_path):
+    (tmp_path / "run.sp").write_text(NETLIST)
+    assert gated_by(tmp_path / "run.sp", "n3") == {"xdut.xh1"}
+    assert gated_by(tmp_path / "run.sp", "n3", "lv") == {"xdut.xm1", "xdut.xm2"}
+    with pytest.raises(MeasurementError, match="no sg13_hv device has its gate on n1"):
+        gated_by(tmp_path / "run.sp", "n1")
+
+
+SLEEP = 20e-9
+SLEEP_TIME = np.linspace(0, 1.2e-6, 12001)
+
+
+def sleep_run(tau=30e-9, final=5e-9):
+    after = np.clip(SLEEP_TIME - SLEEP, 0, None)
+    return final + (25e-3 - final) * np.exp(-after / tau)
+
+
+def test_sleep_time_of_a_known_exponential():
+    result = sleep_time(SLEEP_TIME, sleep_run(), SLEEP)
+    # under 1 % of 25 mA after 30 ns x ln(100)
+    assert result["off"] == pytest.approx(30e-9 * math.log(100), abs=0.2e-9)
+    assert result["running"] == pytest.approx(25e-3)
+    assert result["standby"] == pytest.approx(5e-9, rel=1e-3)
+    slower = sleep_time(SLEEP_TIME, sleep_run(tau=60e-9), SLEEP)
+    assert slower["off"] == pytest.approx(2 * result["off"], rel=0.02)
+
+
+def test_sleep_time_refuses_a_run_that_never_powers_down_or_never_ran():
+    with pytest.raises(MeasurementError, match="did not power down"):
+        sleep_time(SLEEP_TIME, sleep_run(final=1e-3), SLEEP)
+    with pytest.raises(MeasurementError, match="not running"):
+        sleep_time(SLEEP_TIME, np.full_like(SLEEP_TIME, 5e-9), SLEEP)
+    with pytest.raises(MeasurementError, match="less than 1 us"):
+        sleep_time(SLEEP_TIME, sleep_run(), 0.5e-6)
+    with pytest.raises(MeasurementError, match="no sample before"):
+        sleep_time(SLEEP_TIME, sleep_run(), 0.0)
+    with pytest.raises(MeasurementError, match="not finite"):
+        sleep_time(SLEEP_TIME, np.where(SLEEP_TIME > 1e-6, np.nan, sleep_run()), SLEEP)
+    with pytest.raises(MeasurementError, match="matching"):
+        sleep_time(SLEEP_TIME[:-1], sleep_run(), SLEEP)
