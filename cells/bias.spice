@@ -51,6 +51,12 @@ Xamp_nb    vo    da    vss   vss  sg13_lv_nmos w=2u l=1u
 * dominant pole
 Xamp_cc    vo    vss   cap_cmim w=14u l=14u                          ; 0.3 pF, 65 deg, slews vo in 5 ns at start-up
 
+* vo kick
+* With the gate of amp_no, the kick divides a rail ramp down to the 0.42 V of
+* the operating point, so the second stage runs before the input stage has
+* slewed the compensation cap.
+Xamp_ck    vcc   vo    cap_cmim w=7u l=7u                            ; 74 fF
+
 * second stage
 Xamp_no    no    vo    vss   vss  sg13_lv_nmos w=30u l=1u            ; 15x load, 300 uA at balance
 
@@ -68,11 +74,19 @@ Xamp_pd    vp    vp    vcc   vcc  sg13_lv_pmos w=30u l=0.5u ng=3     ; three uni
 * ------------------------------------------------------------------------------
 
 * The start gate is released by na, which rises with the core long before
-* the tail gates have charged.
+* the tail gates have charged. The caps divide like the resistors, so the gate
+* follows a third of the rail from the first ns of a rail ramp.
 Xstart_ru  vcc   start vss   rppd w=0.5u l=236u b=0                  ; 120 k
 Xstart_rd  start vss   vss   rppd w=0.5u l=117.9u b=0                ; 60 k, gate under 1.3 V at 3.6 V
+Xstart_cu  vcc   start cap_cmim w=12u l=12u                          ; 0.2 pF
+Xstart_cd  start vss   cap_cmim w=16u l=16u                          ; 0.4 pF with the gates
 Xstart_ns  start na    vss   vss  sg13_lv_nmos w=4u l=0.5u           ; outruns the 25 uA divider
 Xstart_nd  da    start vss   vss  sg13_lv_nmos w=2u l=0.5u           ; takes the load current, vo rises
+
+* vp pull-down
+* Holds vp low while the rail rises, so every head carries current before the
+* loop runs. A stack without current would put the rail across one device.
+Xstart_np  no    start vss   vss  sg13_lv_nmos w=4u l=0.5u           ; shares ro with the second stage
 
 * ------------------------------------------------------------------------------
 * Tail gates
@@ -118,7 +132,7 @@ Xgt_c2     vgt   vss   cap_cmim w=41u l=41u                          ; 2.5 pF
 * About 16 pF of cascode gates would charge through the 338 ohm offset
 * resistor for 20 ns after the core runs. The supply ramp lifts vgc, and
 * through the offset resistor vgt, before the core has started.
-Xgt_k      vcc   vgc   cap_cmim w=50u l=50u                          ; 3.75 pF
+Xgt_k      vcc   vgc   cap_cmim w=36u l=36u                          ; 2 pF
 
 * internal gates for the cell's own sinks
 * One lightly loaded unit, so that the replicas run before the 10 pF of tail
@@ -153,14 +167,13 @@ Xrf_nd     rfk   rfk   vss   vss  sg13_lv_nmos w=8u l=0.5u           ; 0.75 V at
 
 * vbrf pull-up helper
 * The follower only sinks, and the balun decoupling to vss would charge
-* through rtop alone. Two npn13G2 followers pull vbrf up at power-up. Once
+* through rtop alone. Four npn13G2 followers pull vbrf up at start-up. Once
 * vbrf has settled, the copy of the follower current pulls their base down to
-* a VBE near 0.4 V, where they carry nanoamps. With their collectors on vcc
-* no junction sees more than VCC - vbrf, where an NMOS helper would take 2.3
-* to 2.9 V source to bulk. In power-down the base rises to vcc and the
-* helpers hold vbrf a VBE below it.
-Xrf_nha    vcc   rfh   vbrf  vss  npn13G2                            ; two, 3 mA each at power-up
+* a VBE near 0.4 V, where they carry nanoamps.
+Xrf_nha    vcc   rfh   vbrf  vss  npn13G2                            ; four, 3 mA each at start-up
 Xrf_nhb    vcc   rfh   vbrf  vss  npn13G2
+Xrf_nhc    vcc   rfh   vbrf  vss  npn13G2
+Xrf_nhd    vcc   rfh   vbrf  vss  npn13G2
 Xrf_rh     vcc   rfh   vss   rppd w=0.5u l=9.83u b=0                 ; 5 k, base current for milliamps, 0.3 V drop at 60 uA
 Xrf_pca    rfc   rfc   vcc   vcc  sg13_lv_pmos w=20u l=0.5u          ; two diodes hold the helper base
 Xrf_pcb    rfh   rfh   rfc   rfc  sg13_lv_pmos w=20u l=0.5u          ; within 1.3 V of vcc
@@ -186,6 +199,8 @@ Xlo_nd     lok   lok   vss   vss  sg13_lv_nmos w=8u l=0.5u
 * vblo pull-up helper
 Xlo_nha    vcc   loh   vblo  vss  npn13G2                            ; as vbrf
 Xlo_nhb    vcc   loh   vblo  vss  npn13G2
+Xlo_nhc    vcc   loh   vblo  vss  npn13G2
+Xlo_nhd    vcc   loh   vblo  vss  npn13G2
 Xlo_rh     vcc   loh   vss   rppd w=0.5u l=9.83u b=0
 Xlo_pca    loc   loc   vcc   vcc  sg13_lv_pmos w=20u l=0.5u
 Xlo_pcb    loh   loh   loc   loc  sg13_lv_pmos w=20u l=0.5u
@@ -197,26 +212,26 @@ Xlo_ns2    lox   lok   vss   vss  sg13_lv_nmos w=1.6u l=1u
 * ------------------------------------------------------------------------------
 
 * vbp drop
-* The drop is a divider share of the switched supply, a quarter of VCC. It is
-* 0.75 V at 3.0 V, where the RF pair VCB at -40 C is least, and 0.9 V at
-* 3.6 V, which holds the Gilbert sink cascode drains (the RF pair emitters)
-* under 1.3 V to bulk.
-Xbp_ps     bpu   vp    vcc   vcc  sg13_lv_pmos w=60u l=0.13u ng=6    ; 15 mV at 100 uA, off with the reference
-Xbp_rdrop  bpu   bpb   vss   rppd w=1u l=31.90u b=0                  ; 8.29 k, 0.75 V at 3.0 V
-Xbp_rs     bpb   bps   vss   rppd w=1u l=94.81u b=0                  ; 24.65 k, 0.25 VCC across rdrop
-Xbp_ns     bps   igc   vss   vss  sg13_lv_nmos w=10u l=0.13u         ; divider switch, 20 mV at 100 uA, off with igc
+* The drop is a divider share of the supply, a quarter of VCC. It is 0.75 V
+* at 3.0 V, where the RF pair VCB at -40 C is least, and 0.9 V at 3.6 V,
+* which holds the Gilbert sink cascode drains (the RF pair emitters) under
+* 1.3 V to bulk. The divider carries current from the first mV of a rail
+* ramp, so the follower never sees its base at the rail.
+Xbp_rdrop  vcc   bpb   vss   rppd w=1u l=32.14u b=0                  ; 8.35 k
+Xbp_rs     bpb   vss   vss   rppd w=1u l=94.60u b=0                  ; 24.6 k
 
 * vbp follower
-Xbp_rc     vcc   bpc   vss   rppd w=1u l=2.82u b=0                   ; 0.8 k, VCE 1.3 V at -40 C
-Xbp_q      bpc   bpb   bpe   vss  npn13G2                            ; 400 uA, near the quad's density
-Xbp_rser   bpe   vbp   vss   rppd w=2u l=1.28u b=0                   ; 200, damps the load decoupling
-Xbp_re     bpe   bpt   vss   rppd w=1u l=7.45u b=0                   ; 2 k, keeps the sink under 1.3 V
-Xbp_nfc    bpt   igc   bpn   vss  sg13_lv_nmos w=32u l=0.5u ng=4     ; 4 units, slews the coupling caps at start-up
-Xbp_nfm    bpn   igt   vss   vss  sg13_lv_nmos w=32u l=0.5u ng=4
+* The follower sinks 800 uA through a short series resistor, so that it
+* holds vbp while the RF pair coupling caps discharge into it at start-up.
+Xbp_rc     vcc   bpc   vss   rppd w=1u l=2.82u b=0                   ; 0.8 k, VCE 1.0 V
+Xbp_q      bpc   bpb   bpe   vss  npn13G2
+Xbp_rser   bpe   vbp   vss   rppd w=4u l=0.76u b=0                   ; 50
+Xbp_re     bpe   bpt   vss   rppd w=1u l=3.83u b=0                   ; 1 k, keeps the sink under 1.3 V
+Xbp_nfc    bpt   igc   bpn   vss  sg13_lv_nmos w=64u l=0.5u ng=8     ; 8 units
+Xbp_nfm    bpn   igt   vss   vss  sg13_lv_nmos w=64u l=0.5u ng=8
 
 * vbce drop
-Xce_ps     ceu   vp    vcc   vcc  sg13_lv_pmos w=60u l=0.13u ng=6    ; as vbp
-Xce_rdrop  ceu   ceb   vss   rppd w=1u l=27.34u b=0                  ; 7.1 k, vbce 40 mV lower for the IF CE peak VBC
+Xce_rdrop  vcc   ceb   vss   rppd w=1u l=27.92u b=0                  ; 7.25 k, vbce 40 mV lower for the IF CE peak VBC
 Xce_rs     ceb   ces   vss   rppd w=1u l=65.85u b=0                  ; 17.1 k, keeps the sink under 1.3 V
 Xce_ns     ces   igc   cem   vss  sg13_lv_nmos w=8u l=0.5u
 Xce_nm     cem   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
