@@ -130,7 +130,7 @@ RECORD      = { echo "Made by 'make $@' at commit $$(git rev-parse --short HEAD)
                 echo "their schematics; signoff's lines say 'schematic' for such a mixed run."; \
                 echo; echo '```'; cat $(1); echo '```'; } > doc/records/$@.md
 
-.PHONY: crossings startup-mismatch wakeup-mismatch schematic quad-noise iip3
+.PHONY: crossings power-down-crossings startup-mismatch wakeup-mismatch schematic quad-noise iip3
 
 crossings: setup layout
 	mkdir -p build/crossings doc/records
@@ -141,6 +141,16 @@ crossings: setup layout
 	  --corner $(CROSSINGS) --out build/crossings/others > build/crossings/others.log 2>&1; \
 	  echo "exit status $$?" >> build/crossings/others.log
 	$(call RECORD,build/crossings/conversion.log build/crossings/others.log)
+
+# The power-down benches at the same crossings, the enable cell's thresholds included
+POWER_DOWN := standby wakeup sleep en_thresholds
+
+power-down-crossings: setup layout
+	mkdir -p build doc/records
+	signoff sim bench/records/crossings.toml $(POWER_DOWN) --corner $(CROSSINGS) -j 3 \
+	  --out build/power_down_crossings > build/power_down_crossings.log 2>&1; \
+	  echo "exit status $$?" >> build/power_down_crossings.log
+	$(call RECORD,build/power_down_crossings.log)
 
 startup-mismatch: setup layout
 	mkdir -p build doc/records

@@ -7,13 +7,14 @@
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
-* Headers at 0.5 mm per mA of the block's tt current, so the rails drop alike
+* Headers at 0.5 mm per mA of the block's tt current, so the rails drop alike.
+* The if_balun shares the core's rail: on a rail of its own that rose ahead
+* of the Gilbert outputs, its CC stage took 3.2 V VCE on a wake.
 Xenable     en hdrb hdrc dis vbrf vblo vcc vss                    enable
 Xsw_bias    vcc vcc_bias hdrb dis vss                             supply_switch ng=180
 Xsw_rf      vcc vcc_rf   hdrc dis vss                             supply_switch ng=330
 Xsw_lo      vcc vcc_lo   hdrc dis vss                             supply_switch ng=220
-Xsw_core    vcc vcc_core hdrc dis vss                             supply_switch ng=195
-Xsw_if      vcc vcc_if   hdrc dis vss                             supply_switch ng=295
+Xsw_core    vcc vcc_core hdrc dis vss                             supply_switch ng=490
 
 * ------------------------------------------------------------------------------
 * Signal path
@@ -23,7 +24,7 @@ Xrf_balun   rf_in rf_p rf_n vbrf vgt vgc vcc_rf vss               rf_balun
 Xlo_match   lo    lo_in   vss                                     lo_match
 Xlo_balun   lo_in lo_p lo_n vblo vgt vgc vcc_lo vss               lo_balun
 Xcore       rf_p rf_n lo_p lo_n if_p if_n vbp vgt vgc vcc_core vss gilbert_core
-Xif_balun   if_p if_n if vbce vgt vgc vcc_if vss                  if_balun
+Xif_balun   if_p if_n if vbce vgt vgc vcc_core vss                 if_balun
 Xbias       vgt vgc vbrf vblo vbp vbce vcc_bias vss               bias
 
 * ------------------------------------------------------------------------------
