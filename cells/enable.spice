@@ -2,7 +2,8 @@
 * enable.spice   en threshold, deglitch and header sequencer
 * ==============================================================================
 
-* tdel sets the chain rails' delay behind the bias rail, 0 to 20 ns.
+* tdel adds to the chain headers' delay behind the bias header, which is
+* about 10 ns at tdel = 0 (tt). Take it from 0 to 20 ns.
 .subckt enable en hdrb hdrc dis vbrf vblo vcc vss tdel=5n
 
 * ------------------------------------------------------------------------------
@@ -43,9 +44,9 @@ Xcrun     run   vss   cap_cmim w=8u l=8u                            ; run lags a
 * ------------------------------------------------------------------------------
 * Pull-down gate, high only with both headers sensed off
 * ------------------------------------------------------------------------------
-Xdp1      dp1   run   vcc  vcc  sg13_hv_pmos w=12u l=0.45u
-Xdp2      dp2   nb    dp1  vcc  sg13_hv_pmos w=12u l=0.45u
-Xdp3      dis   nc    dp2  vcc  sg13_hv_pmos w=12u l=0.45u
+Xdp1      dp1   run   vcc  vcc  sg13_hv_pmos w=3u l=0.45u
+Xdp2      dp2   nb    dp1  vcc  sg13_hv_pmos w=3u l=0.45u
+Xdp3      dis   nc    dp2  vcc  sg13_hv_pmos w=3u l=0.45u
 Xdn1      dis   run   vss  vss  sg13_hv_nmos w=16u l=0.45u          ; dis falls first on a wake
 Xdn2      dis   nb    vss  vss  sg13_hv_nmos w=1u l=0.45u
 Xdn3      dis   nc    vss  vss  sg13_hv_nmos w=1u l=0.45u
@@ -79,7 +80,7 @@ Xcnb      nb    vss   cap_cmim w=4.5u l=4.5u                        ; nb lags a 
 * ------------------------------------------------------------------------------
 Xup       u     nb    vcc  vcc  sg13_hv_pmos w=2u l=0.45u
 Xun       ur    nb    vss  vss  sg13_hv_nmos w=2u l=0.45u
-Xrdl      u     ur    vss  rppd w=0.5u l={max(0.5u, tdel*1.85e4)} b=0 ; 9.6 k per ns with cdl
+Xrdl      u     ur    vss  rppd w=0.5u l={max(0.5u, tdel*1.35e4)} b=0 ; 7 k per ns of tdel with cdl
 Xcdl      u     vcc   cap_cmim w=10u l=10u                          ; 150 fF
 Xqp       nbd   u     vcc  vcc  sg13_hv_pmos w=2u l=0.45u
 Xqn       nbd   u     vss  vss  sg13_hv_nmos w=1u l=0.45u
