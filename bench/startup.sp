@@ -3,6 +3,7 @@ aboard-mixer bias start-up, whole chain
 * startup.sp   supply ramp from 0 V, settle of the supply current
 * ==============================================================================
 .include $ROOT/top/aboard_mixer.spice
+.include $ROOT/bench/running.spice
 
 .param tdelay = 1n
 .param tstop  = {tdelay + trise + 300n}
