@@ -16,7 +16,7 @@ from .compression import input_p1db
 from .netlist import hbts, resistors_between
 from .noise import device_totals, dsb_noise_figure_db, group_power
 from .powerdown import SLEEP_SPAN, WAKE_NODES, device_stress, figure, gated_by, sleep_time, wake_time
-from .rawfile import last_plot, read
+from .rawfile import last_plot
 from .sparams import worst_s11_db
 from .spectrum import (bench_tones, clean_tone, conversion_gain_db, dbm, differential_gain_db, isolation_db,
                        tone_amplitudes)
@@ -25,6 +25,8 @@ from .transient import largest_difference, settle_time
 WINDOW = 10e-9
 LOAD = 50.0
 RAMP_DELAY = 1e-9          # tdelay of bench/startup.sp
+FINAL_SPAN = 50e-9         # end of a start-up run, held as its running state
+FINAL_DRIFT = 0.002
 EN_INPUT = "xdut.xenable.eng"   # en behind its series resistor and clamp
 
 
@@ -251,15 +253,31 @@ def noise():
 def startup():
     folder = run_folder()
     trise = condition("trise")
-    running = read(folder / "running.raw")[-1]
-    final = -float(running["i(vcc)"][0])
-    if final < 5e-3:
-        raise MeasurementError(f"the running state draws only {final * 1e3:.3f} mA, so it is not running")
     ramp = last_plot(folder / "startup.raw", "tran")
-    current = -ramp["i(vcc)"]
-    print(f"running current {final * 1e3:.3f} mA; ramp ends at {current[-1] * 1e3:.3f} mA")
+    current = -ramp["i(vcc)"].real
+    final = running_current(ramp["time"].real, current)
+    print(f"running current {final * 1e3:.3f} mA, held over the last {FINAL_SPAN * 1e9:g} ns of the run")
     settle = settle_time(ramp["time"], current, RAMP_DELAY + trise, final)
     emit("settle_ns", settle * 1e9, "ns after the end of the supply ramp")
+
+
+def running_current(time, current):
+    """Supply current at the end of a start-up run, which must have settled and be running.
+
+    The running state is the end of the run itself: an operating point of the
+    whole chain with the enable cell's latch does not converge at every corner.
+    """
+    window = time >= time[-1] - FINAL_SPAN
+    if np.count_nonzero(window) < 10:
+        raise MeasurementError(f"fewer than 10 samples in the last {FINAL_SPAN * 1e9:g} ns")
+    final = float(np.mean(current[window]))
+    if not np.isfinite(final) or final < 5e-3:
+        raise MeasurementError(f"the run ends at {final * 1e3:.4g} mA, so the mixer is not running")
+    drift = float(np.max(np.abs(current[window] - final)))
+    if drift > FINAL_DRIFT * final:
+        raise MeasurementError(f"the supply current moves by {drift * 1e3:.3g} mA in the last "
+                               f"{FINAL_SPAN * 1e9:g} ns, so the run has not settled")
+    return final
 
 
 def core_gain():

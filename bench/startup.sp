@@ -3,14 +3,12 @@ aboard-mixer bias start-up, whole chain
 * startup.sp   supply ramp from 0 V, settle of the supply current
 * ==============================================================================
 .include $ROOT/top/aboard_mixer.spice
-.include $ROOT/bench/running.spice
 
 .param tdelay = 1n
 .param tstop  = {tdelay + trise + 300n}
 .param tmax   = {max(0.2n, trise/2000)}
 .csparam tstop = {tstop}
 .csparam tmax  = {tmax}
-.csparam supply = {vdd}
 
 * No DC value, because ngspice would start the transient from it
 Vcc     vcc  0    pwl(0 0 {tdelay} 0 {tdelay + trise} {vdd})
@@ -19,10 +17,6 @@ Rlo     lo   0    50
 Rif     if   0    50
 Ren     vcc  en   1k
 Xdut    rf lo if en vcc 0 aboard_mixer
-
-* Guess for the running state only. The post checks that the operating point
-* draws the running current.
-.nodeset v(xdut.vgt)=0.45 v(xdut.vgc)=0.75
 
 .control
 set num_threads=1
@@ -33,9 +27,5 @@ save i(vcc)
 tran 0.1n $&tstop 0 $&tmax
 write startup.raw i(vcc)
 
-* running state at full supply
-alter @vcc[pwl] = [ 0 $&supply 1 $&supply ]
-op
-write running.raw i(vcc)
 .endc
 .end

@@ -229,3 +229,26 @@ def test_core_gain_fails_without_its_inputs(tmp_path, monkeypatch):
     assert post.main(["core_gain"]) == 1
     (tmp_path / "core_gain.raw").unlink()
     assert post.main(["core_gain"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Start-up running state
+# ------------------------------------------------------------------------------
+
+def test_running_current_is_the_settled_end_of_the_run():
+    time = np.linspace(0, 300e-9, 3001)
+    current = 25e-3 * (1 - np.exp(-time / 10e-9))
+    assert post.running_current(time, current) == pytest.approx(25e-3, rel=1e-6)
+    assert post.running_current(time, 2 * current) == pytest.approx(50e-3, rel=1e-6)
+
+
+def test_running_current_refuses_a_run_that_is_off_or_still_moving():
+    time = np.linspace(0, 300e-9, 3001)
+    with pytest.raises(MeasurementError, match="not running"):
+        post.running_current(time, np.full_like(time, 0.5e-3))
+    with pytest.raises(MeasurementError, match="not settled"):
+        post.running_current(time, 25e-3 * (1 - np.exp(-time / 100e-9)))
+    with pytest.raises(MeasurementError, match="not running"):
+        post.running_current(time, np.full_like(time, np.nan))
+    with pytest.raises(MeasurementError, match="fewer than 10"):
+        post.running_current(time[:5], np.full(5, 25e-3))
