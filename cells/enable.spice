@@ -12,8 +12,11 @@
 Xrpd      en    vss   vss  rppd w=0.5u l=1965u b=0                  ; 1 M, holds an open en low
 Xrs       en    eng   vss  rppd w=0.5u l=1.9u b=0                   ; 1 k, keeps the pad off the gate
 
-* No clamp on eng: the input gate is sg13_hv and takes en up to vcc, and an
-* npn13G2 clamp at zero current stalls the transient near the falling threshold.
+* PMOS diodes in place of an npn13G2 clamp, which stalls the transient at
+* zero current. Each well sits on its own source, so no clamp device takes
+* more than one diode drop across any pair.
+Xcl1      cl    cl    eng  eng  sg13_hv_pmos w=40u l=0.45u          ; wide, so eng stays well under 3 V with en at vcc
+Xcl2      vss   vss   cl   cl   sg13_hv_pmos w=40u l=0.45u
 
 * ------------------------------------------------------------------------------
 * Threshold with hysteresis
@@ -44,9 +47,11 @@ Xcrun     run   vss   cap_cmim w=8u l=8u                            ; run lags a
 * ------------------------------------------------------------------------------
 * Pull-down gate, high only with both headers sensed off
 * ------------------------------------------------------------------------------
-Xdp1      dp1   run   vcc  vcc  sg13_hv_pmos w=3u l=0.45u
+* The sensed inputs sit at the vcc end, so the fall of dis does not pull nb
+* or nc below vss through their gate-drain charge.
+Xdp1      dp1   nc    vcc  vcc  sg13_hv_pmos w=3u l=0.45u
 Xdp2      dp2   nb    dp1  vcc  sg13_hv_pmos w=3u l=0.45u
-Xdp3      dis   nc    dp2  vcc  sg13_hv_pmos w=3u l=0.45u
+Xdp3      dis   run   dp2  vcc  sg13_hv_pmos w=3u l=0.45u
 Xdn1      dis   run   vss  vss  sg13_hv_nmos w=16u l=0.45u          ; dis falls first on a wake
 Xdn2      dis   nb    vss  vss  sg13_hv_nmos w=1u l=0.45u
 Xdn3      dis   nc    vss  vss  sg13_hv_nmos w=1u l=0.45u
@@ -61,9 +66,10 @@ Xsdn      disb  dis   vss  vss  sg13_hv_nmos w=6u l=0.45u
 * Bias header driver
 * ------------------------------------------------------------------------------
 * hdrb is pulled low only with dis low, and held low on a sleep until the
-* chain headers are sensed off.
-Xbp1      bp1   run   vcc  vcc  sg13_hv_pmos w=40u l=0.45u
-Xbp2      hdrb  nc    bp1  vcc  sg13_hv_pmos w=40u l=0.45u
+* chain headers are sensed off. nc sits at the vcc end, so the fall of hdrb
+* does not pull it below vss.
+Xbp1      bp1   nc    vcc  vcc  sg13_hv_pmos w=40u l=0.45u
+Xbp2      hdrb  run   bp1  vcc  sg13_hv_pmos w=40u l=0.45u
 Xbp3      hdrb  disb  vcc  vcc  sg13_hv_pmos w=4u l=0.45u
 Xrb       hdrb  bn1   vss  rppd w=2u l=27u b=0                      ; 3.5 k into 4 pF of gate, bias rail up in 3 to 5 ns
 Xbn1      bn1   run   bn2  vss  sg13_hv_nmos w=10u l=0.45u
