@@ -4,7 +4,7 @@
 
 * tdel adds to the chain headers' delay behind the bias header, which is
 * about 10 ns at tdel = 0 (tt). Take it from 0 to 20 ns.
-.subckt enable en hdrb hdrc dis vbrf vblo vcc vss tdel=5n
+.subckt enable en hdrb hdrc dis vbrf vblo vcc vss tdel=0
 
 * ------------------------------------------------------------------------------
 * en input
@@ -96,9 +96,8 @@ Xqn       nbd   u     vss  vss  sg13_hv_nmos w=1u l=0.45u
 * ------------------------------------------------------------------------------
 Xcp1      hdrc  run   vcc  vcc  sg13_hv_pmos w=120u l=0.45u         ; 19 pF of header gate
 Xcp2      hdrc  nbd   vcc  vcc  sg13_hv_pmos w=10u l=0.45u
-Xrc       hdrc  cn1   vss  rppd w=4u l=46u b=0                      ; 3 k into 19 pF of gate, chain rails up in 8.4 ns or more for the IF DC block
-Xcn1      cn1   run   cn2  vss  sg13_hv_nmos w=20u l=0.45u
-Xcn2      cn2   nbd   vss  vss  sg13_hv_nmos w=20u l=0.45u
+Xcn1      hdrc  run   cn2  vss  sg13_hv_nmos w=8u l=0.45u           ; stack current of 5 mA slews 19 pF of gate, chain rails up in 9 to 12 ns
+Xcn2      cn2   nbd   vss  vss  sg13_hv_nmos w=8u l=0.45u
 
 Xscp      nc    hdrc  vcc  vcc  sg13_hv_pmos w=4u l=0.45u
 Xscn      nc    hdrc  vss  vss  sg13_hv_nmos w=0.5u l=2u            ; weak, so nc trips near the header's own threshold
