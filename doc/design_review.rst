@@ -15,12 +15,17 @@ The landed chain was then measured again with independent scripts and the
 plan for the drawn core and the model was reviewed a second time (R14 to
 R24). Cases S2 and S3 were found while that work was done. A third review
 measured the signed-off mixer again for power-down, hand-over of the drawn
-cells and set-up, and read the plan for them (R25 to R34). Rows R25, R27 and
-R28 are only partly closed, and their open rows stand in signoff/pending.
+cells and set-up, and read the plan for them (R25 to R34). A fourth review
+measured the keep-alive power-down again and read the plan for power-down by
+switched supply rails (R35 to R47; R40 to R42, on the drawn cells' tables and
+the measurements' own conditions, are not taken up here yet). Rows R25, R27
+and R28 are closed by the switched rails, and the rows still open stand in
+signoff/pending.
 The table below gives each case, its severity, the fix and the bench, test or
 run that covers it. Figures of R1 to R24 come from the schematic runs listed
 in the README at the time, and those of R25 to R34 from the clean-clone CI
-run of commit 5f03601.
+run of commit 5f03601, and those of R35 to R47 from the runs named in the
+README's power-down section.
 
 .. list-table::
    :header-rows: 1
@@ -321,3 +326,86 @@ run of commit 5f03601.
        covers every MOS terminal pair.
      - mos_headroom at every corner (1.275 V at worst, met after three
        attempts, failure 8.8); hv_headroom and hv_headroom_junction.
+   * - R35
+     - sg13_hv was held to its card's SOA values (3.0 V VGS, VGD and VDS,
+       1.6 V drain-bulk), which forbid any sg13_hv NMOS drain above 1.6 V in
+       this p-substrate kit, while the kit's own IO cells run sg13_hv
+       between rails at IOVDD 3.0, 3.3 and 3.6 V.
+     - serious
+     - sg13_hv held to 3.6 V on every terminal pair in the power-down rows,
+       with that source in each row's reason. The en input devices keep
+       the card's 3.0 V and 1.6 V while running, behind a PMOS diode clamp.
+     - standby_headroom_hv, sleep_headroom_hv, wake_headroom_hv and
+       hv_headroom_all at 3.6 V; hv_headroom and hv_headroom_junction at
+       3.0 and 1.6 V on the en input devices (2.36 V and 0.2 mV at fast_hot).
+   * - R36
+     - With en low, 34 sg13_lv devices carried close to VCC across a pair,
+       thin gate oxide included.
+     - serious
+     - Power-down by switched rails: every block and the bias behind an
+       sg13_hv header with a pull-down, so every rail of the chain falls to
+       vss.
+     - standby_headroom_mos (0.10 V at worst) and standby_headroom (0.15 V)
+       at every corner.
+   * - R37
+     - en between its thresholds left the chain half on and stable.
+     - serious
+     - One enable cell with a hysteresis of 0.14 to 0.20 V drives every
+       header.
+     - en_threshold_rising, en_threshold_falling and en_hysteresis at every
+       corner, and at the crossings in doc/records/power-down-crossings.md.
+   * - R38
+     - en held low through a supply ramp ran the tails for 60 ns, and a 5 ns
+       pulse woke the chain and left it drifting for 2 us.
+     - serious
+     - Capacitors from the enable cell's inner nodes to vcc keep the headers
+       off while vcc ramps with en low; no level is held in standby. A
+       falling-edge deglitch sets the shortest low pulse (25 to 40 ns); a
+       high pulse of 0.2 ns wakes the chain for the deglitch time.
+     - standby rows over the whole run, supply ramp included; the threshold
+       bench's pulse search.
+   * - R39
+     - The wake-up took 54 to 62 ns.
+     - moderate
+     - A wake-up from cold rails as a start-up, with a faster bias start
+       (failure 9.4).
+     - wake_up, open at 51.3 to 64.6 ns after three recorded attempts
+       (failure 9.11); make wakeup-mismatch.
+   * - R43
+     - A rail left switched off drains only through its own block, so rails
+       and base levels stay charged over stacks with no current.
+     - serious
+     - sg13_hv NMOS pull-downs on every rail and on vbrf and vblo, turned on
+       only once both headers are sensed off.
+     - sleep_headroom and sleep_headroom_mos, met at every corner;
+       sleep_headroom_hv open at fast_hot (failure 9.7).
+   * - R44
+     - A rail that rises before its bias runs puts its stacks at zero
+       current on every wake.
+     - serious
+     - The bias header first, the chain headers once the bias header is
+       sensed on, the if_balun on the core's rail (failure 9.3).
+     - wake_headroom, open at 1.73 V at slow_cold, and wake_headroom_mos,
+       open in the bias cell's helper-base sinks (failures 9.9 and 9.10).
+   * - R45
+     - The wake-up budget left no room for the enable cell, and the locked
+       start-up row now holds the enable cell and the headers.
+     - moderate
+     - Deglitch on the falling edge only, 2 to 3 ns from en to the bias
+       header, chain gate slewed by a current-limited stack (failure 9.8).
+     - bias_startup at every corner (39.9 / 48.2 / 38.7 ns for the 10 ns
+       ramp); wake_up open.
+   * - R46
+     - A header drop of 20 to 30 mV on the bias rail could wind the
+       reference up at slow_cold.
+     - serious
+     - Headers at 0.5 mm per mA, 13 mV at slow_cold on every rail, and the
+       heads held on by the start branch while the rail rises.
+     - bias_stability at slow_cold.
+   * - R47
+     - Header drops unequal by up to 10 mV move the DC VCB of collectors
+       biased from another rail.
+     - minor
+     - Every header sized at 0.5 mm per mA of its block's current, so the
+       drops match.
+     - vcb_dc_min_v of the headroom bench at every corner (28 mV or more).

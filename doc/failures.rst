@@ -489,3 +489,139 @@ It is kept with its cause and the fix that was made.
    through its few kohm would take 50 to 400 uA a stack against about 19 uA of
    standby budget left. No design attempt was simulated.
 
+8.12 Keep-alive power-down replaced
+   The holds of 8.1 to 8.11 could not keep every sg13_lv device and HBT
+   inside its limits with no current in the stacks, and the enable lines had
+   a half-on band with no hysteresis. Fix: power-down by switched supply
+   rails (section 9). The bias cell lost its en input, level shifters and
+   holds, and the planted slip that left its amplifier tail on vcc went with
+   them.
+
+9 Power-down by switched rails
+------------------------------
+
+9.1 Operating point lost behind a delayed header driver
+   A first enable cell fed the chain header gates through a three-inverter
+   delay chain, and the whole chain's operating point failed at tt (gmin and
+   source stepping), while a gate driven straight from the threshold output
+   converged. Fix: node guesses for every inner node of the enable cell and
+   every rail in bench/running.spice, which each running bench includes.
+
+9.2 Inrush of 410 to 430 mA
+   Plain inverters on the header gates turned every rail on in under 1 ns.
+   Fix: resistor-limited pull-downs on the gates, so the bias rail rises in
+   3 to 5 ns, and later a current-limited stack on the chain gate (9.9).
+
+9.3 IF CC stage at 3.2 V VCE on a wake
+   On a rail of its own, the if_balun rose ahead of the core rail, so its CC
+   collectors stood at the rail over an emitter held near 0 V by the
+   Gilbert outputs and the 42 pF DC block. Fix: the if_balun shares the
+   core's header (4.9 mm), so both stages rise together. The wake-up VCE
+   fell to 1.42 to 1.55 V.
+
+9.4 Bias stacks at zero current on a cold start
+   With its rail switched, the bias cell started like a supply ramp, and its
+   reference heads, helper sinks and vbce follower took 3.2 to 3.6 V and
+   2.4 V VCE while the rail rose ahead of the reference. Fix: the start
+   divider got capacitors so the start gate tracks the rail from the first
+   ns, vp is pulled low by the start branch so every head carries current
+   as the rail rises, a 74 fF kick places vo near its operating point, the
+   vbp and vbce drop switches were removed, and the vbp follower was made
+   stiffer. Attempts that failed: the start caps and vp pull-down alone
+   (62.1 ns at tt, the start re-triggered while vo slewed), a doubled vbrf
+   follower behind a 450 ohm collector resistor (vbrf 69 ns, overshoot to
+   2.595 V), and 2 pF from the replica gate to the rail (vbrf 86.9 ns).
+
+9.5 npn13G2 clamp stalled on a falling en
+   The two-diode npn13G2 clamp on eng carried almost no current near the
+   falling threshold and the transient stopped with 'timestep too small' at
+   fast_hot. Fix: two diode-connected sg13_hv PMOS of 40 um, which hold the
+   input gate at 2.36 V with en at 3.6 V (hv_headroom, at most 3.0 V).
+
+9.6 Enable cell timing
+   Each of these was met while the enable cell was sized. Without
+   capacitors from its inner nodes to vcc, a 10 ns supply ramp with en low
+   lifted run and turned the bias header on; 30 fF on the sensed nodes nb
+   and nc and caps on x, y, run and dis fixed it. A 50 fF x node and a
+   145 kohm deglitch gave a 50 ns shortest low pulse, and 20 fF with 15 kohm
+   give 25 to 40 ns. A weak dis sense let disb rise 12.7 ns after dis; a
+   2/6 um sense fixed it. A 12 um NMOS in the y inverter and a 4 kohm input
+   resistor brought nothing and were reverted.
+
+9.7 sg13_hv devices past 3.6 V (standby_headroom_hv, sleep_headroom_hv, wake_headroom_hv, hv_headroom_all, four attempts)
+   At 3.6 V many enable-cell devices hold the whole supply across one pair,
+   so any kick past a rail breaks the limit. Attempt 1 moved the sensed
+   devices to the vcc end of the dis and hdrb pull-ups: the kicks of nc and
+   nb (3.97 and 4.31 V) went, and the wake-up figure fell to 3.76 V at
+   fast_hot. Attempt 2 ran the logic between diode-connected inner rails
+   with single-switch drivers and an input cascode: the wake-up read 3.61 V,
+   but y's crowbar current pulled the inner rails by 0.2 to 0.6 V, the
+   deglitch grew to 50 ns and the sleep and headroom operating points
+   failed. Attempt 3 moved the gate resistors to the vss end of the
+   pull-down stacks: cn1 floated to -0.44 V and the sleep figure rose to
+   4.04 V. Attempt 4 let the chain header gate rest on a diode-connected foot
+   a threshold above vss: the standby figure came to 3.600 V, but the
+   headers stayed partly on at slow_cold and the 10 ns ramp start-up took
+   72 ns against the locked 50 ns, so it was reverted. Attempts 1 and the
+   clamp of 9.5 are kept. The best figures are 3.603 V in standby (VDS of
+   xcn1 during the supply ramp), 3.833 V after en falls (xcn1), 3.765 V on a
+   wake (xdp3) and 3.6002 V while running (the LO ripple on the header gates
+   at rest on vss), all at fast_hot, and every figure at tt and slow_cold is
+   inside 3.6 V. The limit is reached statically, so the remaining kicks
+   need the enable logic's inner nodes held off both rails, which costs the
+   locked start-up row as built.
+
+9.8 Start-up of 60 to 70 ns behind the sequenced chain headers
+   With the chain headers following the sensed bias header through a 3 kohm
+   gate resistor and a 5 ns delay, the locked start-up row read 64 ns at
+   fast_hot and 70 ns at slow_cold. The 57 ns time constant of the gate left
+   the headers partly on, so the core rail charged the if_balun's 160 pF
+   slowly. Attempt 1 set the added delay to 0 (60 and 66 ns). Attempt 2
+   halved the gate resistor (55 and 62 ns). Fix: the gate is pulled by an
+   8 um stack whose saturation current of about 5 mA slews it linearly, with
+   no added delay: 38.7 and 48.2 ns, and 39.9 ns at tt.
+
+9.9 Wake-up VCE of 1.73 V at slow_cold (wake_headroom, three attempts)
+   With the chain rails following the bias header closely (9.8), the rf_balun
+   pair rises to 1.73 V VCE at slow_cold while vbrf is still below its level,
+   since the chain rail is already up over an emitter that follows vbrf.
+   Attempt 1, the chain headers behind the 3 kohm gate resistor and a 5 ns
+   delay, held every HBT under 1.55 V but broke the locked start-up row
+   (9.8). Attempt 2, no added delay with the 3 kohm gate, read 1.42 to
+   1.56 V with the same start-up miss. Attempt 3 added 18 kohm bleeders
+   under the helper-base sinks (9.10): the weaker helpers made vbrf slower
+   and the VCE rose to 1.81 / 1.98 / 1.64 V. The start-up row is locked, so
+   the kept design reads 1.56 / 1.73 / 1.40 V. The remedy is a vbrf that
+   settles within the bias header's own rise (9.11).
+
+9.10 Bias sinks at zero current through a wake (wake_headroom_mos, three attempts)
+   The helper-base sinks xrf_ns2 and xlo_ns2 carry nothing until their
+   follower conducts, so their drains sit near the rail (2.92 to 3.37 V VDS),
+   and the vbce sink xce_ns takes 2.0 to 2.8 V drain-bulk while igt lags the
+   rail. Attempt 1, 18 kohm bleeders under ns2: ns2 inside 1.3 V, but
+   xce_ns at 2.0 to 2.4 V and the wake VCE worse (9.9). Attempt 2, a 1 pF
+   hold-back on vp, a 0.15 pF kick on igc, rtop straight from the rail, a
+   divider-fed follower cascode and a VBE-multiplied vbp drop: every bias
+   device inside its limits on a wake, but the sleep bench then read 1.70 to
+   2.18 V on the reference heads, the 100 ns ramp start-up 56 ns at
+   slow_cold, and the core sink drains 1.41 V at fast_hot from the rf_balun
+   kick on the RF pair bases. Attempt 3, a 2 pF vp hold-back, overshot the
+   loop at fast_hot (1.43 V on amp_no). None was kept.
+
+9.11 Wake-up of 51 to 65 ns (wake_up, three attempts)
+   vbrf and vblo settle last: the npn13G2 helpers stop a VBE below the rail,
+   and the last 0.1 to 0.3 V goes through rtop and the follower into 42 pF of
+   balun decoupling. With the first enable cell, all headers at once, the
+   wake-up read 52.4 ns at tt. Attempt 1 (9.4) read 51.0 / 60.9 / 45.3 ns at
+   tt / slow_cold / fast_hot with the first enable cell. Attempt 2, the
+   sensed sequence, read 69.9 / 79.5 / 71.6 ns. Attempt 3 (9.10, attempt 2)
+   read 85.7 / 99.9 / 73.4 ns. The kept design reads 57.7 / 64.6 / 51.3 ns.
+   A pull-up that reaches VCC - 0.74 V and lets go near its target, or a
+   balun decoupling returned to the rail, would remove the tail.
+
+9.12 Start-up running state without an operating point
+   The start-up bench took its running current from an operating point at
+   full supply, which failed at tt with the enable latch in the chain, and
+   with the latch's node guesses the transient's own start at 0 V failed
+   instead. Fix: the running current is the end of the ramp run, which the
+   post requires to hold within 0.2 % over its last 50 ns and above 5 mA.
