@@ -13,7 +13,8 @@ first design goal. The supply is 3.0 to 3.6 V and the temperature range is
  RF pad ─ rf_match ─ rf_balun ══ AC ══╗
                                       gilbert_core ══ if_balun ─ IF pad
  LO pad ─ lo_match ─ lo_balun ══ DC ══╝
- en pad ─────── bias ─ tail gates and VCC-referenced base levels to every block
+                bias ─ tail gates and VCC-referenced base levels to every block
+ en pad ─ enable ─ supply_switch headers ─ switched rail of each block
 ```
 
 ## 1 Results
@@ -98,13 +99,15 @@ wires them with the estimated pad and wire capacitances.
 | lo_balun     | in outp outn vb vgt vgc vcc vss               | Same topology, 4 mA, 80 ohm loads, DC-coupled to the quad bases |
 | gilbert_core | rfp rfn lop lon outp outn vbp vgt vgc vcc vss | AC-coupled RF pair of 4 npn13G2 a side, 170 ohm bridged degeneration, cascoded sinks, cross-coupled quad, 310 ohm loads |
 | if_balun     | inp inn out vbce vgt vgc vcc vss              | Input clamp, push-pull of a CC stage and a CE stage on a capacitive divider, 36 ohm series resistor and DC block to the 50 ohm port |
-| bias         | vgt vgc vbrf vblo vbp vbce en vcc vss         | rppd-referenced current (-615 ppm/K) with one regulation loop, start-up and windup clamp, tail gates and base levels, power-down from en with switched tails and held base levels |
+| bias         | vgt vgc vbrf vblo vbp vbce vcc vss            | rppd-referenced current (-615 ppm/K) with one regulation loop, start-up from a cold rail and windup clamp, tail gates and base levels |
+| enable       | en hdrb hdrc dis vbrf vblo vcc vss            | en input with a PMOS-diode clamp and 1 Mohm pull-down, threshold with hysteresis, falling-edge deglitch, sensed break-before-make drivers of the header gates and pull-downs |
+| supply_switch | vcc vccs sw dis vss (parameter ng)           | sg13_hv PMOS header of ng 10 um fingers, 25 pF of rail decoupling, sg13_hv NMOS pull-down |
 
 The matching inductors are an ideal L with a series resistor, because the
 kit has no inductor model. Everything else is a kit device: npn13G2 as
 repeated single-emitter instances, sg13_lv_nmos and sg13_lv_pmos, rppd and
-cap_cmim, and two sg13_hv_nmos at the en input, whose gates take the clamp
-level of up to 1.9 V.
+cap_cmim in the chain and the bias, and sg13_hv_nmos and sg13_hv_pmos in the
+enable cell and the supply switches, which alone see VCC with en low.
 
 ### 2.1 Power-down
 
