@@ -11,7 +11,7 @@ from . import MeasurementError
 from .post import deck_parameter, emit, run_folder, voltage
 from .rawfile import last_plot
 
-CHAIN_RAILS = ("vcc_rf", "vcc_lo", "vcc_core", "vcc_if")
+CHAIN_RAILS = ("vcc_rf", "vcc_lo", "vcc_core")
 GATE_ON = 0.9              # header gate below this fraction of vcc: the header conducts
 DIS_OFF = 0.1              # dis below this fraction of vcc: the pull-downs are off
 

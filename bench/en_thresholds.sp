@@ -51,8 +51,7 @@ Xenable  en hdrb hdrc dis vbrf vblo vcc 0                     enable
 Xsw_bias vcc vcc_bias hdrb dis 0                              supply_switch ng=180
 Xsw_rf   vcc vcc_rf   hdrc dis 0                              supply_switch ng=330
 Xsw_lo   vcc vcc_lo   hdrc dis 0                              supply_switch ng=220
-Xsw_core vcc vcc_core hdrc dis 0                              supply_switch ng=195
-Xsw_if   vcc vcc_if   hdrc dis 0                              supply_switch ng=295
+Xsw_core vcc vcc_core hdrc dis 0                              supply_switch ng=490
 Cwire_hdrc hdrc 0  100f
 Cwire_dis  dis  0  100f
 
@@ -62,8 +61,7 @@ Cwire_dis  dis  0  100f
 Rbias    vcc_bias 0   917
 Rrf      vcc_rf   0   500
 Rlo      vcc_lo   0   750
-Rcore    vcc_core 0   846
-Rif      vcc_if   0   559
+Rcore    vcc_core 0   337                                    ; gilbert_core and if_balun
 
 * Base levels as the bias cell would hold them
 Vlevel   level 0   2.5
@@ -75,8 +73,8 @@ Cblo     vblo  0      42p
 .control
 set num_threads=1
 set filetype=binary
-save v(ens) v(en) v(vcc) v(hdrb) v(hdrc) v(dis) v(vcc_bias) v(vcc_rf) v(vcc_lo) v(vcc_core) v(vcc_if) v(vbrf) v(vblo) i(vcc)
+save v(ens) v(en) v(vcc) v(hdrb) v(hdrc) v(dis) v(vcc_bias) v(vcc_rf) v(vcc_lo) v(vcc_core) v(vbrf) v(vblo) i(vcc)
 tran 0.05n $&tstop 0 2n
-write en_thresholds.raw v(ens) v(en) v(vcc) v(hdrb) v(hdrc) v(dis) v(vcc_bias) v(vcc_rf) v(vcc_lo) v(vcc_core) v(vcc_if) v(vbrf) v(vblo) i(vcc)
+write en_thresholds.raw v(ens) v(en) v(vcc) v(hdrb) v(hdrc) v(dis) v(vcc_bias) v(vcc_rf) v(vcc_lo) v(vcc_core) v(vbrf) v(vblo) i(vcc)
 .endc
 .end

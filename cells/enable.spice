@@ -96,7 +96,7 @@ Xqn       nbd   u     vss  vss  sg13_hv_nmos w=1u l=0.45u
 * ------------------------------------------------------------------------------
 Xcp1      hdrc  run   vcc  vcc  sg13_hv_pmos w=120u l=0.45u         ; 19 pF of header gate
 Xcp2      hdrc  nbd   vcc  vcc  sg13_hv_pmos w=10u l=0.45u
-Xcn1      hdrc  run   cn2  vss  sg13_hv_nmos w=8u l=0.45u           ; stack current of 5 mA slews 19 pF of gate, chain rails up in 9 to 12 ns
+Xcn1      hdrc  run   cn2  vss  sg13_hv_nmos w=8u l=0.45u           ; about 5 mA into 19 pF of gate, chain rails up in 3 to 6 ns
 Xcn2      cn2   nbd   vss  vss  sg13_hv_nmos w=8u l=0.45u
 
 Xscp      nc    hdrc  vcc  vcc  sg13_hv_pmos w=4u l=0.45u

@@ -30,7 +30,8 @@ logic testbench, synthesis flow or logic fault applies.
     RF pad ─ rf_match ─ rf_balun ══ AC ══╗
                                          gilbert_core ══ if_balun ─ IF pad
     LO pad ─ lo_match ─ lo_balun ══ DC ══╝
-    en pad ─────── bias ─ tail gates and VCC-referenced base levels to every block
+                   bias ─ tail gates and VCC-referenced base levels to every block
+    en pad ─ enable ─ supply_switch headers ─ switched rail of each block
 
 The blocks of the chain are listed below, with the tail current that each
 draws at tt.
@@ -58,9 +59,18 @@ draws at tt.
        and DC block to the 50 ohm port
      - 6
    * - bias
-     - rppd-referenced current with one regulation loop and start-up, tail
-       gates and VCC-referenced base levels, power-down from en
+     - rppd-referenced current with one regulation loop and start-up from a
+       cold rail, tail gates and VCC-referenced base levels
      - about 3.6 in all
+   * - enable
+     - en input, threshold with hysteresis, falling-edge deglitch, sensed
+       break-before-make drivers of the headers and pull-downs (always on)
+     - none
+   * - supply_switch
+     - sg13_hv PMOS header at 0.5 mm per mA of its block's current, 25 pF of
+       rail decoupling, sg13_hv NMOS pull-down; one for the bias, the
+       rf_balun, the lo_balun, and the gilbert_core with the if_balun
+     - none
    * - rf_match, lo_match
      - 25 pF DC block and 0.5 nH with Q = 10 at 5 GHz
      - none
@@ -90,9 +100,10 @@ subcircuit (``aboard_mixer rf lo if en vcc vss``).
    * - en
      - input
      - Enable, active high. Reads 0.3 V and below as low and 0.9 V and above as
-       high at every corner, so 1.2 V logic can drive it. Takes any level up to
-       VCC through a 12 kohm series rppd and a two-diode clamp. A 1 Mohm
-       pull-down holds an open en low, so an unconnected IP stays off.
+       high at every corner, so 1.2 V logic can drive it, with a hysteresis of
+       0.14 V or more. Takes any level up to VCC through a 1 kohm series rppd
+       and a clamp of two diode-connected sg13_hv PMOS. A 1 Mohm pull-down
+       holds an open en low, so an unconnected IP stays off.
    * - vcc
      - supply
      - 3.0 to 3.6 V
@@ -126,7 +137,7 @@ edge of what was simulated, and no margin beyond it was characterised.
      - Only the nominal LO level was simulated.
    * - en input voltage
      - VCC
-     - The series rppd and the clamp hold the input gates near 1.7 V at most
+     - The series rppd and the clamp hold the input gate at 2.36 V at most
        with en at VCC, which every locked bench applies.
    * - Junction temperature
      - -40 to 85 C
@@ -941,9 +952,9 @@ run A.
      - if_balun series resistor typed at ten times its length
      - model_gain, -3.66 / -2.36 / -3.22 dB, because the model refits from
        the faulty block and model_agreement stays met
-   * - amp_tail_unswitched
-     - bias amplifier tail left on vcc instead of the switched supply
-     - standby_current, 156.8 uA at fast_hot
+   * - lo_balun_unswitched
+     - lo_balun wired to vcc instead of its switched rail
+     - standby_headroom, @@FAULT@@
 
 9.1 Status
 ~~~~~~~~~~

@@ -548,7 +548,7 @@ It is kept with its cause and the fix that was made.
    2/6 um sense fixed it. A 12 um NMOS in the y inverter and a 4 kohm input
    resistor brought nothing and were reverted.
 
-9.7 sg13_hv devices past 3.6 V (standby_headroom_hv, sleep_headroom_hv, wake_headroom_hv, hv_headroom_all, four attempts)
+9.7 sg13_hv devices past 3.6 V (standby_headroom_hv, sleep_headroom_hv, wake_headroom_hv, hv_headroom_all, five attempts)
    At 3.6 V many enable-cell devices hold the whole supply across one pair,
    so any kick past a rail breaks the limit. Attempt 1 moved the sensed
    devices to the vcc end of the dis and hdrb pull-ups: the kicks of nc and
@@ -562,8 +562,16 @@ It is kept with its cause and the fix that was made.
    4.04 V. Attempt 4 let the chain header gate rest on a diode-connected foot
    a threshold above vss: the standby figure came to 3.600 V, but the
    headers stayed partly on at slow_cold and the 10 ns ramp start-up took
-   72 ns against the locked 50 ns, so it was reverted. Attempts 1 and the
-   clamp of 9.5 are kept. The best figures are 3.603 V in standby (VDS of
+   72 ns against the locked 50 ns, so it was reverted. Attempt 5 reordered
+   the chain gate stack so its inner node rests high, added 50 to 100 fF on
+   the inner stack nodes and the sensed nodes, a 55 fF cancelling capacitor
+   from bn2 to dis and weak keepers that hold the header gates a few mV
+   above vss: 3.600 V in standby, 3.638 V after en falls, 3.718 V on a wake
+   and 3.60005 V running, with the start-up row and the thresholds held, but
+   the chain's running operating point then failed at tt or at slow_cold in
+   every variant, so it was not kept. Bleeders across the inner stack nodes
+   (10 kohm, or 1 to 2 um MOS) and a keeper on bn2 made the kicks worse
+   (3.65 to 3.93 V). Attempt 1 and the clamp of 9.5 are kept. The best figures are 3.603 V in standby (VDS of
    xcn1 during the supply ramp), 3.833 V after en falls (xcn1), 3.765 V on a
    wake (xdp3) and 3.6002 V while running (the LO ripple on the header gates
    at rest on vss), all at fast_hot, and every figure at tt and slow_cold is

@@ -112,48 +112,34 @@ enable cell and the supply switches, which alone see VCC with en low.
 ### 2.1 Power-down
 
 The top level is `aboard_mixer rf lo if en vcc vss`. With en high the mixer
-runs as before, and with en low every tail is off. en reads 0.3 V and below
-as low and 0.9 V and above as high at every corner, so 1.2 V logic can drive
-it, and it takes any level up to VCC. It enters through a 12 kohm rppd and a
-two-diode npn13G2 clamp into two sg13_hv gates, and a 1 Mohm pull-down holds
-an open en low. Three limited-swing lines switch the bias cell: pd for the
-NMOS switches (0.33 VCC in power-down), runh for the PMOS switches and pdh.
-In power-down the reference heads, the amplifier tail, the start-up divider
-and the second stage are off, vgt is pulled to ground while vgc follows pd
-at 1.0 to 1.2 V, the base-level pull-ups are switched off, vbrf and vblo are
-held a VBE below VCC by their npn13G2 helpers, and vbp and vbce by dividers
-on their follower bases.
+runs, and with en low every block is cut from the supply. Each block runs from
+a rail of its own behind an sg13_hv PMOS header (`supply_switch`), sized at
+0.5 mm per mA of the block's current so that every rail drops the same
+11 mV at tt, with 25 pF of decoupling and an sg13_hv NMOS pull-down. The
+if_balun shares the core's header, so that its CC stage rises with the
+Gilbert outputs. The enable cell is the only circuit left on vcc.
 
-The standby current splits between the blocks as below (clean-clone CI run
-of commit 5f03601, standby bench, en at 0.3 V through 1 kohm, mean of the
-last 100 ns).
+| Rail | Blocks | Header (mm) |
+|---|---|---|
+| vcc_bias | bias | 1.8 |
+| vcc_rf | rf_balun | 3.3 |
+| vcc_lo | lo_balun | 2.2 |
+| vcc_core | gilbert_core, if_balun | 4.9 |
 
-| Block | tt (uA) | slow_cold (uA) | fast_hot (uA) |
-|---|---|---|---|
-| rf_balun | 0.51 | 5.48 | 11.71 |
-| lo_balun | 0.23 | 0.02 | 7.76 |
-| gilbert_core | 0.06 | 0.01 | 6.17 |
-| if_balun | 2.68 | 2.30 | 9.27 |
-| bias | 30.46 | 18.10 | 46.64 |
-| Total (standby_current) | 33.94 | 25.90 | 81.56 |
+en enters through a 1 kohm rppd, with two diode-connected sg13_hv PMOS as a
+clamp, into an sg13_hv threshold with hysteresis. It reads 0.3 V and below
+as low and 0.9 V and above as high at every corner and crossing, and a
+1 Mohm pull-down holds an open en low. The rising edge is not filtered, so
+the bias header turns on 2 to 3 ns after en crosses its threshold. The
+falling edge passes a deglitch, so a low pulse shorter than 25 to 40 ns does
+not power the chain down. The drivers sense each header's gate, so that the
+pull-downs release before any header conducts, the chain headers follow the
+bias header, and on a power-down the chain headers open first, then the bias
+header, and only then the pull-downs close. The enable cell's own figures
+come from the en_thresholds bench, on the enable cell with the five headers
+as its load.
 
-After a 1 ns en edge from 0 to 0.9 V the supply current settles within 2 %
-in 42, 51 and 37 ns at tt, slow_cold and fast_hot, and vbrf and vblo settle
-last, at 57.2, 61.5 and 53.6 ns, so wake_up is missed against its 50 ns. The
-inrush peak equals the running current (24.7, 23.3 and 26.8 mA) and the
-charge drawn above it is under 0.1 pC, because the held bias levels leave
-little to charge. The wake-up mismatch run (`make wakeup-mismatch`) is in
-section 5.
-
-Three power-down limits are not met. No sg13_lv device may see more than
-1.3 V on any terminal pair, but with en low a bias cell stack that carries no
-current puts the supply across one device (xig_p, 3.59 V at fast_hot), and a
-tail cascode's drain sits at VCC less the VCE of the HBT above it, so VCE
-within 1.6 V and a drain-bulk within 1.3 V cannot both hold at 3.0 to 3.6 V
-in this topology. The sg13_hv NMOS that drives runh has its drain pulled to
-VCC with en low (3.58 V against 3.0 V VDS and 1.6 V drain-bulk). Every
-HBT stays within 1.6 V of VCE in power-down (standby_headroom, 1.48 V at
-worst).
+@@PD_TABLES@@
 
 ## 3 Drawn blocks
 
