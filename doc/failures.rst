@@ -510,7 +510,7 @@ It is kept with its cause and the fix that was made.
 9.2 Inrush of 410 to 430 mA
    Plain inverters on the header gates turned every rail on in under 1 ns.
    Fix: resistor-limited pull-downs on the gates, so the bias rail rises in
-   3 to 5 ns, and later a current-limited stack on the chain gate (9.9).
+   3 to 5 ns, and later a current-limited stack on the chain gate (9.8).
 
 9.3 IF CC stage at 3.2 V VCE on a wake
    On a rail of its own, the if_balun rose ahead of the core rail, so its CC
@@ -633,3 +633,11 @@ It is kept with its cause and the fix that was made.
    with the latch's node guesses the transient's own start at 0 V failed
    instead. Fix: the running current is the end of the ramp run, which the
    post requires to hold within 0.2 % over its last 50 ns and above 5 mA.
+
+9.13 IF CC stage above ICMAX on a wake
+   With the chain rails rising in 3 to 6 ns (9.8), the if_balun's 34 pF of
+   collector decoupling and its 42 pF DC block charge through the four CC
+   devices, which carry up to 31 mA together (7.7 mA each, against an ICMAX
+   of 3.5 mA) for about 2 ns at fast_hot. A rail that rises in 8.4 ns or
+   more keeps them inside ICMAX, but the slower chain gate broke the locked
+   start-up row (9.8). Open, in signoff/pending.
