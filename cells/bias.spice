@@ -86,7 +86,7 @@ Xstart_nd  da    start vss   vss  sg13_lv_nmos w=2u l=0.5u           ; takes the
 * vp pull-down
 * Holds vp low while the rail rises, so every head carries current before the
 * loop runs. A stack without current would put the rail across one device.
-Xstart_np  no    start vss   vss  sg13_lv_nmos w=4u l=0.5u           ; shares ro with the second stage
+Xstart_np  no    start vss   vss  sg13_lv_nmos w=12u l=0.5u          ; shares ro, heads on early at -40 C
 
 * ------------------------------------------------------------------------------
 * Tail gates
@@ -143,6 +143,12 @@ Xig_rs     igc   igt   vss   rppd w=1u l=10.24u b=0                  ; 2.7 k, 0.
 Xig_c      igt   igc   igm   vss  sg13_lv_nmos w=8u l=0.5u           ; tail unit
 Xig_m      igm   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 
+* igc kick
+* A rail ramp lifts igc, so the cell's own sinks conduct before the drops
+* above them can put the rail on a drain. A larger kick pulls igc down far
+* enough on a falling rail that the replica sinks pass 1.3 V at 3.6 V.
+Xig_k      vcc   igc   cap_cmim w=7u l=7u                            ; 74 fF
+
 * ------------------------------------------------------------------------------
 * Balun base levels
 * ------------------------------------------------------------------------------
@@ -156,6 +162,13 @@ Xrf_nsb    rfs   igc   rfm   vss  sg13_lv_nmos w=8u l=0.5u
 Xrf_nma    rfm   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 Xrf_nmb    rfm   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 
+* sink top hold
+* The cap to vss holds rfs down while the sink current builds up, and the cap
+* to vbrf lifts the cascode gate of the follower as vbrf rises, so that pf
+* keeps its drain within 1.3 V on a wake.
+Xrf_cs     rfs   vss   cap_cmim w=18u l=18u                          ; 0.5 pF
+Xrf_cb     rfs   vbrf  cap_cmim w=10u l=10u                          ; 0.15 pF, more overdrives the sink
+
 * vbrf follower
 * A cascode and a diode take the place of a drain resistor, so the follower
 * can sink milliamps while the balun decoupling settles at start-up.
@@ -165,20 +178,29 @@ Xrf_pf     rfd   rfg   vbrf  vbrf sg13_lv_pmos w=180u l=0.5u ng=18   ; 600 uA at
 Xrf_pc     rfk   rfs   rfd   rfd  sg13_lv_pmos w=60u l=0.5u ng=6     ; splits the drop
 Xrf_nd     rfk   rfk   vss   vss  sg13_lv_nmos w=8u l=0.5u           ; 0.75 V at 600 uA
 
-* vbrf pull-up helper
+* vbrf pull-up
 * The follower only sinks, and the balun decoupling to vss would charge
-* through rtop alone. Four npn13G2 followers pull vbrf up at start-up. Once
-* vbrf has settled, the copy of the follower current pulls their base down to
-* a VBE near 0.4 V, where they carry nanoamps.
+* through rtop alone. Four npn13G2 followers and the PMOS pu pull vbrf up
+* while their gate line rfu rests two diodes below the rail, from the first
+* ns of a rail ramp. The pair pa and pb compares vbrf with the replica level
+* rfp and, once vbrf is within a few tens of mV of it, steers its tail onto
+* rfu. That turns ph and pu off, and rh takes the helper base to vbrf. Every
+* device of the pull-up is a PMOS or a resistor, so no sink waits at zero
+* current with the rail on its drain.
 Xrf_nha    vcc   rfh   vbrf  vss  npn13G2                            ; four, 3 mA each at start-up
 Xrf_nhb    vcc   rfh   vbrf  vss  npn13G2
 Xrf_nhc    vcc   rfh   vbrf  vss  npn13G2
 Xrf_nhd    vcc   rfh   vbrf  vss  npn13G2
-Xrf_rh     vcc   rfh   vss   rppd w=0.5u l=9.83u b=0                 ; 5 k, base current for milliamps, 0.3 V drop at 60 uA
-Xrf_pca    rfc   rfc   vcc   vcc  sg13_lv_pmos w=20u l=0.5u          ; two diodes hold the helper base
-Xrf_pcb    rfh   rfh   rfc   rfc  sg13_lv_pmos w=20u l=0.5u          ; within 1.3 V of vcc
-Xrf_rx     rfh   rfx   vss   rppd w=0.5u l=70.4u b=0                 ; 36 k, keeps ns2 under 1.3 V
-Xrf_ns2    rfx   rfk   vss   vss  sg13_lv_nmos w=1.6u l=1u           ; 1/10 of nd, 60 uA
+Xrf_ph     rfh   rfu   vcc   vcc  sg13_lv_pmos w=8u l=0.13u          ; helper base current
+Xrf_rh     rfh   vbrf  vss   rppd w=0.5u l=39u b=0                   ; 20 k, helpers at zero VBE once ph is off
+Xrf_pu     vbrf  rfu   vcc   vcc  sg13_lv_pmos w=40u l=0.13u ng=4    ; takes vbrf past the helpers' VBE
+Xrf_rt     vcc   rfa   vss   rppd w=1u l=19u b=0                     ; 5 k, 35 uA tail
+Xrf_pa     vbrf  vbrf  rfa   rfa  sg13_lv_pmos w=20u l=0.5u ng=2     ; twice pb, sets the trip point with rd
+Xrf_pb     rfu   rfp   rfa   rfa  sg13_lv_pmos w=10u l=0.5u
+Xrf_pda    rfc   rfc   vcc   vcc  sg13_lv_pmos w=8u l=0.5u           ; two diodes hold rfu
+Xrf_pdb    rfu   rfu   rfc   rfc  sg13_lv_pmos w=8u l=0.5u           ; within 1.3 V of vcc
+Xrf_rd     rfu   vss   vss   rppd w=0.5u l=787u b=0                  ; 400 k, 6 uA against the tail
+Xrf_cd     rfu   vss   cap_cmim w=6u l=6u                            ; 55 fF, keeps rfu down on a ramp
 
 * vblo replica
 Xlo_rdrop  vcc   lop   vss   rppd w=1u l=14.13u b=0                  ; as vbrf
@@ -189,6 +211,10 @@ Xlo_nsb    los   igc   lom   vss  sg13_lv_nmos w=8u l=0.5u
 Xlo_nma    lom   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 Xlo_nmb    lom   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 
+* sink top hold
+Xlo_cs     los   vss   cap_cmim w=18u l=18u                          ; as vbrf
+Xlo_cb     los   vblo  cap_cmim w=10u l=10u                          ; as vbrf
+
 * vblo follower
 Xlo_ps     lot   lop   vcc   vcc  sg13_lv_pmos w=240u l=0.13u ng=24  ; as vbrf
 Xlo_rtop   lot   vblo  vss   rppd w=4u l=18.84u b=0                  ; as vbrf
@@ -196,16 +222,21 @@ Xlo_pf     lod   log   vblo  vblo sg13_lv_pmos w=180u l=0.5u ng=18
 Xlo_pc     lok   los   lod   lod  sg13_lv_pmos w=60u l=0.5u ng=6
 Xlo_nd     lok   lok   vss   vss  sg13_lv_nmos w=8u l=0.5u
 
-* vblo pull-up helper
+* vblo pull-up
 Xlo_nha    vcc   loh   vblo  vss  npn13G2                            ; as vbrf
 Xlo_nhb    vcc   loh   vblo  vss  npn13G2
 Xlo_nhc    vcc   loh   vblo  vss  npn13G2
 Xlo_nhd    vcc   loh   vblo  vss  npn13G2
-Xlo_rh     vcc   loh   vss   rppd w=0.5u l=9.83u b=0
-Xlo_pca    loc   loc   vcc   vcc  sg13_lv_pmos w=20u l=0.5u
-Xlo_pcb    loh   loh   loc   loc  sg13_lv_pmos w=20u l=0.5u
-Xlo_rx     loh   lox   vss   rppd w=0.5u l=70.4u b=0
-Xlo_ns2    lox   lok   vss   vss  sg13_lv_nmos w=1.6u l=1u
+Xlo_ph     loh   lou   vcc   vcc  sg13_lv_pmos w=8u l=0.13u          ; as vbrf
+Xlo_rh     loh   vblo  vss   rppd w=0.5u l=39u b=0                   ; as vbrf
+Xlo_pu     vblo  lou   vcc   vcc  sg13_lv_pmos w=40u l=0.13u ng=4    ; as vbrf
+Xlo_rt     vcc   loa   vss   rppd w=1u l=19u b=0                     ; as vbrf
+Xlo_pa     vblo  vblo  loa   loa  sg13_lv_pmos w=20u l=0.5u ng=2     ; as vbrf
+Xlo_pb     lou   lop   loa   loa  sg13_lv_pmos w=10u l=0.5u
+Xlo_pda    loc   loc   vcc   vcc  sg13_lv_pmos w=8u l=0.5u           ; as vbrf
+Xlo_pdb    lou   lou   loc   loc  sg13_lv_pmos w=8u l=0.5u           ; as vbrf
+Xlo_rd     lou   vss   vss   rppd w=0.5u l=787u b=0                  ; as vbrf
+Xlo_cd     lou   vss   cap_cmim w=6u l=6u                            ; as vbrf
 
 * ------------------------------------------------------------------------------
 * Follower base levels
@@ -235,6 +266,7 @@ Xce_rdrop  vcc   ceb   vss   rppd w=1u l=27.92u b=0                  ; 7.25 k, v
 Xce_rs     ceb   ces   vss   rppd w=1u l=65.85u b=0                  ; 17.1 k, keeps the sink under 1.3 V
 Xce_ns     ces   igc   cem   vss  sg13_lv_nmos w=8u l=0.5u
 Xce_nm     cem   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
+Xce_cs     ces   vss   cap_cmim w=8u l=8u                            ; 0.1 pF, holds ces while the sink starts
 
 * vbce follower
 Xce_rc     vcc   cec   vss   rppd w=1u l=2.82u b=0                   ; 0.8 k, 460 uA with the CE base

@@ -21,7 +21,7 @@ let last = length(time) - 1
 
 * nodeset and gate levels
 echo "* nodeset from the settled transient" > bias_noise_nodeset.inc
-foreach node pa pb na nb nq tail da no vp start gtp gtm igp igc igt igm rfp rfg rfs rfm rfd rfk rfh rfx rfc lop log los lom lod lok loh lox loc bpb bps bpc bpe bpt bpn ceb ces cem cec cee cet cen
+foreach node pa pb na nb nq tail da no vp start gtp gtm igp igc igt igm rfp rfg rfs rfm rfd rfk rfh rfu rfa rfc lop log los lom lod lok loh lou loa loc bpb bps bpc bpe bpt bpn ceb ces cem cec cee cet cen
   let value = v(xbias.$node)[last]
   echo ".nodeset v(xbias.$node)=$&value" >> bias_noise_nodeset.inc
 end
