@@ -369,7 +369,7 @@ README's power-down section.
      - moderate
      - A wake-up from cold rails as a start-up, with a faster bias start
        (failure 9.4).
-     - wake_up, open at 51.3 to 64.6 ns after three recorded attempts
+     - wake_up, open at 55.1 to 58.2 ns after four recorded attempts
        (failure 9.11); make wakeup-mismatch.
    * - R43
      - A rail left switched off drains only through its own block, so rails
@@ -385,15 +385,16 @@ README's power-down section.
      - serious
      - The bias header first, the chain headers once the bias header is
        sensed on, the if_balun on the core's rail (failure 9.3).
-     - wake_headroom, open at 1.73 V at slow_cold, and wake_headroom_mos,
-       open in the bias cell's helper-base sinks (failures 9.9 and 9.10).
+     - wake_headroom, met at every corner (1.55 V at worst), and
+       wake_headroom_mos, open at 1.549 V at fast_hot on the core's sink
+       cascode drains (failures 9.9 and 9.10).
    * - R45
      - The wake-up budget left no room for the enable cell, and the locked
        start-up row now holds the enable cell and the headers.
      - moderate
      - Deglitch on the falling edge only, 2 to 3 ns from en to the bias
        header, chain gate slewed by a current-limited stack (failure 9.8).
-     - bias_startup at every corner (39.9 / 48.2 / 38.7 ns for the 10 ns
+     - bias_startup at every corner (41.8 / 39.5 / 41.2 ns for the 10 ns
        ramp); wake_up open.
    * - R46
      - A header drop of 20 to 30 mV on the bias rail could wind the

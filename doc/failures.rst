@@ -587,45 +587,60 @@ It is kept with its cause and the fix that was made.
    slowly. Attempt 1 set the added delay to 0 (60 and 66 ns). Attempt 2
    halved the gate resistor (55 and 62 ns). Fix: the gate is pulled by an
    8 um stack whose saturation current of about 5 mA slews it linearly, with
-   no added delay: 38.7 and 48.2 ns, and 39.9 ns at tt.
+   no added delay: 38.7 and 48.2 ns, and 39.9 ns at tt. With the bias cell of
+   9.10 it reads 41.8 / 39.5 / 41.2 ns at tt / slow_cold / fast_hot.
 
-9.9 Wake-up VCE of 1.73 V at slow_cold (wake_headroom, three attempts)
+9.9 Wake-up VCE of 1.73 V at slow_cold
    With the chain rails following the bias header closely (9.8), the rf_balun
-   pair rises to 1.73 V VCE at slow_cold while vbrf is still below its level,
-   since the chain rail is already up over an emitter that follows vbrf.
-   Attempt 1, the chain headers behind the 3 kohm gate resistor and a 5 ns
-   delay, held every HBT under 1.55 V but broke the locked start-up row
-   (9.8). Attempt 2, no added delay with the 3 kohm gate, read 1.42 to
-   1.56 V with the same start-up miss. Attempt 3 added 18 kohm bleeders
-   under the helper-base sinks (9.10): the weaker helpers made vbrf slower
-   and the VCE rose to 1.81 / 1.98 / 1.64 V. The start-up row is locked, so
-   the kept design reads 1.56 / 1.73 / 1.40 V. The remedy is a vbrf that
-   settles within the bias header's own rise (9.11).
+   pair rose to 1.73 V VCE at slow_cold while vbrf was still below its level,
+   since the chain rail was already up over an emitter that follows vbrf.
+   The chain headers behind the 3 kohm gate resistor and a 5 ns delay held
+   every HBT under 1.55 V but broke the locked start-up row (9.8), and 18
+   kohm bleeders under the helper-base sinks (9.10) weakened the helpers, so
+   the VCE rose to 1.81 / 1.98 / 1.64 V. Fix: the vbrf and vblo pull-up of
+   9.10, which brings vbrf up with the bias rail: 1.38 / 1.55 / 1.33 V.
 
-9.10 Bias sinks at zero current through a wake (wake_headroom_mos, three attempts)
-   The helper-base sinks xrf_ns2 and xlo_ns2 carry nothing until their
-   follower conducts, so their drains sit near the rail (2.92 to 3.37 V VDS),
-   and the vbce sink xce_ns takes 2.0 to 2.8 V drain-bulk while igt lags the
-   rail. Attempt 1, 18 kohm bleeders under ns2: ns2 inside 1.3 V, but
-   xce_ns at 2.0 to 2.4 V and the wake VCE worse (9.9). Attempt 2, a 1 pF
-   hold-back on vp, a 0.15 pF kick on igc, rtop straight from the rail, a
-   divider-fed follower cascode and a VBE-multiplied vbp drop: every bias
-   device inside its limits on a wake, but the sleep bench then read 1.70 to
-   2.18 V on the reference heads, the 100 ns ramp start-up 56 ns at
-   slow_cold, and the core sink drains 1.41 V at fast_hot from the rf_balun
-   kick on the RF pair bases. Attempt 3, a 2 pF vp hold-back, overshot the
-   loop at fast_hot (1.43 V on amp_no). None was kept.
+9.10 Sinks at zero current through a wake (wake_headroom_mos, four attempts)
+   The helper-base sinks xrf_ns2 and xlo_ns2 carried nothing until their
+   follower conducted, so their drains sat near the rail (2.92 to 3.37 V
+   VDS), and the vbce sink xce_ns took 2.0 to 2.8 V drain-bulk while igt
+   lagged the rail. Attempt 1, 18 kohm bleeders under ns2: ns2 inside
+   1.3 V, but xce_ns at 2.0 to 2.4 V and the wake VCE worse (9.9). Attempt
+   2, a 1 pF hold-back on vp, a 0.15 pF kick on igc, rtop straight from the
+   rail, a divider-fed follower cascode and a VBE-multiplied vbp drop: every
+   bias device inside its limits on a wake, but the sleep bench then read
+   1.70 to 2.18 V on the reference heads and the 100 ns ramp start-up 56 ns
+   at slow_cold. Attempt 3, a 2 pF vp hold-back, overshot the loop at
+   fast_hot (1.43 V on amp_no). Attempt 4 was kept: ns2 and its feed are
+   gone, and the four helpers take their base current through a PMOS, with a
+   40 um PMOS from the rail for the last VBE, both on one gate line that
+   rests two diodes below the rail from the first ns and is turned off by a
+   pair that compares vbrf with the replica level; a 74 fF kick on igc and
+   0.5 pF and 0.15 pF holds on the replica sink tops make the sinks conduct
+   early. Every bias device stays inside 1.3 V (1.26 V at worst). On the way,
+   a 100 um pull-up with no helpers let vbrf overshoot to VCC - 0.1 V through
+   positive feedback on the replica gate (154.7 ns wake at tt), a 40 um
+   pull-up alone left the rf_balun at 2.7 to 2.9 V VCE, a 40 um single-finger
+   sg13_lv_pmos carried a quarter of the current of four 10 um fingers, and
+   igc kicks of 0.12 to 0.2 pF put the replica sinks at 1.31 to 1.33 V after
+   en falls. The row stays open at 1.358 / 1.263 / 1.549 V on the
+   gilbert_core's sink cascode drains, which are the RF pair emitters: the
+   rf_balun outputs rise with their rail and kick the RF pair bases through
+   the core's 4 pF couplings, which settle through 2 kohm. A vbp lowered
+   far enough at fast_hot would take the RF pair past 1.6 V VCE while
+   running (a calculation, not simulated).
 
-9.11 Wake-up of 51 to 65 ns (wake_up, three attempts)
-   vbrf and vblo settle last: the npn13G2 helpers stop a VBE below the rail,
-   and the last 0.1 to 0.3 V goes through rtop and the follower into 42 pF of
-   balun decoupling. With the first enable cell, all headers at once, the
-   wake-up read 52.4 ns at tt. Attempt 1 (9.4) read 51.0 / 60.9 / 45.3 ns at
-   tt / slow_cold / fast_hot with the first enable cell. Attempt 2, the
-   sensed sequence, read 69.9 / 79.5 / 71.6 ns. Attempt 3 (9.10, attempt 2)
-   read 85.7 / 99.9 / 73.4 ns. The kept design reads 57.7 / 64.6 / 51.3 ns.
-   A pull-up that reaches VCC - 0.74 V and lets go near its target, or a
-   balun decoupling returned to the rail, would remove the tail.
+9.11 Wake-up of 55 to 65 ns (wake_up, four attempts)
+   vbrf and vblo settle last. With the first enable cell, all headers at
+   once, the wake-up read 52.4 ns at tt. Attempt 1 (9.4) read 51.0 / 60.9 /
+   45.3 ns at tt / slow_cold / fast_hot with the first enable cell. Attempt
+   2, the sensed sequence, read 69.9 / 79.5 / 71.6 ns. Attempt 3 (9.10,
+   attempt 2) read 85.7 / 99.9 / 73.4 ns. With the current-limited chain gate
+   the design read 57.7 / 64.6 / 51.3 ns, and attempt 4 (9.10, attempt 4)
+   reads 58.2 / 58.2 / 55.1 ns: vbrf now follows the replica level rfp, which
+   comes within 10 mV only as the reference current settles, 50 to 55 ns
+   after the edge. A faster settling of the reference loop from a cold rail
+   is what remains.
 
 9.12 Start-up running state without an operating point
    The start-up bench took its running current from an operating point at
