@@ -14,6 +14,8 @@ Xdut    rf lo if en vcc 0 aboard_mixer
 .include $ROOT/cells/gilbert_core.spice
 .include $ROOT/cells/if_balun.spice
 .include $ROOT/cells/bias.spice
+.include $ROOT/cells/enable.spice
+.include $ROOT/cells/supply_switch.spice
 
 .param prf   = -200
 .param plo   = -200

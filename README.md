@@ -339,9 +339,10 @@ one quad device in the same script, which LVS must catch.
 `tests/faults/if_series_long.patch` types the if_balun series resistor at ten
 times its length. The model refits from the faulty block and still agrees
 with the transistors, so model_agreement cannot catch it, and the model's own
-gain row model_gain must. `tests/faults/amp_tail_unswitched.patch` leaves the
-bias amplifier's tail on vcc instead of the switched supply, which
-standby_current must catch (156.8 uA at fast_hot). The IP has no logic,
+gain row model_gain must. `tests/faults/lo_balun_unswitched.patch` wires the
+lo_balun to vcc instead of its switched rail, which standby_headroom must
+catch: with en low its collectors stand at VCC over emitters held near 0 V
+(@@FAULT@@). The IP has no logic,
 because its bias, switching and conversion are analog, so no logic testbench,
 flow or logic fault applies.
 
