@@ -273,6 +273,15 @@ It is kept with its cause and the fix that was made.
    every clone to the last one installed. Fix: `make` creates a virtual
    environment under build/ and puts it first on the PATH of every recipe.
 
+5.12 Operating points of mismatch samples lost
+   With the headers, the enable cell and the new bias pull-ups in the chain,
+   9 of the 30 isolation samples found no operating point (gmin and source
+   stepping failed at an rf_balun HBT). Node guesses for every bias node, in
+   bench/running.spice with the rail-referenced ones written against vdd,
+   brought it to 4 of 30. Fix: ngspice's rshunt option at 1e12 ohm on every
+   node in the configurations' simulator options, which draws a few pA a
+   node; all 30 samples converge.
+
 6 Layout
 --------
 
