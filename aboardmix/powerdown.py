@@ -38,6 +38,17 @@ def _final(time, value, span, band, label):
     return final
 
 
+def _supply_run(time, current, what):
+    """Time and supply current of a run as arrays, refused when they do not match or are not finite."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 10:
+        raise MeasurementError(f"the {what} run needs matching time and current vectors")
+    if not np.all(np.isfinite(current)):
+        raise MeasurementError("the supply current holds values that are not finite")
+    return time, current
+
+
 def wake_time(time, current, nodes, start):
     """Wake-up figures of a run whose en edge starts at `start`.
 
@@ -47,12 +58,7 @@ def wake_time(time, current, nodes, start):
     settle), running (A), standby (A), peak (A) and charge (C, drawn above
     the running current after the edge).
     """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 10:
-        raise MeasurementError("the wake-up run needs matching time and current vectors")
-    if not np.all(np.isfinite(current)):
-        raise MeasurementError("the supply current holds values that are not finite")
+    time, current = _supply_run(time, current, "wake-up")
     if time[-1] - start < 2 * SETTLED_SPAN:
         raise MeasurementError("the run ends less than 100 ns after the en edge")
     if not nodes:
@@ -90,12 +96,7 @@ def sleep_time(time, current, start):
     of its running value), running (A, last sample before the edge) and
     standby (A, last sample of the run).
     """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 10:
-        raise MeasurementError("the power-down run needs matching time and current vectors")
-    if not np.all(np.isfinite(current)):
-        raise MeasurementError("the supply current holds values that are not finite")
+    time, current = _supply_run(time, current, "power-down")
     before = time < start
     if not np.any(before):
         raise MeasurementError("the run holds no sample before the en edge")
