@@ -233,7 +233,7 @@ The corners of every run are listed below.
 The table gives every row of the specification and the other figures that a
 user needs. Min and max are taken over the three corners of section 4, and
 typ is the tt figure. A figure marked at tt was run there alone. Every bench
-drives en from VCC through 1 kohm, except the standby and wake-up benches. In the source column, *extracted*
+drives en from VCC through 1 kohm, except the power-down benches. In the source column, *extracted*
 means that the rf_balun and the gilbert_core are simulated from their
 extracted layouts (C only) and the other blocks from their schematics, with
 pad and wire estimates. The runs are named in section 5.1.
@@ -253,27 +253,27 @@ pad and wire estimates. The runs are named in section 5.1.
      - Run
    * - Conversion gain
      - RF 1, 3, 5 and 8 GHz, RF -30 dBm
-     - 6.09
-     - 7.62
-     - 8.98
+     - 6.16
+     - 7.67
+     - 8.97
      - dB
      - >= 3
      - extracted
      - A
    * - Conversion gain
      - RF 5 GHz
-     - 6.74
-     - 7.62
-     - 8.95
+     - 6.81
+     - 7.67
+     - 9.53
      - dB
      - >= 3
      - extracted
      - A
    * - Conversion gain
      - RF 10 GHz
-     - 5.58
-     - 6.42
-     - 8.07
+     - 5.64
+     - 6.48
+     - 8.85
      - dB
      - >= 0 (stretch)
      - extracted
@@ -289,27 +289,27 @@ pad and wire estimates. The runs are named in section 5.1.
      - C
    * - Conversion gain, model
      - RF 5 GHz
-     - 6.93
-     - 7.71
-     - 8.85
+     - 6.99
+     - 7.76
+     - 9.40
      - dB
      - >= 3 (model_gain)
      - model
      - A
    * - Model gain error
      - RF 5 GHz, model less transistors, magnitude
-     - 0.09
-     - 0.09
-     - 0.19
+     - 0.08
+     - 0.08
+     - 0.18
      - dB
      - <= 1
      - model and extracted
      - A
    * - DSB noise figure, estimate
      - RF 5 GHz, quad held switched
-     - 8.35
-     - 9.30
-     - 9.98
+     - 8.25
+     - 9.29
+     - 9.96
      - dB
      - <= 15, <= 12 at tt (stretch)
      - extracted
@@ -340,7 +340,7 @@ pad and wire estimates. The runs are named in section 5.1.
      - dB
      -
      - extracted
-     - A
+     - I
    * - IF-port S22
      - 200 MHz
      - -15.34
@@ -349,7 +349,7 @@ pad and wire estimates. The runs are named in section 5.1.
      - dB
      -
      - extracted
-     - A
+     - I
    * - Input 1 dB compression
      - RF 5 GHz, tt
      -
@@ -379,9 +379,9 @@ pad and wire estimates. The runs are named in section 5.1.
      - C
    * - LO-to-IF isolation
      - LO 5 GHz, 30 fixed-seed mismatch samples, tt, untrimmed
-     - 47.54
-     - 57.64 (median)
-     - 75.83
+     - 47.03
+     - 56.37 (median)
+     - 72.03
      - dB
      - >= 30 (worst sample)
      - extracted
@@ -389,7 +389,7 @@ pad and wire estimates. The runs are named in section 5.1.
    * - LO-to-IF isolation, no mismatch
      - LO 5 GHz, tt
      -
-     - 76.79
+     - 72.56
      -
      - dB
      - >= 70 at tt
@@ -403,7 +403,7 @@ pad and wire estimates. The runs are named in section 5.1.
      - dB
      -
      - extracted
-     - A
+     - I
    * - LO-to-RF isolation, no mismatch
      - LO 4.8 GHz, into the RF source
      - 91.95
@@ -412,7 +412,7 @@ pad and wire estimates. The runs are named in section 5.1.
      - dB
      -
      - extracted
-     - A
+     - I
    * - RF-to-IF isolation
      - RF 5 GHz at the IF port, LO running
      - 29.88
@@ -421,11 +421,11 @@ pad and wire estimates. The runs are named in section 5.1.
      - dB
      -
      - extracted
-     - A
+     - I
    * - Supply current
      - LO running, mean of a transient, tt
      -
-     - 24.87
+     - 25.61
      -
      - mA
      - <= 36 at tt
@@ -433,72 +433,72 @@ pad and wire estimates. The runs are named in section 5.1.
      - A
    * - Standby current
      - en at 0.3 V, mean of a transient
-     - 25.90
-     - 33.94
-     - 81.56
+     - 0.0004
+     - 0.017
+     - 1.12
      - uA
-     - <= 100
+     - <= 20
      - extracted
      - A
    * - Wake-up time
      - 1 ns en edge to 0.9 V, current within 2 % and bias outputs within 10 mV
-     - 53.6
-     - 57.2
-     - 61.5
+     - 55.1
+     - 58.2
+     - 58.2
      - ns
      - <= 50 (missed)
      - extracted
      - A
    * - Inrush peak current
      - after the en edge
-     - 23.3
-     - 24.7
-     - 26.8
+     - 111.1
+     - 125.0
+     - 136.1
      - mA
      -
      - extracted
      - A
    * - Inrush charge
      - above the running current, after the en edge
-     -
-     -
-     - 0.1
-     - pC
+     - 0.69
+     - 0.82
+     - 0.92
+     - nC
      -
      - extracted
      - A
    * - Bias start-up
      - 10 ns and 10 us supply ramps, en high, to 2 % of the final current
      - 0.0
-     - 25.7
-     - 25.7
+     - 41.8
+     - 41.8
      - ns
      - <= 50
      - extracted
      - A
    * - Bias start-up, slow ramps
      - 100 ns and 1 us supply ramps
-     - 3.7
-     - 20.8
-     - 33.4
+     - 5.9
+     - 28.0
+     - 35.4
      - ns
      - <= 50
      - extracted
      - A
    * - Largest VCE of any HBT
      - RF -18 dBm at 1 and 8 GHz
-     - 1.33
-     - 1.35
-     - 1.37
+     - 1.22
+     - 1.25
+     - 1.32
      - V
      - <= 1.6
      - extracted
      - A
    * - Breakdown margin
      - 1.6 V BVCEO less the largest VCE
-     - 0.23
-     - 0.25
-     - 0.27
+     - 0.28
+     - 0.35
+     - 0.38
      - V
      -
      - extracted
@@ -506,63 +506,179 @@ pad and wire estimates. The runs are named in section 5.1.
    * - Largest sg13_lv terminal-pair voltage
      - running, RF -18 dBm at 1 and 8 GHz
      - 1.00
-     - 1.01
-     - 1.27
+     - 1.00
+     - 1.26
      - V
      - <= 1.3
      - extracted
      - A
    * - Largest VCE of any HBT, en low
-     - from 200 ns of the standby run
-     - 1.37
-     - 1.40
-     - 1.48
+     - standby run, supply ramp included
+     - 0.11
+     - 0.13
+     - 0.15
      - V
      - <= 1.6
      - extracted
      - A
    * - Largest sg13_lv terminal-pair voltage, en low
-     - standby run
-     - 3.02
+     - standby run, supply ramp included
+     - 0.07
+     - 0.09
+     - 0.10
+     - V
+     - <= 1.3
+     - extracted
+     - A
+   * - Largest sg13_hv terminal-pair voltage, en low
+     - standby run, supply ramp included
+     - 3.00
      - 3.30
-     - 3.59
+     - 3.603
+     - V
+     - <= 3.6 (missed at fast_hot)
+     - extracted
+     - A
+   * - Largest VCE of any HBT, en falling
+     - 1 us after en falls while running
+     - 1.17
+     - 1.23
+     - 1.31
+     - V
+     - <= 1.6
+     - extracted
+     - A
+   * - Largest sg13_lv terminal-pair voltage, en falling
+     - 1 us after en falls while running
+     - 1.17
+     - 1.17
+     - 1.28
+     - V
+     - <= 1.3
+     - extracted
+     - A
+   * - Largest sg13_hv terminal-pair voltage, en falling
+     - 1 us after en falls while running
+     - 3.81
+     - 3.82
+     - 3.84
+     - V
+     - <= 3.6 (missed)
+     - extracted
+     - A
+   * - Largest VCE of any HBT, wake-up
+     - en edge to the end of the wake-up
+     - 1.33
+     - 1.38
+     - 1.55
+     - V
+     - <= 1.6
+     - extracted
+     - A
+   * - Largest sg13_lv terminal-pair voltage, wake-up
+     - en edge to the end of the wake-up
+     - 1.26
+     - 1.36
+     - 1.55
      - V
      - <= 1.3 (missed)
      - extracted
      - A
-   * - Largest sg13_hv VDS, en low
-     - en input level shifter
-     - 3.00
-     - 3.30
-     - 3.58
+   * - Largest sg13_hv terminal-pair voltage, wake-up
+     - en edge to the end of the wake-up
+     - 3.21
+     - 3.50
+     - 3.77
      - V
-     - <= 3.0 (missed)
+     - <= 3.6 (missed)
      - extracted
      - A
+   * - Largest sg13_hv terminal-pair voltage, running
+     - headers and enable cell, RF -18 dBm at 1 and 8 GHz
+     - 3.00
+     - 3.30
+     - 3.6002
+     - V
+     - <= 3.6 (missed at fast_hot)
+     - extracted
+     - A
+   * - Largest en input gate voltage, running
+     - en at VCC through 1 kohm, VGS, VGD, VGB, VDS
+     - 2.33
+     - 2.35
+     - 2.36
+     - V
+     - <= 3.0
+     - extracted
+     - A
+   * - en rising threshold
+     - enable cell with its headers, slow sweep
+     - 0.620
+     - 0.716
+     - 0.811
+     - V
+     - <= 0.9
+     - schematic
+     - A
+   * - en falling threshold
+     - enable cell with its headers, slow sweep
+     - 0.424
+     - 0.546
+     - 0.668
+     - V
+     - >= 0.3
+     - schematic
+     - A
+   * - en hysteresis
+     - rising less falling threshold
+     - 0.143
+     - 0.169
+     - 0.196
+     - V
+     - >= 0.1
+     - schematic
+     - A
+   * - Shortest en pulse that powers down
+     - low pulse from running, 5 ns steps
+     - 25.1
+     - 25.1
+     - 30.1
+     - ns
+     -
+     - schematic
+     - A
+   * - en input current
+     - en at VCC through 1 kohm, into the clamp, tt
+     -
+     - 0.45
+     -
+     - mA
+     -
+     - extracted
+     - B
    * - Bias loop phase margin
      - about a settled state
-     - 64.1
-     - 64.9
-     - 75.0
+     - 67.5
+     - 68.2
+     - 78.3
      - deg
      - >= 45
      - extracted
      - A
 
 For the conversion gain over 1 to 8 GHz, typ is the tt figure at 5 GHz and
-the tt figures run from 6.95 dB (8 GHz) to 8.03 dB (1 GHz). The LO-to-IF
+the tt figures run from 7.01 dB (8 GHz) to 8.07 dB (1 GHz). The LO-to-IF
 figures without mismatch are nominal. The isolation of the product is the
-worst of the mismatch samples, 47.54 dB, and never the nominal figure.
-Wake-up, the sg13_lv terminal pairs with en low and the en level shifter's
-hv drain miss their limits of the project's own, and stand open
-(section 9.1).
+worst of the mismatch samples, 47.03 dB, and never the nominal figure. The
+wake-up time, the sg13_lv terminal pairs through the wake-up and the sg13_hv
+terminal pairs at fast_hot miss limits of the project's own and stand open
+(section 9.1). The power-down characteristics are in section 5.3.
 
 5.1 Runs
 ~~~~~~~~
 
-Every figure of section 5 comes from one of these runs. Runs B to F were made
-before the power-down was added to the bias cell, on the chain of their own
-commit.
+Every figure of section 5 comes from one of these runs. Runs C to F were made
+before power-down by switched rails, on the chain of their own commit.
 
 .. list-table::
    :header-rows: 1
@@ -572,11 +688,10 @@ commit.
      - What was run
    * - A
      - ``signoff run signoff/aboard_mixer.toml`` in the clean-clone CI run of
-       commit 5f03601 (``.ci/run`` with an empty HOME), which ended SIGNOFF
-       OPEN with four power-down rows of the project's own in
-       signoff/pending.
+       commit 7f20645 (``.ci/run`` with an empty HOME), which ended SIGNOFF
+       OPEN with six power-down rows of the project's own in signoff/pending.
    * - B
-     - ``make block-currents`` at commit b9248b8 (doc/records/block-currents.md).
+     - ``make block-currents`` at commit 30b9892 (doc/records/block-currents.md).
    * - C
      - ``make maps`` at commit 23d5875: the model bench at the three corners,
        then the model over RF 0.5 to 10 GHz (doc/records/maps.csv and
@@ -587,45 +702,60 @@ commit.
      - ``make quad-noise`` at commit df0ba0d (doc/records/quad-noise.md).
    * - F
      - ``make block-product`` at commit 6a3b62d (doc/records/block-product.md).
+   * - G
+     - ``make power-down-crossings`` at commit 30b9892: the standby, wakeup,
+       sleep and en_thresholds benches at the five crossings
+       (doc/records/power-down-crossings.md).
+   * - H
+     - ``make wakeup-mismatch`` at commit 7edc9a2: the wakeup bench with 30
+       fixed-seed mismatch samples at tt and slow_cold
+       (doc/records/wakeup-mismatch.md).
+   * - I
+     - The clean-clone CI run of commit 5f03601, before power-down by
+       switched rails. The port and isolation figures marked I come from
+       that run and were not measured again on the switched rails.
 
 5.2 Supply current and IIP3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The supply current splits between the blocks as below (run B, LO running,
-mean from 10 to 20 ns of the transient).
+The supply current splits between the rails as below (run B, LO running,
+mean from 10 to 20 ns of the transient, with en at VCC through 1 kohm). Each
+rail's figure is the current through its header. The rest of the supply
+current is the en clamp's, about 0.45 mA with en at VCC through the bench's
+1 kohm, which the enable cell's own 5 uA does not include.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 14 14 14
 
-   * - Block
+   * - Rail
      - tt (mA)
      - slow_cold (mA)
      - fast_hot (mA)
-   * - rf_balun
-     - 6.56
-     - 6.30
-     - 7.02
-   * - lo_balun
-     - 4.36
-     - 4.18
-     - 4.67
-   * - gilbert_core
-     - 3.89
-     - 3.64
-     - 4.22
-   * - if_balun
-     - 5.91
-     - 5.51
-     - 6.47
-   * - bias
-     - 3.57
-     - 3.36
-     - 3.88
-   * - Total
-     - 24.29
-     - 23.00
-     - 26.25
+   * - vcc_rf (rf_balun)
+     - 6.54
+     - 6.26
+     - 7.00
+   * - vcc_lo (lo_balun)
+     - 4.35
+     - 4.16
+     - 4.66
+   * - vcc_core (gilbert_core and if_balun)
+     - 9.78
+     - 9.13
+     - 10.66
+   * - vcc_bias (bias)
+     - 4.49
+     - 4.19
+     - 4.99
+   * - enable cell
+     - 0.005
+     - 0.005
+     - 0.005
+   * - Supply, en clamp included
+     - 25.61
+     - 24.05
+     - 27.93
 
 The input IP3 of the transistors (run D) and of the model (run C) at tt is
 compared below, both from two tones 50 MHz apart at -30 and -24 dBm a tone,
@@ -658,6 +788,86 @@ With the tones 100 MHz apart, the IM3 products (100 and 400 MHz) fall on
 the difference and the second harmonic of the IF tones, so that spacing is
 not used. Run D keeps such a point at 5 GHz, which fails its slope check
 (3.68 and 3.64) and reads 3.3 dB high.
+
+5.3 Power-down
+~~~~~~~~~~~~~~
+
+Each block runs from its own rail behind an sg13_hv PMOS header of 0.5 mm
+per mA of its current, with 25 pF of decoupling and an sg13_hv NMOS
+pull-down. The if_balun shares the gilbert_core's header. The enable cell is
+the only circuit on vcc while en is low. On a rising en the pull-downs
+release, the bias header turns on 2 to 3 ns after the threshold, and the
+chain headers follow once the bias header is sensed on. On a falling en,
+after a deglitch of 25 to 40 ns, the chain headers open, then the bias
+header, and then the pull-downs close. The figures of run A are listed
+below by corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Standby current, en at 0.3 V (uA)
+     - 0.017
+     - 0.0004
+     - 1.12
+   * - of which the enable cell (uA)
+     - 0.014
+     - 0.0004
+     - 0.85
+   * - of which the four headers (uA)
+     - 0.003
+     - 0.0001
+     - 0.27
+   * - en threshold to bias header on (ns)
+     - 2.15
+     - 2.47
+     - 1.96
+   * - Bias rail rise, 10 to 90 %, threshold bench (ns)
+     - 3.4
+     - 3.8
+     - 3.1
+   * - Chain rail rise, 10 to 90 %, threshold bench (ns)
+     - 3.3
+     - 3.4
+     - 3.2
+   * - Shortest high pulse that wakes the IP (ns)
+     - 0.2
+     - 0.3
+     - 0.2
+   * - Shortest low pulse that powers it down (ns)
+     - 25.1
+     - 30.1
+     - 25.1
+   * - Wake-up time (ns)
+     - 58.2
+     - 58.2
+     - 55.1
+   * - Inrush peak (mA)
+     - 125.0
+     - 111.1
+     - 136.1
+   * - Inrush charge (nC)
+     - 0.82
+     - 0.69
+     - 0.92
+   * - en falling to supply current under 1 % of running (ns)
+     - 48.5
+     - 53.4
+     - 44.0
+   * - Supply current, running (mA, run A at tt, run B elsewhere)
+     - 25.61
+     - 24.05
+     - 27.93
+
+At the five crossings (run G) the thresholds stay between 0.594 and 0.833 V
+rising and 0.405 and 0.681 V falling, with a hysteresis of 0.142 V or more,
+and the standby current stays under 1.12 uA. With 30 mismatch samples
+(run H) the wake-up takes 53.0 to 61.6 ns at tt and 55.4 to 64.8 ns at
+slow_cold.
 
 6 Typical characteristics
 -------------------------
@@ -954,33 +1164,41 @@ run A.
        the faulty block and model_agreement stays met
    * - lo_balun_unswitched
      - lo_balun wired to vcc instead of its switched rail
-     - standby_headroom, @@FAULT@@
+     - standby_headroom, 2.30 to 2.67 V
 
 9.1 Status
 ~~~~~~~~~~
 
 Every row of the specification is met at every corner that it names in run
 A, with the rf_balun and the gilbert_core simulated from their extracted
-layouts, and so are both stretch rows. Of the project's own rows, four stand
-open in signoff/pending with their best figures: wake_up (61.5 ns at
-slow_cold against 50 ns), standby_headroom_mos (3.59 V against 1.3 V),
-standby_headroom_hv and standby_headroom_hv_junction (3.58 V against 3.0 and
-1.6 V). The attempts made on each are in the failure notes. The standby MOS
-limit cannot be met by holds in this topology, because with no current in
-the loads an HBT's VCE and its tail cascode's drain voltage add up to VCC.
+layouts, and so are both stretch rows. Of the project's own rows, six stand
+open in signoff/pending with their best figures and the attempts made on
+each in the failure notes: wake_up (58.2 ns at tt and slow_cold against
+50 ns), wake_headroom_mos (1.549 V at fast_hot on the gilbert_core's sink
+cascode drains, against 1.3 V), and four sg13_hv rows at fast_hot
+(3.835 V after en falls, 3.767 V on a wake, 3.603 V during the supply ramp
+and 3.6002 V running, against 3.6 V). The sg13_hv devices of the enable cell
+hold the whole supply across one pair, so a gate kick past a rail breaks the
+limit, and the remedies tried broke the chain's operating point or the
+locked start-up row. During a wake at fast_hot the IF CC devices also carry
+up to 7.7 mA each for about 2 ns against an ICMAX of 3.5 mA, which stands in
+signoff/pending.
 
 The following were not run or are not covered:
 
 - Rows that the specification sets at tt alone (input P1dB, supply current
   and the 30 isolation samples) were not run at the other corners.
 - The transistors' IIP3 was run at tt alone, at RF 1, 5 and 8 GHz, before
-  the power-down was added.
+  any power-down was added, and the port and isolation figures marked I
+  before the switched rails.
 - The LO-port S11 is small-signal with the quad at balance, and the isolation
   figures marked "no mismatch" are nominal.
-- The power-down rows were not run at the crossings.
+- At the crossings (run G) the power-down rows miss as at the corners, and
+  sleep_headroom_mos reads 1.34 V with slow passives at ff, 3.6 V, 85 C.
 - LO power other than -5 dBm, ESD and the pads' own parasitics beyond the
   40 fF estimates were not simulated.
-- Only the rf_balun and the gilbert_core are drawn. The other blocks are
-  simulated from their schematics with estimated wire capacitance, and the
+- Only the rf_balun and the gilbert_core are drawn. The other blocks, the
+  enable cell and the supply switches included, are simulated from their
+  schematics with estimated wire capacitance, and the
   matching inductors are an ideal inductance with a series resistor for
   Q = 10 at 5 GHz, because the kit has no inductor model.

@@ -28,28 +28,29 @@ and the other blocks from their schematics, with en tied to VCC through
 switched. Rows that the specification sets at tt alone, and the isolation
 row with its 30 fixed-seed mismatch samples at tt, were not run at the other
 corners. The table was made by `make results` from the clean-clone CI run of
-commit 5f03601 on 2026-12-23, which ended SIGNOFF PASS for the two drawn
-blocks and SIGNOFF OPEN for the whole mixer, with four rows of the project's
+commit 7f20645 on 2026-12-24, which ended SIGNOFF PASS for the two drawn
+blocks and SIGNOFF OPEN for the whole mixer, with six rows of the project's
 own in `signoff/pending` (section 1.1). The same list names the parts not
-built yet: the lo_balun, if_balun and bias layouts and the power-down
-crossings.
+built yet (the lo_balun, if_balun, bias, enable and supply switch layouts)
+and two open findings of the power-down: the IF CC stage's peak current on a
+wake and the power-down rows at the crossings.
 
 | Row | Limit | tt (extracted) | slow_cold (extracted) | fast_hot (extracted) | Status |
 |---|---|---|---|---|---|
-| function_tt | >= 3 dB | 7.62 | not run | not run | met |
-| function | >= 3 dB | 7.62 | 8.948 | 6.744 | met |
-| conversion_gain | >= 3 dB | 6.946 | 8.518 | 6.095 | met |
-| noise_figure | <= 15 dB | 9.299 | 8.35 | 9.982 | met |
+| function_tt | >= 3 dB | 7.673 | not run | not run | met |
+| function | >= 3 dB | 7.673 | 9.526 | 6.805 | met |
+| conversion_gain | >= 3 dB | 7.006 | 8.974 | 6.159 | met |
+| noise_figure | <= 15 dB | 9.285 | 8.25 | 9.964 | met |
 | rf_s11 | <= -8 dB | -11.97 | -10.91 | -13.18 | met |
 | input_p1db | >= -18 dBm | -11.54 | not run | not run | met |
-| lo_if_isolation | >= 30 dB | 47.54 | not run | not run | met |
-| supply_current | <= 36 mA | 24.87 | not run | not run | met |
-| bias_startup | <= 50 ns | 25.65 | 20.24 | 23.44 | met |
-| vce_breakdown | <= 1.6 V | 1.352 | 1.336 | 1.369 | met |
-| bias_stability | >= 45 deg | 64.88 | 75 | 64.1 | met |
-| model_agreement | <= 1 dB | 0.08618 | 0.09908 | 0.1857 | met |
-| noise_figure_stretch | <= 12 dB | 9.299 | not run | not run | met (stretch) |
-| gain_10g_stretch | >= 0 dB | 6.422 | 8.074 | 5.577 | met (stretch) |
+| lo_if_isolation | >= 30 dB | 47.03 | not run | not run | met |
+| supply_current | <= 36 mA | 25.61 | not run | not run | met |
+| bias_startup | <= 50 ns | 41.76 | 39.48 | 41.17 | met |
+| vce_breakdown | <= 1.6 V | 1.246 | 1.32 | 1.221 | met |
+| bias_stability | >= 45 deg | 68.17 | 78.25 | 67.5 | met |
+| model_agreement | <= 1 dB | 0.08298 | 0.1243 | 0.1832 | met |
+| noise_figure_stretch | <= 12 dB | 9.285 | not run | not run | met (stretch) |
+| gain_10g_stretch | >= 0 dB | 6.484 | 8.852 | 5.643 | met (stretch) |
 
 model_agreement compares the Verilog-A model, fitted at each corner from the
 blocks, with the transistor chain at RF 5 GHz (section 4).
@@ -57,24 +58,34 @@ blocks, with the transistor chain at RF 5 GHz (section 4).
 ### 1.1 Rows of the project's own
 
 The project's configuration adds the rows below, from the same run. The
-power-down rows are explained in section 2.1. Four of them are missed and
+power-down rows are explained in section 2.1. Six of them are missed and
 stand in `signoff/pending` with their best figures, after the attempts
-recorded in `doc/failures.rst` (section 8).
+recorded in `doc/failures.rst` (section 9).
 
 | Row | Limit | tt (extracted) | slow_cold (extracted) | fast_hot (extracted) | Status |
 |---|---|---|---|---|---|
-| bias_startup_slow_ramps | <= 50 ns | 20.76 | 33.45 | 16.04 | met |
-| model_gain | >= 3 dB | 7.706 | 8.849 | 6.93 | met |
-| lo_if_isolation_nominal | >= 70 dB | 76.79 | not run | not run | met |
-| standby_current | <= 100 uA | 33.94 | 25.9 | 81.56 | met |
-| wake_up | <= 50 ns | 57.2 | 61.5 | 53.59 | missed |
-| standby_headroom | <= 1.6 V | 1.4 | 1.476 | 1.367 | met |
-| standby_headroom_mos | <= 1.3 V | 3.296 | 3.017 | 3.586 | missed |
-| standby_headroom_hv | <= 3 V | 3.3 | 3 | 3.583 | missed |
-| standby_headroom_hv_junction | <= 1.6 V | 3.3 | 3 | 3.583 | missed |
-| mos_headroom | <= 1.3 V | 1.012 | 1.046 | 1.275 | met |
-| hv_headroom | <= 3 V | 1.596 | 1.716 | 1.487 | met |
-| hv_headroom_junction | <= 1.6 V | 0.003603 | 0.002197 | 0.005521 | met |
+| bias_startup_slow_ramps | <= 50 ns | 27.98 | 35.36 | 23.5 | met |
+| model_gain | >= 3 dB | 7.756 | 9.401 | 6.988 | met |
+| lo_if_isolation_nominal | >= 70 dB | 72.56 | not run | not run | met |
+| standby_current | <= 20 uA | 0.01732 | 0.0004393 | 1.119 | met |
+| wake_up | <= 50 ns | 58.18 | 58.2 | 55.11 | missed |
+| en_threshold_rising | <= 0.9 V | 0.7156 | 0.8105 | 0.6203 | met |
+| en_threshold_falling | >= 0.3 V | 0.5462 | 0.6677 | 0.424 | met |
+| en_hysteresis | >= 0.1 V | 0.1693 | 0.1429 | 0.1962 | met |
+| standby_headroom | <= 1.6 V | 0.1282 | 0.1103 | 0.1536 | met |
+| standby_headroom_mos | <= 1.3 V | 0.08544 | 0.07374 | 0.1006 | met |
+| standby_headroom_hv | <= 3.6 V | 3.3 | 3 | 3.603 | missed |
+| standby_headroom_hv_junction | <= 3.6 V | 3.3 | 3 | 3.6 | met |
+| sleep_headroom | <= 1.6 V | 1.233 | 1.305 | 1.172 | met |
+| sleep_headroom_mos | <= 1.3 V | 1.165 | 1.177 | 1.278 | met |
+| sleep_headroom_hv | <= 3.6 V | 3.824 | 3.811 | 3.835 | missed |
+| wake_headroom | <= 1.6 V | 1.381 | 1.55 | 1.329 | met |
+| wake_headroom_mos | <= 1.3 V | 1.358 | 1.263 | 1.549 | missed |
+| wake_headroom_hv | <= 3.6 V | 3.496 | 3.206 | 3.767 | missed |
+| mos_headroom | <= 1.3 V | 1.001 | 1.038 | 1.256 | met |
+| hv_headroom | <= 3 V | 2.346 | 2.33 | 2.362 | met |
+| hv_headroom_junction | <= 1.6 V | 0.0001472 | 0.0001138 | 0.0001805 | met |
+| hv_headroom_all | <= 3.6 V | 3.3 | 3 | 3.6 | missed |
 
 bias_startup_slow_ramps holds start-up after 100 ns and 1 us supply ramps,
 where the reference amplifier would wind up without its clamp. model_gain
@@ -82,9 +93,17 @@ holds the model's own conversion gain at RF 5 GHz to the specification's
 3 dB, so that a circuit slip which the model follows is still caught.
 lo_if_isolation_nominal is the LO-to-IF isolation without mismatch, which
 guards the balance of the drawn core's crossed LO and output bands; the
-30-sample row beside it reads 47.54 dB at worst and 57.64 dB as the median.
-mos_headroom and the hv rows cover every MOS terminal pair of the running
-chain, and the standby rows the same with en low.
+30-sample row beside it reads 47.03 dB at worst and 56.37 dB as the median.
+The nominal figure is 72.56 dB, against 76.79 dB before the switched rails
+and their headers; which change of the power-down costs the 4 dB was not
+isolated. mos_headroom and
+hv_headroom_all cover every MOS terminal pair of the running chain, the
+headers and the enable cell included, while hv_headroom and
+hv_headroom_junction hold the en input device to the sg13_hv card's own
+3.0 V and 1.6 V. The standby rows cover the supply ramp with en low and the
+settled standby, the sleep rows the 1 us after en falls while the mixer
+runs, and the wake rows the time from the en edge to the end of the
+wake-up.
 
 ## 2 Blocks
 
@@ -139,7 +158,51 @@ header, and only then the pull-downs close. The enable cell's own figures
 come from the en_thresholds bench, on the enable cell with the five headers
 as its load.
 
-@@PD_TABLES@@
+The power-down figures at the three corners are listed below (clean-clone CI
+run of commit 7f20645). The standby current is the supply current with en at
+0.3 V through 1 kohm, split by the instance that draws it from vcc. The
+wake-up runs from a 1 ns en edge to 0.9 V until the supply current is within
+2 % and vgt, vgc, vbrf, vblo, vbp and vbce are within 10 mV of their running
+values, and the inrush charge is the charge drawn above the running current.
+The en figures come from the en_thresholds bench.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Standby current (uA) | 0.017 | 0.0004 | 1.12 |
+| enable cell (uA) | 0.014 | 0.0004 | 0.85 |
+| headers, four together (uA) | 0.003 | 0.0001 | 0.27 |
+| Supply current, running (mA) | 25.61 | 24.05 | 27.93 |
+| en rising threshold (V) | 0.716 | 0.811 | 0.620 |
+| en falling threshold (V) | 0.546 | 0.668 | 0.424 |
+| Hysteresis (V) | 0.169 | 0.143 | 0.196 |
+| Shortest high pulse that wakes the IP (ns) | 0.2 | 0.3 | 0.2 |
+| Shortest low pulse that powers it down (ns) | 25.1 | 30.1 | 25.1 |
+| en threshold to bias header on (ns) | 2.15 | 2.47 | 1.96 |
+| Wake-up (ns) | 58.2 | 58.2 | 55.1 |
+| Inrush peak (mA) | 125.0 | 111.1 | 136.1 |
+| Inrush charge (nC) | 0.82 | 0.69 | 0.92 |
+| en falling to supply under 1 % of running (ns) | 48.5 | 53.4 | 44.0 |
+
+The running supply current at slow_cold and fast_hot is from `make
+block-currents` (commit 30b9892), and at tt from the CI run; it includes about
+0.45 mA into the en clamp, because the benches drive en from VCC through
+1 kohm. The shortest low pulse is the first of 5 ns steps that powers the
+chain down, so the real figure lies up to 5 ns lower.
+
+The device limits hold in standby, after en falls and through the wake-up
+for every HBT and for every sg13_lv device of the chain and the bias cell,
+with these exceptions, each in `signoff/pending` with its attempts. The
+wake-up misses 50 ns at every corner, because vbrf and vblo follow the bias
+cell's replica level, which settles with the reference current 50 to 55 ns
+after the edge. On a wake the gilbert_core's sink cascode drains reach
+1.549 V at fast_hot, because the rf_balun outputs rise with their rail and
+kick the RF pair bases through the core's 4 pF couplings. The enable cell
+holds the whole supply across some sg13_hv pairs, and gate kicks push inner
+nodes past a rail by up to 0.24 V (3.835 V after en falls, 3.767 V on a
+wake, 3.603 V during the supply ramp and 3.6002 V running, at fast_hot). On a
+wake at fast_hot the four IF CC devices carry up to 7.7 mA each for about
+2 ns, against an ICMAX of 3.5 mA, because the chain rails rise in 3 to 6 ns
+to keep the locked start-up row.
 
 ## 3 Drawn blocks
 
@@ -150,13 +213,13 @@ their GDS to `build/gds`. Each has a configuration of kind analog in
 `signoff/` with DRC, LVS, C-only extraction and one row of its own, whose
 bench includes the bias cell and the neighbouring blocks as schematics. The
 whole mixer's configuration simulates both from their extracted netlists.
-The figures below come from the clean-clone CI run of commit 5f03601, on
+The figures below come from the clean-clone CI run of commit 7f20645, on
 the extracted layouts.
 
 | Block        | Size              | Wiring  | Row        | Limit    | tt      | slow_cold | fast_hot |
 |--------------|-------------------|---------|------------|----------|---------|-----------|----------|
-| rf_balun     | 388 x 160 um      | 567 fF  | balun_gain | >= 7 dB  | 8.46    | 9.19      | 7.76     |
-| gilbert_core | 192 x 95 um       | 393 fF  | core_gain  | >= 3.5 dB| 4.17    | 5.07      | 3.73     |
+| rf_balun     | 388 x 160 um      | 567 fF  | balun_gain | >= 7 dB  | 8.48    | 9.22      | 7.78     |
+| gilbert_core | 192 x 95 um       | 393 fF  | core_gain  | >= 3.5 dB| 4.19    | 5.62      | 3.75     |
 
 balun_gain is the differential rf_balun output over the RF source EMF at
 5 GHz. core_gain is the differential 200 MHz at the core outputs over the
@@ -168,8 +231,8 @@ resistor. Its lower quad row is flipped, so that both rows face one band of
 vss, lop, vss, lon and vss on Metal3. lop and lon cross at the centre line,
 the two output pairs cross the same way, and the cn track runs 3 um past its
 outer collectors to match cp. Without mismatch the LO-to-IF isolation is
-76.79 dB (lo_if_isolation_nominal), against 66.7 dB before the bands were
-crossed.
+72.56 dB (lo_if_isolation_nominal; 76.79 dB before the switched rails),
+against 66.7 dB before the bands were crossed.
 
 Both cells are ready to be placed:
 
@@ -272,21 +335,22 @@ the model are in section 8 of the datasheet, `doc/datasheet.rst`.
 
 The runs below are make targets outside CI, with the drawn blocks extracted.
 Each record in `doc/records` names the commit that made it and keeps
-signoff's own lines, failures too. Every record but the wake-up mismatch run
-was made before the power-down was added to the bias cell, so its figures
-belong to the chain of its own commit.
+signoff's own lines, failures too. Every record but the wake-up mismatch,
+power-down crossings and block-currents runs was made before power-down by
+switched rails, so its figures belong to the chain of its own commit.
 
 | Target | What it runs | Result |
 |---|---|---|
 | `make crossings` | conversion at 5 GHz, s11, noise, current, startup, headroom and bias_loop at ss 3.6 V -40 C, ff 3.0 V 85 C, ss 3.0 V 85 C, and ss and ff with res, cap and hbt at the opposite extremes | Every row held at every crossing. Worst figures: gain at 5 GHz 5.23 dB (ss 3.0 V 85 C), NF 10.85 dB, S11 -10.92 dB, supply current 27.6 mA, start-up 30.8 ns, largest VCE 1.343 V, largest forward VBC 0.287 V at a peak and smallest VCB 7 mV at DC (ss with fast passives at -40 C), phase margin 56.6 deg |
 | `make overdrive` | headroom bench at RF -18, -10, 0 and +5 dBm, RF 1 and 8 GHz, slow_cold and fast_hot | Every VCE at or below 1.562 V up to +5 dBm (the quad at slow_cold, RF 8 GHz), with the forward VBC of the rf_balun reaching 0.90 V at +5 dBm |
 | `make startup-mismatch` | startup bench (10 ns ramp), 30 fixed-seed mismatch samples at tt and slow_cold | Every sample starts: 18.8 to 21.2 ns at tt and 16.4 to 31.2 ns at slow_cold after the end of the ramp |
-| `make wakeup-mismatch` | wakeup bench, 30 fixed-seed mismatch samples at tt and slow_cold | Every sample wakes, in 56.5 to 59.0 ns at tt and 50.2 to 63.1 ns at slow_cold, so every sample misses the 50 ns of wake_up (commit f058e5f) |
+| `make wakeup-mismatch` | wakeup bench, 30 fixed-seed mismatch samples at tt and slow_cold | Every sample wakes, in 53.0 to 61.6 ns at tt and 55.4 to 64.8 ns at slow_cold, so every sample misses the 50 ns of wake_up. The wake-up VCE stays at 1.39 V and 1.56 V at most, the sg13_lv pairs reach 1.38 V at tt and 1.28 V at slow_cold (commit 7edc9a2) |
+| `make power-down-crossings` | standby, wakeup, sleep and en_thresholds at the five crossings of `make crossings` | Thresholds 0.594 to 0.833 V rising and 0.405 to 0.681 V falling, hysteresis 0.142 V or more, standby current 1.12 uA at most. sleep_headroom_mos reads 1.34 V with slow passives at ff, 3.6 V, 85 C, the wake-up takes 48.2 to 72.2 ns, and the sg13_hv and wake-up MOS rows miss as at the corners (commit 30b9892) |
 | `make quad-noise` | .noise at the IF with the quad held at 32 phases of one LO cycle (LO -5 dBm at 4.8 GHz, RF 5 GHz), tt, slow_cold and fast_hot | The quad's switching noise adds a noise factor of 1.51, 0.95 and 2.16, so the NF estimate goes from 9.28 to 10.00 dB at tt, 8.37 to 8.94 dB at slow_cold and 9.96 to 10.82 dB at fast_hot |
 | `make iip3` | two_tone bench at tt, RF 1, 5 and 8 GHz, two tones 50 MHz apart at -30 and -24 dBm each, and the same at 5 GHz with the tones 100 MHz apart for comparison | IIP3 -0.85, -0.87 and -0.77 dBm at RF 1, 5 and 8 GHz (lower level, larger IM3 product), with IM3 slopes of 3.05 to 3.10 and the IM3 products 44 dB or more above the floor. With the tones 100 MHz apart the IM3 products share their bins with second-order IF products, and the slopes read 3.64 and 3.68 |
 | `make maps` | the model bench at tt, slow_cold and fast_hot, then the model at RF 0.5 to 10 GHz in 0.5 GHz steps: a -30 dBm tone for the gain, two tones 50 MHz apart at -30 and -24 dBm for the IIP3 | Model gain 7.29 to 7.99 dB (tt), 8.51 to 8.81 dB (slow_cold) and 6.47 to 7.25 dB (fast_hot) over 1 to 8 GHz. Model IIP3 at 1, 5 and 8 GHz: -0.36, -0.21 and 0.22 dBm at tt, against -0.85, -0.87 and -0.77 dBm on the transistors (`make iip3`), so within 1 dB. At slow_cold the model's IM3 slope is 3.8, off 3:1, because its third-order term nearly vanishes there (doc/records/maps.csv, doc/plots/model_*_map.png) |
 | `make block-product` | the model bench at tt with the comparison at RF 1 and 8 GHz | The model, which is the product of the loaded blocks, reads 7.95 and 7.28 dB against 8.10 and 6.95 dB on the transistor chain: 0.15 and 0.34 dB apart |
-| `make block-currents` | one transient with the LO running, a 0 V sense source in each block's supply, three corners | tt: rf_balun 6.56, lo_balun 4.36, gilbert_core 3.89, if_balun 5.91 and bias 3.57 mA, 24.29 mA in all |
+| `make block-currents` | one transient with the LO running, a 0 V sense source in each header's and the enable cell's vcc, three corners | tt: vcc_rf 6.54, vcc_lo 4.35, vcc_core 9.78 (gilbert_core and if_balun), vcc_bias 4.49 and the enable cell 0.005 mA, 25.61 mA with the en clamp (commit 30b9892) |
 
 The quad-noise bench (`aboardmix/quad_noise.py`) takes the quad's base
 waveform from a transient, holds the quad at each phase with the DC current
@@ -342,7 +406,7 @@ with the transistors, so model_agreement cannot catch it, and the model's own
 gain row model_gain must. `tests/faults/lo_balun_unswitched.patch` wires the
 lo_balun to vcc instead of its switched rail, which standby_headroom must
 catch: with en low its collectors stand at VCC over emitters held near 0 V
-(@@FAULT@@). The IP has no logic,
+(2.30 to 2.67 V in the CI run). The IP has no logic,
 because its bias, switching and conversion are analog, so no logic testbench,
 flow or logic fault applies.
 
@@ -351,32 +415,34 @@ source (model, schematic or extracted layout) and the run that made it.
 
 `.ci/run` installs the system packages it needs, checks the tools and runs
 `make check` with an empty HOME, and fails on SIGNOFF FAIL or ERROR. On 8
-cores the whole CI run, from a clean clone with an empty HOME, took 1051 s
-(commit 5f03601): 184 pytest tests passed, the rf_balun and the gilbert_core
+cores the whole CI run, from a clean clone with an empty HOME, took 1636 s
+(commit 7f20645): 204 pytest tests passed, the rf_balun and the gilbert_core
 ended SIGNOFF PASS and the whole mixer SIGNOFF OPEN, with its three faults
-caught in 330 s. The wall time of each bench in that run, from `python3 -m
+caught in 628 s. The wall time of each bench in that run, from `python3 -m
 aboardmix.walltime build/signoff/aboard_mixer/spec`, is listed below. Runs go
 in parallel, and the compression sweep's eight serial transients set the
-length of the spec check (618 s). The standby and wakeup benches cost one
-short transient a corner each. Alone on the machine, one transient of the
+length of the spec check (909 s). The power-down benches cost one short
+transient a corner each. Alone on the machine, one transient of the
 conversion bench at tt took 43 s with both drawn blocks extracted and 22 s on
 the schematic (commit 86327ff); the all-extracted transient is not timed yet,
-because three blocks are still schematics.
+because five blocks are still schematics.
 
 | Bench | Runs | Median run (s) | Longest run (s) | Sum (core-s) |
 |---|---|---|---|---|
-| bias_loop | 3 | 22.5 | 26.4 | 57 |
-| compression | 1 | 480.2 | 480.2 | 480 |
-| conversion | 15 | 63.4 | 69.8 | 935 |
-| current | 1 | 54.9 | 54.9 | 55 |
-| headroom | 6 | 61.5 | 73.5 | 382 |
-| isolation | 31 | 57.9 | 64.5 | 1804 |
-| model | 3 | 148.4 | 161.9 | 455 |
-| noise | 3 | 73.8 | 76.2 | 215 |
-| s11 | 3 | 2.0 | 2.4 | 6 |
-| standby | 3 | 6.9 | 7.3 | 21 |
-| startup | 12 | 13.1 | 16.4 | 162 |
-| wakeup | 3 | 10.5 | 11.5 | 32 |
+| bias_loop | 3 | 25.6 | 27.9 | 62 |
+| compression | 1 | 528.9 | 528.9 | 529 |
+| conversion | 15 | 61.2 | 74.5 | 903 |
+| current | 1 | 71.7 | 71.7 | 72 |
+| en_thresholds | 3 | 10.4 | 10.6 | 31 |
+| headroom | 6 | 59.3 | 72.3 | 363 |
+| isolation | 31 | 61.7 | 74.4 | 1960 |
+| model | 3 | 303.0 | 441.0 | 1000 |
+| noise | 3 | 78.3 | 96.0 | 248 |
+| s11 | 3 | 5.4 | 8.9 | 19 |
+| sleep | 3 | 12.6 | 16.5 | 41 |
+| standby | 3 | 4.8 | 5.3 | 15 |
+| startup | 12 | 13.4 | 16.0 | 160 |
+| wakeup | 3 | 10.4 | 10.7 | 31 |
 
 The design review and its coverage are in `doc/design_review.rst`, and the
 design failures met so far in `doc/failures.rst`.
