@@ -1175,9 +1175,10 @@ layouts, and so are both stretch rows. Of the project's own rows, six stand
 open in signoff/pending with their best figures and the attempts made on
 each in the failure notes: wake_up (58.2 ns at tt and slow_cold against
 50 ns), wake_headroom_mos (1.549 V at fast_hot on the gilbert_core's sink
-cascode drains, against 1.3 V), and four sg13_hv rows at fast_hot
-(3.835 V after en falls, 3.767 V on a wake, 3.603 V during the supply ramp
-and 3.6002 V running, against 3.6 V). The sg13_hv devices of the enable cell
+cascode drains, against 1.3 V), and four sg13_hv rows (3.835 V after en
+falls, 3.82 V at tt and 3.81 V at slow_cold too, and at fast_hot 3.767 V on
+a wake, 3.603 V during the supply ramp and 3.6002 V running, against
+3.6 V). The sg13_hv devices of the enable cell
 hold the whole supply across one pair, so a gate kick past a rail breaks the
 limit, and the remedies tried broke the chain's operating point or the
 locked start-up row. During a wake at fast_hot the IF CC devices also carry

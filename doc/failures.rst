@@ -581,10 +581,11 @@ It is kept with its cause and the fix that was made.
    every variant, so it was not kept. Bleeders across the inner stack nodes
    (10 kohm, or 1 to 2 um MOS) and a keeper on bn2 made the kicks worse
    (3.65 to 3.93 V). Attempt 1 and the clamp of 9.5 are kept. The best figures are 3.603 V in standby (VDS of
-   xcn1 during the supply ramp), 3.833 V after en falls (xcn1), 3.765 V on a
+   xcn1 during the supply ramp), 3.835 V after en falls (xcn1), 3.767 V on a
    wake (xdp3) and 3.6002 V while running (the LO ripple on the header gates
-   at rest on vss), all at fast_hot, and every figure at tt and slow_cold is
-   inside 3.6 V. The limit is reached statically, so the remaining kicks
+   at rest on vss), all at fast_hot. After en falls the inner node dp2 of the
+   dis pull-up stack is also kicked past a rail at tt and slow_cold (3.82 and
+   3.81 V); the other figures at those corners are inside 3.6 V. The limit is reached statically, so the remaining kicks
    need the enable logic's inner nodes held off both rails, which costs the
    locked start-up row as built.
 

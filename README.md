@@ -155,7 +155,7 @@ not power the chain down. The drivers sense each header's gate, so that the
 pull-downs release before any header conducts, the chain headers follow the
 bias header, and on a power-down the chain headers open first, then the bias
 header, and only then the pull-downs close. The enable cell's own figures
-come from the en_thresholds bench, on the enable cell with the five headers
+come from the en_thresholds bench, on the enable cell with the four headers
 as its load.
 
 The power-down figures at the three corners are listed below (clean-clone CI
@@ -198,8 +198,10 @@ after the edge. On a wake the gilbert_core's sink cascode drains reach
 1.549 V at fast_hot, because the rf_balun outputs rise with their rail and
 kick the RF pair bases through the core's 4 pF couplings. The enable cell
 holds the whole supply across some sg13_hv pairs, and gate kicks push inner
-nodes past a rail by up to 0.24 V (3.835 V after en falls, 3.767 V on a
-wake, 3.603 V during the supply ramp and 3.6002 V running, at fast_hot). On a
+stack nodes past a rail (3.835 V after en falls, 3.767 V on a wake, 3.603 V
+during the supply ramp and 3.6002 V running, at fast_hot). After en falls
+the kicks reach 3.82 V at tt and 3.81 V at slow_cold as well, up to 0.8 V
+past a rail. On a
 wake at fast_hot the four IF CC devices carry up to 7.7 mA each for about
 2 ns, against an ICMAX of 3.5 mA, because the chain rails rise in 3 to 6 ns
 to keep the locked start-up row.
