@@ -378,7 +378,7 @@ README's power-down section.
      - sg13_hv NMOS pull-downs on every rail and on vbrf and vblo, turned on
        only once both headers are sensed off.
      - sleep_headroom and sleep_headroom_mos, met at every corner;
-       sleep_headroom_hv open at fast_hot (failure 9.7).
+       sleep_headroom_hv open at every corner (failure 9.7).
    * - R44
      - A rail that rises before its bias runs puts its stacks at zero
        current on every wake.
