@@ -420,7 +420,10 @@ source (model, schematic or extracted layout) and the run that made it.
 cores the whole CI run, from a clean clone with an empty HOME, took 1636 s
 (commit 7f20645): 204 pytest tests passed, the rf_balun and the gilbert_core
 ended SIGNOFF PASS and the whole mixer SIGNOFF OPEN, with its three faults
-caught in 628 s. The wall time of each bench in that run, from `python3 -m
+caught in 628 s. A last clean-clone run of commit 2ca4512, whose changes
+after 7f20645 are documents, pending text and a refactor of the power-down
+measurement, ended the same way in 1771 s. The wall time of each bench in the
+run of 7f20645, from `python3 -m
 aboardmix.walltime build/signoff/aboard_mixer/spec`, is listed below. Runs go
 in parallel, and the compression sweep's eight serial transients set the
 length of the spec check (909 s). The power-down benches cost one short
