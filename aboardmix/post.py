@@ -258,7 +258,12 @@ def startup():
     final = running_current(ramp["time"].real, current)
     print(f"running current {final * 1e3:.3f} mA, held over the last {FINAL_SPAN * 1e9:g} ns of the run")
     settle = settle_time(ramp["time"], current, RAMP_DELAY + trise, final)
+    stress = device_stress(ramp, folder / "run.sp")
+    for key in ("vce", "lv", "hv"):
+        volts, device, what = figure(stress, key)
+        print(f"largest {key}: {volts:.3f} V, {what} of {device}")
     emit("settle_ns", settle * 1e9, "ns after the end of the supply ramp")
+    emit("vce_max_v", stress["vce"][0], f"V, npn13G2, over the whole run, supply ramp included, {netlist_source(folder)}")
 
 
 def running_current(time, current):

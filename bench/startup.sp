@@ -22,10 +22,10 @@ Xdut    rf lo if en vcc 0 aboard_mixer
 set num_threads=1
 set filetype=binary
 
-* supply ramp from 0 V
-save i(vcc)
+* every node, for the device stress of the supply ramp
+save all i(vcc)
 tran 0.1n $&tstop 0 $&tmax
-write startup.raw i(vcc)
+write startup.raw all i(vcc)
 
 .endc
 .end

@@ -1,6 +1,8 @@
 # ==============================================================================
 # test_post.py   bench figures from synthetic raw files
 # ==============================================================================
+import math
+
 import numpy as np
 import pytest
 
@@ -252,3 +254,58 @@ def test_running_current_refuses_a_run_that_is_off_or_still_moving():
         post.running_current(time, np.full_like(time, np.nan))
     with pytest.raises(MeasurementError, match="fewer than 10"):
         post.running_current(time[:5], np.full(5, 25e-3))
+
+
+# ------------------------------------------------------------------------------
+# Start-up figures
+# ------------------------------------------------------------------------------
+
+STARTUP_NETLIST = """* start-up
+.param trise = 1e-8
+.subckt cell a b c vss
+XQ1 a c vss vss npn13G2
+XQ2 b c vss vss npn13G2
+XM1 a c vss vss sg13_lv_nmos w=1u l=1u
+XH1 b c vss vss sg13_hv_nmos w=1u l=1u
+.ends cell
+Xdut n1 n2 n3 0 cell
+.end
+"""
+
+
+def startup_run(tmp_path, peaks, names=("v(n1)", "v(n2)", "v(n3)")):
+    """A ramp run whose supply current settles 19.56 ns after the 11 ns ramp end, as 1 - exp(-t/5 ns)."""
+    time = np.linspace(0, 311e-9, 31101)
+    current = -25e-3 * (1 - np.exp(-np.clip(time - 11e-9, 0, None) / 5e-9))
+    collectors = [np.where(np.abs(time - 50e-9) < 1e-9, peak, 1.0) for peak in peaks]
+    levels = [*collectors, np.full_like(time, 0.9)]
+    write_raw(tmp_path / "startup.raw", "Transient Analysis", ["time", "i(vcc)", *names], [time, current, *levels])
+    (tmp_path / "run.sp").write_text(STARTUP_NETLIST)
+    (tmp_path / "cells.spice").write_text("* The cells of bench startup\n* cell\n")
+
+
+def startup_figures(output):
+    return {line.split("=")[0].strip(): float(line.split("=")[1].split()[0])
+            for line in output.splitlines() if "=" in line}
+
+
+@pytest.mark.parametrize("peaks, device", [((1.7, 1.3), "xdut.xq1"), ((1.3, 1.7), "xdut.xq2")])
+def test_startup_settle_and_largest_vce_in_either_order(tmp_path, monkeypatch, capsys, peaks, device):
+    startup_run(tmp_path, peaks)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 0
+    output = capsys.readouterr().out
+    figures = startup_figures(output)
+    assert figures["settle_ns"] == pytest.approx(5 * math.log(50), abs=0.05)
+    # base at 0.9 V, collector peak 1.7 V over a grounded emitter
+    assert figures["vce_max_v"] == pytest.approx(1.7, abs=1e-6)
+    assert f"VCE of {device}" in output
+
+
+def test_startup_fails_without_a_collector_node(tmp_path, monkeypatch, capsys):
+    startup_run(tmp_path, (1.7,), names=("v(n1)", "v(n3)"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["startup"]) == 1
+    assert "n2" in capsys.readouterr().err
+    (tmp_path / "startup.raw").unlink()
+    assert post.main(["startup"]) == 1
