@@ -130,7 +130,7 @@ RECORD      = { echo "Made by 'make $@' at commit $$(git rev-parse --short HEAD)
                 echo "their schematics; signoff's lines say 'schematic' for such a mixed run."; \
                 echo; echo '```'; cat $(1); echo '```'; } > doc/records/$@.md
 
-.PHONY: crossings power-down-crossings startup-mismatch wakeup-mismatch schematic quad-noise iip3
+.PHONY: crossings power-down-crossings startup-mismatch wakeup-mismatch short-sleep cold-ramps schematic quad-noise iip3
 
 crossings: setup layout
 	mkdir -p build/crossings doc/records
@@ -165,6 +165,21 @@ wakeup-mismatch: setup layout
 	  --out build/wakeup_mismatch > build/wakeup_mismatch.log 2>&1; \
 	  echo "exit status $$?" >> build/wakeup_mismatch.log
 	$(call RECORD,build/wakeup_mismatch.log)
+
+cold-ramps: setup layout
+	mkdir -p build doc/records
+	signoff sim bench/records/cold_ramps.toml startup --corner tt,slow_cold,fast_hot \
+	  --at vdd=3.6 --at temp=-40 --at trise=3e-8,6e-8,1e-7,1.5e-7 -j 3 \
+	  --out build/cold_ramps > build/cold_ramps.log 2>&1; \
+	  echo "exit status $$?" >> build/cold_ramps.log
+	$(call RECORD,build/cold_ramps.log)
+
+short-sleep: setup layout
+	mkdir -p build doc/records
+	signoff sim bench/records/short_sleep.toml wakeup --at tsleep=3e-7 -j 3 \
+	  --out build/short_sleep > build/short_sleep.log 2>&1; \
+	  echo "exit status $$?" >> build/short_sleep.log
+	$(call RECORD,build/short_sleep.log)
 
 # The bench prints its own figures and phases to each run's command.log, which
 # the record keeps below signoff's lines. A failed run still writes the record,

@@ -47,12 +47,14 @@ Cpad_en  en   0    40f
 * ------------------------------------------------------------------------------
 * Enable cell and supply switches
 * ------------------------------------------------------------------------------
-Xenable  en hdrb hdrc dis vbrf vblo vcc 0                     enable
+Xenable  en hdrb hdrc hdrr hdrk dis vbrf vblo vcc 0                enable
 Xsw_bias vcc vcc_bias hdrb dis 0                              supply_switch ng=180
-Xsw_rf   vcc vcc_rf   hdrc dis 0                              supply_switch ng=330
+Xsw_rf   vcc vcc_rf   hdrr dis 0                              supply_switch ng=330
 Xsw_lo   vcc vcc_lo   hdrc dis 0                              supply_switch ng=220
-Xsw_core vcc vcc_core hdrc dis 0                              supply_switch ng=490
+Xsw_core vcc vcc_core hdrk dis 0                              supply_switch ng=490
 Cwire_hdrc hdrc 0  100f
+Cwire_hdrr hdrr 0  100f
+Cwire_hdrk hdrk 0  100f
 Cwire_dis  dis  0  100f
 
 * ------------------------------------------------------------------------------

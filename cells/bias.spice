@@ -52,10 +52,11 @@ Xamp_nb    vo    da    vss   vss  sg13_lv_nmos w=2u l=1u
 Xamp_cc    vo    vss   cap_cmim w=14u l=14u                          ; 0.3 pF, 65 deg, slews vo in 5 ns at start-up
 
 * vo kick
-* With the gate of amp_no, the kick divides a rail ramp down to the 0.42 V of
-* the operating point, so the second stage runs before the input stage has
-* slewed the compensation cap.
-Xamp_ck    vcc   vo    cap_cmim w=7u l=7u                            ; 74 fF
+* With the gate of amp_no, the kick divides a rail ramp down, so the second
+* stage runs before the input stage has slewed the compensation cap. A larger
+* kick leaves vo high after a fast ramp, and the loop then takes longer to
+* settle.
+Xamp_ck    vcc   vo    cap_cmim w=5.1u l=5.1u                        ; 39 fF
 
 * second stage
 Xamp_no    no    vo    vss   vss  sg13_lv_nmos w=30u l=1u            ; 15x load, 300 uA at balance
@@ -155,8 +156,8 @@ Xig_k      vcc   igc   cap_cmim w=7u l=7u                            ; 74 fF
 
 * vbrf replica
 Xrf_rdrop  vcc   rfp   vss   rppd w=1u l=14.13u b=0                  ; 3.7 k, 0.74 V at 200 uA
-Xrf_prep   rfg   rfg   rfp   rfp  sg13_lv_pmos w=60u l=0.5u ng=6     ; 3.3 uA/um, as the follower
-Xrf_rs     rfg   rfs   vss   rppd w=1u l=22.47u b=0                  ; 5.84 k, sink top under 1.3 V at 3.6 V
+Xrf_prep   rfg   rfg   rfp   rfp  sg13_lv_pmos w=60u l=0.25u ng=6    ; 3.3 uA/um, as the follower; short for a light rfg
+Xrf_rs     rfg   rfs   vss   rppd w=1u l=23.47u b=0                  ; 6.1 k, sink top under 1.3 V at 3.6 V
 Xrf_nsa    rfs   igc   rfm   vss  sg13_lv_nmos w=8u l=0.5u           ; two tail units
 Xrf_nsb    rfs   igc   rfm   vss  sg13_lv_nmos w=8u l=0.5u
 Xrf_nma    rfm   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
@@ -166,25 +167,26 @@ Xrf_nmb    rfm   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 * The cap to vss holds rfs down while the sink current builds up, and the cap
 * to vbrf lifts the cascode gate of the follower as vbrf rises, so that pf
 * keeps its drain within 1.3 V on a wake.
-Xrf_cs     rfs   vss   cap_cmim w=18u l=18u                          ; 0.5 pF
-Xrf_cb     rfs   vbrf  cap_cmim w=10u l=10u                          ; 0.15 pF, more overdrives the sink
+Xrf_cs     rfs   vss   cap_cmim w=13u l=13u                          ; 0.25 pF
+Xrf_cb     rfs   vbrf  cap_cmim w=7u l=7u                            ; 74 fF, more overdrives the sink
 
 * vbrf follower
 * A cascode and a diode take the place of a drain resistor, so the follower
 * can sink milliamps while the balun decoupling settles at start-up.
 Xrf_ps     rft   rfp   vcc   vcc  sg13_lv_pmos w=240u l=0.13u ng=24  ; 20 mV at 600 uA, on with the replica
 Xrf_rtop   rft   vbrf  vss   rppd w=4u l=18.84u b=0                  ; 1.24 k, 600 uA
-Xrf_pf     rfd   rfg   vbrf  vbrf sg13_lv_pmos w=180u l=0.5u ng=18   ; 600 uA at the replica density
-Xrf_pc     rfk   rfs   rfd   rfd  sg13_lv_pmos w=60u l=0.5u ng=6     ; splits the drop
-Xrf_nd     rfk   rfk   vss   vss  sg13_lv_nmos w=8u l=0.5u           ; 0.75 V at 600 uA
+Xrf_pf     rfd   rfg   vbrf  vbrf sg13_lv_pmos w=180u l=0.25u ng=18  ; 600 uA at the replica density
+Xrf_pc     rfk   rfs   rfd   rfd  sg13_lv_pmos w=60u l=0.25u ng=6    ; splits the drop
+Xrf_nd     rfk   rfk   vss   vss  sg13_lv_nmos w=12u l=0.5u          ; 0.65 V at 600 uA
 
 * vbrf pull-up
 * The follower only sinks, and the balun decoupling to vss would charge
 * through rtop alone. Four npn13G2 followers and the PMOS pu pull vbrf up
 * while their gate line rfu rests two diodes below the rail, from the first
-* ns of a rail ramp. The pair pa and pb compares vbrf with the replica level
-* rfp and, once vbrf is within a few tens of mV of it, steers its tail onto
-* rfu. That turns ph and pu off, and rh takes the helper base to vbrf. Every
+* ns of a rail ramp. The pair pa and pb compares vbrf with ceb, the vbce
+* drop, which sits about 10 mV above the replica level rfp without the gate
+* of ps on it, and, once vbrf is within a few tens of mV of it, steers its
+* tail onto rfu. That turns ph and pu off, and rh takes the helper base to vbrf. Every
 * device of the pull-up is a PMOS or a resistor, so no sink waits at zero
 * current with the rail on its drain.
 Xrf_nha    vcc   rfh   vbrf  vss  npn13G2                            ; four, 3 mA each at start-up
@@ -196,7 +198,7 @@ Xrf_rh     rfh   vbrf  vss   rppd w=0.5u l=39u b=0                   ; 20 k, hel
 Xrf_pu     vbrf  rfu   vcc   vcc  sg13_lv_pmos w=40u l=0.13u ng=4    ; takes vbrf past the helpers' VBE
 Xrf_rt     vcc   rfa   vss   rppd w=1u l=19u b=0                     ; 5 k, 35 uA tail
 Xrf_pa     vbrf  vbrf  rfa   rfa  sg13_lv_pmos w=20u l=0.5u ng=2     ; twice pb, sets the trip point with rd
-Xrf_pb     rfu   rfp   rfa   rfa  sg13_lv_pmos w=10u l=0.5u
+Xrf_pb     rfu   ceb   rfa   rfa  sg13_lv_pmos w=10u l=0.5u
 Xrf_pda    rfc   rfc   vcc   vcc  sg13_lv_pmos w=8u l=0.5u           ; two diodes hold rfu
 Xrf_pdb    rfu   rfu   rfc   rfc  sg13_lv_pmos w=8u l=0.5u           ; within 1.3 V of vcc
 Xrf_rd     rfu   vss   vss   rppd w=0.5u l=787u b=0                  ; 400 k, 6 uA against the tail
@@ -204,23 +206,23 @@ Xrf_cd     rfu   vss   cap_cmim w=6u l=6u                            ; 55 fF, ke
 
 * vblo replica
 Xlo_rdrop  vcc   lop   vss   rppd w=1u l=14.13u b=0                  ; as vbrf
-Xlo_prep   log   log   lop   lop  sg13_lv_pmos w=60u l=0.5u ng=6
-Xlo_rs     log   los   vss   rppd w=1u l=22.47u b=0                  ; as vbrf, also holds lo_pc under 1.3 V
+Xlo_prep   log   log   lop   lop  sg13_lv_pmos w=60u l=0.25u ng=6
+Xlo_rs     log   los   vss   rppd w=1u l=23.47u b=0                  ; as vbrf, also holds lo_pc under 1.3 V
 Xlo_nsa    los   igc   lom   vss  sg13_lv_nmos w=8u l=0.5u
 Xlo_nsb    los   igc   lom   vss  sg13_lv_nmos w=8u l=0.5u
 Xlo_nma    lom   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 Xlo_nmb    lom   igt   vss   vss  sg13_lv_nmos w=8u l=0.5u
 
 * sink top hold
-Xlo_cs     los   vss   cap_cmim w=18u l=18u                          ; as vbrf
-Xlo_cb     los   vblo  cap_cmim w=10u l=10u                          ; as vbrf
+Xlo_cs     los   vss   cap_cmim w=13u l=13u                          ; as vbrf
+Xlo_cb     los   vblo  cap_cmim w=7u l=7u                            ; as vbrf
 
 * vblo follower
 Xlo_ps     lot   lop   vcc   vcc  sg13_lv_pmos w=240u l=0.13u ng=24  ; as vbrf
 Xlo_rtop   lot   vblo  vss   rppd w=4u l=18.84u b=0                  ; as vbrf
-Xlo_pf     lod   log   vblo  vblo sg13_lv_pmos w=180u l=0.5u ng=18
-Xlo_pc     lok   los   lod   lod  sg13_lv_pmos w=60u l=0.5u ng=6
-Xlo_nd     lok   lok   vss   vss  sg13_lv_nmos w=8u l=0.5u
+Xlo_pf     lod   log   vblo  vblo sg13_lv_pmos w=180u l=0.25u ng=18
+Xlo_pc     lok   los   lod   lod  sg13_lv_pmos w=60u l=0.25u ng=6
+Xlo_nd     lok   lok   vss   vss  sg13_lv_nmos w=12u l=0.5u
 
 * vblo pull-up
 Xlo_nha    vcc   loh   vblo  vss  npn13G2                            ; as vbrf
@@ -232,7 +234,7 @@ Xlo_rh     loh   vblo  vss   rppd w=0.5u l=39u b=0                   ; as vbrf
 Xlo_pu     vblo  lou   vcc   vcc  sg13_lv_pmos w=40u l=0.13u ng=4    ; as vbrf
 Xlo_rt     vcc   loa   vss   rppd w=1u l=19u b=0                     ; as vbrf
 Xlo_pa     vblo  vblo  loa   loa  sg13_lv_pmos w=20u l=0.5u ng=2     ; as vbrf
-Xlo_pb     lou   lop   loa   loa  sg13_lv_pmos w=10u l=0.5u
+Xlo_pb     lou   ceb   loa   loa  sg13_lv_pmos w=10u l=0.5u
 Xlo_pda    loc   loc   vcc   vcc  sg13_lv_pmos w=8u l=0.5u           ; as vbrf
 Xlo_pdb    lou   lou   loc   loc  sg13_lv_pmos w=8u l=0.5u           ; as vbrf
 Xlo_rd     lou   vss   vss   rppd w=0.5u l=787u b=0                  ; as vbrf
@@ -254,7 +256,7 @@ Xbp_rs     bpb   vss   vss   rppd w=1u l=94.60u b=0                  ; 24.6 k
 * vbp follower
 * The follower sinks 800 uA through a short series resistor, so that it
 * holds vbp while the RF pair coupling caps discharge into it at start-up.
-Xbp_rc     vcc   bpc   vss   rppd w=1u l=2.82u b=0                   ; 0.8 k, VCE 1.0 V
+Xbp_rc     vcc   bpc   vss   rppd w=1u l=3.32u b=0                   ; 0.9 k, VCE 1.0 V
 Xbp_q      bpc   bpb   bpe   vss  npn13G2
 Xbp_rser   bpe   vbp   vss   rppd w=4u l=0.76u b=0                   ; 50
 Xbp_re     bpe   bpt   vss   rppd w=1u l=3.83u b=0                   ; 1 k, keeps the sink under 1.3 V

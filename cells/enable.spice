@@ -4,7 +4,7 @@
 
 * tdel adds to the chain headers' delay behind the bias header, which is
 * about 10 ns at tdel = 0 (tt). Take it from 0 to 20 ns.
-.subckt enable en hdrb hdrc dis vbrf vblo vcc vss tdel=0
+.subckt enable en hdrb hdrc hdrr hdrk dis vbrf vblo vcc vss tdel=0
 
 * ------------------------------------------------------------------------------
 * en input
@@ -96,8 +96,17 @@ Xqn       nbd   u     vss  vss  sg13_hv_nmos w=1u l=0.45u
 * ------------------------------------------------------------------------------
 Xcp1      hdrc  run   vcc  vcc  sg13_hv_pmos w=120u l=0.45u         ; 19 pF of header gate
 Xcp2      hdrc  nbd   vcc  vcc  sg13_hv_pmos w=10u l=0.45u
-Xcn1      hdrc  run   cn2  vss  sg13_hv_nmos w=8u l=0.45u           ; about 5 mA into 19 pF of gate, chain rails up in 3 to 6 ns
-Xcn2      cn2   nbd   vss  vss  sg13_hv_nmos w=8u l=0.45u
+Xcn1      hdrc  run   cn2  vss  sg13_hv_nmos w=10u l=0.45u          ; the LO rail up first, in 2 to 3 ns
+Xcn2      cn2   nbd   vss  vss  sg13_hv_nmos w=10u l=0.45u
+
+* Rail order. The LO header takes hdrc, the RF header hdrr through rr and the
+* core header hdrk through rk. On a supply ramp and on a wake the LO rail,
+* which lifts the quad bases, then rises first, the RF rail behind it while
+* vbrf settles, and the core rail, whose loads lift the quad collectors, last.
+Xrr       hdrc  hdrr  vss  rppd w=2u l=3.8u b=0                     ; 500 ohm into 6.5 pF of RF header gate
+Xrk       hdrc  hdrk  vss  rppd w=2u l=5.32u b=0                    ; 700 ohm into 10 pF of core header gate
+Xrp1      hdrr  run   vcc  vcc  sg13_hv_pmos w=40u l=0.45u          ; turn the RF and core headers off with the LO one
+Xkp1      hdrk  run   vcc  vcc  sg13_hv_pmos w=60u l=0.45u
 
 Xscp      nc    hdrc  vcc  vcc  sg13_hv_pmos w=4u l=0.45u
 Xscn      nc    hdrc  vss  vss  sg13_hv_nmos w=0.5u l=2u            ; weak, so nc trips near the header's own threshold

@@ -410,3 +410,9 @@ README's power-down section.
      - Every header sized at 0.5 mm per mA of its block's current, so the
        drops match.
      - vcb_dc_min_v of the headroom bench at every corner (28 mV or more).
+   * - R48
+     - Core rail rising before the LO rail and bias: quad HBT at 1.62 V on
+       ramps; start-up 54.7 ns at ss, 3.0 V, 85 C.
+     - minor
+     - Rail order LO, RF, core (failure 9.14); faster bias (9.15).
+     - startup_headroom, bias_startup_slow_hot.

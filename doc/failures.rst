@@ -666,3 +666,74 @@ It is kept with its cause and the fix that was made.
    of 3.5 mA) for about 2 ns at fast_hot. A rail that rises in 8.4 ns or
    more keeps them inside ICMAX, but the slower chain gate broke the locked
    start-up row (9.8). Open, in signoff/pending.
+
+9.14 Quad HBT past 1.6 V on a supply ramp (startup_headroom, seven attempts)
+   On supply ramps of 100, 120 and 150 ns at fast_hot the quad device
+   xcore.x85 reached 1.61 / 1.62 / 1.59 V VCE, and 1.70 V at tt and 1.79 V at
+   slow_cold on a 100 ns ramp. The chain headers turn on at a supply of about
+   1.9 V, where each header is weak against its rail's load, and the core
+   header brought vcc_core to 1.72 V while vcc_lo, with a header less than
+   half as wide and the LO balun's 17 pF load-midpoint cap, was at 1.0 V. The
+   Gilbert loads then lifted the quad collectors 0.7 V ahead of the LO balun
+   outputs that hold the quad bases, over an emitter node near 0 V, with the
+   tails not yet settled (vgt 0.35 V against 0.41 V). Attempt 1, the chain
+   headers behind a replica of the tail sink on vgt with an hv cascode at 0.4
+   VCC and a 50 kohm load, held the fast_hot ramps at 1.22 to 1.26 V but put
+   the 10 ns start-up at 47.3 / 52.2 / 45.8 ns and took the IF CC stage to
+   1.67 V on a 10 ns ramp. Attempt 2, a 10 pF Miller cap from hdrc to
+   vcc_core, read 1.50 to 1.55 V and a start-up of 63 / 68 / 59 ns. Attempt 3,
+   a 3 um stack with a 16 um final pull-down, read 55.7 / 59.1 / 54.6 ns and
+   1.61 V. Attempt 4, a soft-start driver with a clamp replica and a slope
+   sink, read 1.22 to 1.24 V, but the 10 us ramp at slow_cold no longer
+   converged and the standby hv junction reached 3.601 V at fast_hot. Attempt
+   5, with the bias cell of 9.15, sensed the tail replica against a weak PMOS
+   load, which tripped at vgt 0.29 V on a slow ramp: 1.62 V at 150 ns, and
+   56.4 ns at ss, 3.0 V, 85 C. Attempt 6 pulled the chain gate down through a
+   replica of the tail sink, so that the pull-down follows the tail current;
+   on a slow ramp the gate then rests near 1.3 V while VCC rises past it, the
+   header turns on anyway (1.68 V at 150 ns) and the start-up took 66 / 63 /
+   72 ns. Attempt 7 fed the core header's gate from hdrc through 0.5 to 1
+   kohm: 1.26 to 1.35 V at fast_hot, but with hdrc lighter the RF rail rose
+   ahead of vbrf and an rf_balun pair HBT read 1.62 V on a wake at slow_cold;
+   a 5 or 6 um stack to slow the rails put the start-up at ss, 3.0 V, 85 C at
+   62.1 and 56.2 ns. Fix: rail order. The LO header takes hdrc, the RF header
+   its gate through 500 ohm and the core header through 700 ohm, with a PMOS
+   on each to turn it off with the others, and the stack is 10 um wide. The LO
+   rail rises first, the RF rail behind it and the core rail last: 1.31 / 1.33
+   / 1.32 V at fast_hot, 1.47 V at tt and 1.61 V at slow_cold on a 100 ns ramp
+   (an rf_balun pair HBT), wake-up VCE 1.46 / 1.56 / 1.30 V. At 3.6 V and -40
+   C the RF and LO balun pair HBTs still pass 1.6 V on ramps of 30 to 100 ns
+   (make cold-ramps). The if_balun CC devices of 9.13 read 8.0 mA on the
+   fast_hot wake, over 3.5 mA for about 10 ns, read through a 0 V source in
+   series with one CC collector (7.6 mA and 11.5 ns before, read the same
+   way).
+
+9.15 Start-up of 54.7 ns at ss, 3.0 V, 85 C (bias_startup_slow_hot)
+   After a 10 ns ramp at ss, 3.0 V, 85 C the supply current overshot to about
+   62 mA and crept down, 3.1 % above its running value 50 ns after the ramp:
+   vbrf and vblo overshot by 74 mV, and vbp and vbce were still 8 mV high and
+   5 mV low. Attempt 1, a compensation cap of 0.2 pF, read 56.7 ns and 3
+   degrees less phase margin. Attempt 2, no vo kick, read 60 ns. Attempt 3, a
+   doubled amplifier tail, read 53.3 ns. A doubled internal unit took the
+   fast_hot ramp VCE to 1.62 V, smaller replica-sink holds alone put the
+   follower cascode drains at 1.46 and 1.56 V, and a 1 kohm vbp collector put
+   the follower's base-collector junction 85 mV forward. Fix, in the bias
+   cell: a vo kick of 39 fF in place of 74 fF; the replica, follower and
+   cascode PMOS of vbrf and vblo at 0.25 um; the sink-top holds at 0.25 pF and
+   74 fF; rs of 6.1 k; the diode under the follower 12 um wide; the pull-up
+   comparator against ceb, which carries no large gate, in place of rfp; and a
+   0.9 k vbp collector. With the rail order of 9.14 the start-up reads 44.8 ns
+   there, 38.6 / 34.7 / 38.7 ns at tt / slow_cold / fast_hot, and the wake-up
+   46.5 / 55.8 / 46.9 ns.
+
+9.16 IF CC stage past 1.6 V on a wake after a short sleep
+   With the core rail last (9.14), a wake 300 ns after en fell took the
+   if_balun's CC device xq1a to 1.59 / 1.81 / 1.97 V VCE at fast_hot / tt /
+   slow_cold, against 1.47 / 1.53 / 1.80 V before (the quad at tt and
+   slow_cold). The IF node, held at 1.1 V through the short sleep by the 42 pF
+   DC block, was pulled down by the CE sink as the bias woke, before the core
+   rail had lifted the CC base. Fix: a 4 um sg13_hv_nmos on dis empties the
+   node in standby: 1.29 / 1.52 / 1.75 V. The CC collector still rises with
+   the core rail ahead of the emitter, which charges the DC block, so the wake
+   after a 300 ns sleep stays over 1.6 V at slow_cold (make short-sleep); the
+   wake-up rows start from settled standby.

@@ -9,12 +9,14 @@
 * ------------------------------------------------------------------------------
 * Headers at 0.5 mm per mA of the block's tt current, so the rails drop alike.
 * The if_balun shares the core's rail: on a rail of its own that rose ahead
-* of the Gilbert outputs, its CC stage took 3.2 V VCE on a wake.
-Xenable     en hdrb hdrc dis vbrf vblo vcc vss                    enable
+* of the Gilbert outputs, its CC stage took 3.2 V VCE on a wake. The enable
+* cell turns the chain headers on in the order LO (hdrc), RF (hdrr), core
+* (hdrk), and off together.
+Xenable     en hdrb hdrc hdrr hdrk dis vbrf vblo vcc vss          enable
 Xsw_bias    vcc vcc_bias hdrb dis vss                             supply_switch ng=180
-Xsw_rf      vcc vcc_rf   hdrc dis vss                             supply_switch ng=330
+Xsw_rf      vcc vcc_rf   hdrr dis vss                             supply_switch ng=330
 Xsw_lo      vcc vcc_lo   hdrc dis vss                             supply_switch ng=220
-Xsw_core    vcc vcc_core hdrc dis vss                             supply_switch ng=490
+Xsw_core    vcc vcc_core hdrk dis vss                             supply_switch ng=490
 
 * ------------------------------------------------------------------------------
 * Signal path
@@ -24,7 +26,7 @@ Xrf_balun   rf_in rf_p rf_n vbrf vgt vgc vcc_rf vss               rf_balun
 Xlo_match   lo    lo_in   vss                                     lo_match
 Xlo_balun   lo_in lo_p lo_n vblo vgt vgc vcc_lo vss               lo_balun
 Xcore       rf_p rf_n lo_p lo_n if_p if_n vbp vgt vgc vcc_core vss gilbert_core
-Xif_balun   if_p if_n if vbce vgt vgc vcc_core vss                 if_balun
+Xif_balun   if_p if_n if vbce vgt vgc dis vcc_core vss             if_balun
 Xbias       vgt vgc vbrf vblo vbp vbce vcc_bias vss               bias
 
 * ------------------------------------------------------------------------------
@@ -50,5 +52,7 @@ Cwire_ifn   if_n  vss  10f
 Cwire_vgt   vgt   vss  50f
 Cwire_vgc   vgc   vss  50f
 Cwire_hdrc  hdrc  vss  100f
+Cwire_hdrr  hdrr  vss  100f
+Cwire_hdrk  hdrk  vss  100f
 Cwire_dis   dis   vss  100f
 .ends aboard_mixer
