@@ -172,14 +172,18 @@ cold-ramps: setup layout
 	  --at vdd=3.6 --at temp=-40 --at trise=3e-8,6e-8,1e-7,1.5e-7 -j 3 \
 	  --out build/cold_ramps > build/cold_ramps.log 2>&1; \
 	  echo "exit status $$?" >> build/cold_ramps.log
-	$(call RECORD,build/cold_ramps.log)
+	grep -H "largest vce" build/cold_ramps/spec/startup/*/post.log | sed 's|^build/cold_ramps/spec/startup/||; s|/post.log:|: |' \
+	  > build/cold_ramps_devices.log
+	$(call RECORD,build/cold_ramps.log build/cold_ramps_devices.log)
 
 short-sleep: setup layout
 	mkdir -p build doc/records
 	signoff sim bench/records/short_sleep.toml wakeup --at tsleep=3e-7 -j 3 \
 	  --out build/short_sleep > build/short_sleep.log 2>&1; \
 	  echo "exit status $$?" >> build/short_sleep.log
-	$(call RECORD,build/short_sleep.log)
+	grep -H "largest vce" build/short_sleep/spec/wakeup/*/post.log | sed 's|^build/short_sleep/spec/wakeup/||; s|/post.log:|: |' \
+	  > build/short_sleep_devices.log
+	$(call RECORD,build/short_sleep.log build/short_sleep_devices.log)
 
 # The bench prints its own figures and phases to each run's command.log, which
 # the record keeps below signoff's lines. A failed run still writes the record,
@@ -264,8 +268,8 @@ overdrive: setup layout
 	mkdir -p doc/records
 	-$(OVERDRIVE_RUN) --out build/overdrive
 	{ echo "# $(OVERDRIVE_RUN)"; \
-	  echo "# Whole chain, LO -5 dBm, at commit $$(git rev-parse --short HEAD). Largest VCE and forward VBC over the transient, smallest VCB at DC."; \
-	  echo "corner,frf_hz,prf_dbm,vce_max_v,vce_device,vbc_peak_v,vbc_device,vcb_dc_min_v,vcb_device,netlist"; \
+	  echo "# Whole chain, LO -5 dBm, at commit $$(git rev-parse --short HEAD). Largest VCE, forward VBC and sg13_lv terminal pair over the transient, smallest VCB at DC."; \
+	  echo "corner,frf_hz,prf_dbm,vce_max_v,vce_device,vbc_peak_v,vbc_device,vcb_dc_min_v,vcb_device,mos_max_v,mos_device,netlist"; \
 	  for run in build/overdrive/spec/headroom/*/; do \
 	    where=$$(basename $$run); rest=$${where#*_frf_}; \
 	    awk -v corner=$${where%%_frf_*} -v frf=$${rest%%_prf_*} -v prf=$${rest#*_prf_} \
@@ -273,7 +277,8 @@ overdrive: setup layout
 	       /^vce_max_v/ { vce = $$3; netlist = $$0; sub(/.*[(]V, /, "", netlist); sub(/[)].*/, "", netlist); \
 	                      gsub(", ", "+", netlist) } \
 	       /^vbc_peak_v/ { vbc = $$3 } /^vcb_dc_min_v/ { vcb = $$3 } \
-	       END { print corner "," frf "," prf "," vce "," vce_dev "," vbc "," vbc_dev "," vcb "," vcb_dev "," netlist }' \
+	       /^largest lv:/ { mos_dev = $$7 } /^mos_max_v/ { mos = $$3 } \
+	       END { print corner "," frf "," prf "," vce "," vce_dev "," vbc "," vbc_dev "," vcb "," vcb_dev "," mos "," mos_dev "," netlist }' \
 	      $$run/post.log; \
 	  done | sort -t, -k1,1 -k2,2g -k3,3g; } > doc/records/overdrive.csv
 	cat doc/records/overdrive.csv
