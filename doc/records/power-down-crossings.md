@@ -1,43 +1,43 @@
-Made by 'make power-down-crossings' at commit 30b9892 on 2026-12-24.
+Made by 'make power-down-crossings' at commit 2780b87 on 2026-12-24.
 gilbert_core and rf_balun are simulated from their extracted layouts, the other blocks from
 their schematics; signoff's lines say 'schematic' for such a mixed run.
 
 ```
-standby ss_3v6_cold: enable_ua=3.965e-05, sw_bias_ua=5.998e-07, sw_rf_ua=1.097e-06, sw_lo_ua=7.319e-07, sw_core_ua=1.625e-06, pads_and_wires_ua=1.367e-14, vbe_max_v=0.1159, vbc_max_v=0.03767, lv_gate_max_v=0.06904, lv_junction_max_v=0.07743, hv_max_v=3.6, hv_gate_max_v=3.6, hv_junction_max_v=3.6, vce_max_v=0.1159, mos_max_v=0.07743, idd_ua=4.37e-05
-standby ff_3v0_hot: enable_ua=0.6255, sw_bias_ua=0.02655, sw_rf_ua=0.04867, sw_lo_ua=0.03245, sw_core_ua=0.07227, pads_and_wires_ua=1.059e-16, vbe_max_v=0.1433, vbc_max_v=0.04607, lv_gate_max_v=0.0777, lv_junction_max_v=0.09381, hv_max_v=3.003, hv_gate_max_v=3.003, hv_junction_max_v=3, vce_max_v=0.1433, mos_max_v=0.09381, idd_ua=0.8055
-standby ss_3v0_hot: enable_ua=0.02375, sw_bias_ua=0.002208, sw_rf_ua=0.004048, sw_lo_ua=0.002699, sw_core_ua=0.006011, pads_and_wires_ua=-2.25e-16, vbe_max_v=0.1255, vbc_max_v=0.04061, lv_gate_max_v=0.07295, lv_junction_max_v=0.08381, hv_max_v=3.001, hv_gate_max_v=3.001, hv_junction_max_v=3, vce_max_v=0.1256, mos_max_v=0.08381, idd_ua=0.03871
-standby ss_fast_passives_cold: enable_ua=2.504e-05, sw_bias_ua=4.753e-08, sw_rf_ua=8.367e-08, sw_lo_ua=5.728e-08, sw_core_ua=1.237e-07, pads_and_wires_ua=-1.027e-16, vbe_max_v=0.1376, vbc_max_v=0.04478, lv_gate_max_v=0.08237, lv_junction_max_v=0.09167, hv_max_v=3, hv_gate_max_v=3, hv_junction_max_v=3, vce_max_v=0.1376, mos_max_v=0.09167, idd_ua=2.535e-05
-standby ff_slow_passives_hot: enable_ua=0.8515, sw_bias_ua=0.03949, sw_rf_ua=0.0724, sw_lo_ua=0.04827, sw_core_ua=0.1075, pads_and_wires_ua=1.334e-14, vbe_max_v=0.1238, vbc_max_v=0.03992, lv_gate_max_v=0.0664, lv_junction_max_v=0.08135, hv_max_v=3.603, hv_gate_max_v=3.603, hv_junction_max_v=3.6, vce_max_v=0.1239, mos_max_v=0.08135, idd_ua=1.119
-wakeup ss_3v6_cold: inrush_peak_ma=153.26, inrush_charge_nc=1.0141, wake_ns=64.109, vce_max_v=1.5195, mos_max_v=1.6154, hv_max_v=3.8222
-wakeup ff_3v0_hot: inrush_peak_ma=98.056, inrush_charge_nc=0.62113, wake_ns=50.798, vce_max_v=1.2336, mos_max_v=1.1359, hv_max_v=3.1605
-wakeup ss_3v0_hot: inrush_peak_ma=91.76, inrush_charge_nc=0.73019, wake_ns=62.659, vce_max_v=1.2888, mos_max_v=1.1565, hv_max_v=3.1658
-wakeup ss_fast_passives_cold: inrush_peak_ma=105.43, inrush_charge_nc=0.54202, wake_ns=48.223, vce_max_v=1.5024, mos_max_v=1.4796, hv_max_v=3.2163
-wakeup ff_slow_passives_hot: inrush_peak_ma=149.25, inrush_charge_nc=1.1252, wake_ns=72.173, vce_max_v=1.369, mos_max_v=1.5966, hv_max_v=3.7557
-en_thresholds ss_3v6_cold: rising_v=0.83255, falling_v=0.6808, hysteresis_v=0.15175, shortest_high_ns=0.2, shortest_low_ns=25.1, wake_hdrb_ns=2.1896, wake_hdrc_ns=9.9757, wake_order_ns=0.7398, sleep_hdrc_ns=23.216, sleep_hdrb_ns=28.602, sleep_order_ns=1.1183, bias_rail_rise_ns=3.429, chain_rail_rise_ns=2.9774, chain_rail_slope_ns=2.9431, ramp_gate_lag_v=0.29855, ramp_rail_max_v=0.083231
-en_thresholds ff_3v0_hot: rising_v=0.59433, falling_v=0.40481, hysteresis_v=0.18952, shortest_high_ns=0.2, shortest_low_ns=30.1, wake_hdrb_ns=2.2024, wake_hdrc_ns=9.3686, wake_order_ns=0.71382, sleep_hdrc_ns=29.915, sleep_hdrb_ns=37.609, sleep_order_ns=1.6063, bias_rail_rise_ns=3.3823, chain_rail_rise_ns=3.7799, chain_rail_slope_ns=3.684, ramp_gate_lag_v=0.24912, ramp_rail_max_v=0.087548
-en_thresholds ss_3v0_hot: rising_v=0.7244, falling_v=0.53384, hysteresis_v=0.19056, shortest_high_ns=0.3, shortest_low_ns=40.1, wake_hdrb_ns=2.9564, wake_hdrc_ns=11.896, wake_order_ns=0.86947, sleep_hdrc_ns=40.577, sleep_hdrb_ns=49.96, sleep_order_ns=2.3852, bias_rail_rise_ns=4.2263, chain_rail_rise_ns=4.5373, chain_rail_slope_ns=4.4042, ramp_gate_lag_v=0.26248, ramp_rail_max_v=0.081553
-en_thresholds ss_fast_passives_cold: rising_v=0.8099, falling_v=0.66839, hysteresis_v=0.14151, shortest_high_ns=0.2, shortest_low_ns=25.1, wake_hdrb_ns=2.1795, wake_hdrc_ns=9.5417, wake_order_ns=0.63898, sleep_hdrc_ns=27.022, sleep_hdrb_ns=33.237, sleep_order_ns=1.234, bias_rail_rise_ns=3.1709, chain_rail_rise_ns=3.3022, chain_rail_slope_ns=3.3014, ramp_gate_lag_v=0.30371, ramp_rail_max_v=0.088394
-en_thresholds ff_slow_passives_hot: rising_v=0.621, falling_v=0.42324, hysteresis_v=0.19776, shortest_high_ns=0.2, shortest_low_ns=25.1, wake_hdrb_ns=2.2343, wake_hdrc_ns=9.6717, wake_order_ns=0.85287, sleep_hdrc_ns=25.779, sleep_hdrb_ns=32.356, sleep_order_ns=1.4353, bias_rail_rise_ns=3.691, chain_rail_rise_ns=3.3082, chain_rail_slope_ns=3.2055, ramp_gate_lag_v=0.24864, ramp_rail_max_v=0.08466
-sleep ss_3v6_cold: off_ns=46.916, vce_max_v=1.3125, mos_max_v=1.2947, hv_max_v=3.8985
-sleep ff_3v0_hot: off_ns=51.152, vce_max_v=1.161, mos_max_v=1.0788, hv_max_v=3.2235
-sleep ss_3v0_hot: off_ns=68.782, vce_max_v=1.1741, mos_max_v=1.1713, hv_max_v=3.2403
-sleep ss_fast_passives_cold: off_ns=47.144, vce_max_v=1.2846, mos_max_v=1.1274, hv_max_v=3.2874
-sleep ff_slow_passives_hot: off_ns=50.118, vce_max_v=1.1928, mos_max_v=1.3375, hv_max_v=3.8326
-row standby_current, met on the schematic: 1.119 uA (at most 20) at ff_slow_passives_hot; 5 values from 2.535e-05 to 1.119
-row wake_up, missed on the schematic: 72.1728 ns (at most 50) at ff_slow_passives_hot; 5 values from 48.223 to 72.173, 4 outside
-row en_threshold_rising, met on the schematic: 0.832549 V (at most 0.9) at ss_3v6_cold; 5 values from 0.59433 to 0.83255
-row en_threshold_falling, met on the schematic: 0.40481 V (at least 0.3) at ff_3v0_hot; 5 values from 0.40481 to 0.6808
-row en_hysteresis, met on the schematic: 0.141509 V (at least 0.1) at ss_fast_passives_cold; 5 values from 0.14151 to 0.19776
-row standby_headroom, met on the schematic: 0.1433 V (at most 1.6) at ff_3v0_hot; 5 values from 0.1159 to 0.1433
-row standby_headroom_mos, met on the schematic: 0.09381 V (at most 1.3) at ff_3v0_hot; 5 values from 0.07743 to 0.09381
-row standby_headroom_hv, missed on the schematic: 3.603 V (at most 3.6) at ff_slow_passives_hot; 5 values from 3 to 3.603, 1 outside
+standby ss_3v6_cold: enable_ua=0.0005148, sw_bias_ua=1.86e-05, sw_rf_ua=1.91e-05, sw_lo_ua=1.873e-05, sw_core_ua=1.963e-05, pads_and_wires_ua=3.6e-06, vbe_max_v=0.1162, vbc_max_v=0.03761, lv_gate_max_v=0.06936, lv_junction_max_v=0.07783, hv_max_v=3.6, hv_gate_max_v=3.6, hv_junction_max_v=3.6, vce_max_v=0.1162, mos_max_v=0.07783, idd_ua=0.0005945
+standby ff_3v0_hot: enable_ua=0.6259, sw_bias_ua=0.02656, sw_rf_ua=0.04869, sw_lo_ua=0.03246, sw_core_ua=0.07229, pads_and_wires_ua=3e-06, vbe_max_v=0.1444, vbc_max_v=0.04631, lv_gate_max_v=0.07844, lv_junction_max_v=0.09477, hv_max_v=3, hv_gate_max_v=3, hv_junction_max_v=3, vce_max_v=0.1444, mos_max_v=0.09477, idd_ua=0.8059
+standby ss_3v0_hot: enable_ua=0.02414, sw_bias_ua=0.002223, sw_rf_ua=0.004063, sw_lo_ua=0.002714, sw_core_ua=0.006026, pads_and_wires_ua=3e-06, vbe_max_v=0.126, vbc_max_v=0.04068, lv_gate_max_v=0.07341, lv_junction_max_v=0.08433, hv_max_v=3, hv_gate_max_v=3, hv_junction_max_v=3, vce_max_v=0.1261, mos_max_v=0.08433, idd_ua=0.03917
+standby ss_fast_passives_cold: enable_ua=0.000421, sw_bias_ua=1.505e-05, sw_rf_ua=1.508e-05, sw_lo_ua=1.506e-05, sw_core_ua=1.513e-05, pads_and_wires_ua=3e-06, vbe_max_v=0.1381, vbc_max_v=0.04481, lv_gate_max_v=0.08286, lv_junction_max_v=0.09225, hv_max_v=3, hv_gate_max_v=3, hv_junction_max_v=3, vce_max_v=0.1382, mos_max_v=0.09225, idd_ua=0.0004843
+standby ff_slow_passives_hot: enable_ua=0.852, sw_bias_ua=0.03951, sw_rf_ua=0.07242, sw_lo_ua=0.04828, sw_core_ua=0.1075, pads_and_wires_ua=3.6e-06, vbe_max_v=0.1245, vbc_max_v=0.0399, lv_gate_max_v=0.06689, lv_junction_max_v=0.08199, hv_max_v=3.601, hv_gate_max_v=3.601, hv_junction_max_v=3.6, vce_max_v=0.1246, mos_max_v=0.08199, idd_ua=1.12
+wakeup ss_3v6_cold: inrush_peak_ma=136.1, inrush_charge_nc=0.9616, wake_ns=49.555, vce_max_v=1.5643, mos_max_v=1.5359, hv_max_v=3.8225
+wakeup ff_3v0_hot: inrush_peak_ma=87.077, inrush_charge_nc=0.56689, wake_ns=45.897, vce_max_v=1.3566, mos_max_v=1.2444, hv_max_v=3.1601
+wakeup ss_3v0_hot: inrush_peak_ma=79.725, inrush_charge_nc=0.6716, wake_ns=55.547, vce_max_v=1.4063, mos_max_v=1.2949, hv_max_v=3.1653
+wakeup ss_fast_passives_cold: inrush_peak_ma=79.456, inrush_charge_nc=0.47666, wake_ns=45.813, vce_max_v=1.5493, mos_max_v=1.4705, hv_max_v=3.2153
+wakeup ff_slow_passives_hot: inrush_peak_ma=141.06, inrush_charge_nc=1.0605, wake_ns=58.412, vce_max_v=1.3539, mos_max_v=1.5366, hv_max_v=3.7565
+en_thresholds ss_3v6_cold: rising_v=0.83258, falling_v=0.68123, hysteresis_v=0.15135, shortest_high_ns=0.2, shortest_low_ns=20.1, wake_hdrb_ns=2.3175, wake_hdrc_ns=9.5616, wake_order_ns=0.729, sleep_hdrc_ns=21.149, sleep_hdrb_ns=26.894, sleep_order_ns=1.1182, bias_rail_rise_ns=3.4295, chain_rail_rise_ns=1.8394, chain_rail_slope_ns=1.813, ramp_gate_lag_v=0.29643, ramp_rail_max_v=0.083268
+en_thresholds ff_3v0_hot: rising_v=0.59436, falling_v=0.40528, hysteresis_v=0.18908, shortest_high_ns=0.2, shortest_low_ns=30.1, wake_hdrb_ns=2.3509, wake_hdrc_ns=8.7973, wake_order_ns=0.70395, sleep_hdrc_ns=27.65, sleep_hdrb_ns=35.661, sleep_order_ns=1.6078, bias_rail_rise_ns=3.3756, chain_rail_rise_ns=2.5036, chain_rail_slope_ns=2.4878, ramp_gate_lag_v=0.24807, ramp_rail_max_v=0.087992
+en_thresholds ss_3v0_hot: rising_v=0.72445, falling_v=0.53442, hysteresis_v=0.19003, shortest_high_ns=0.3, shortest_low_ns=40.1, wake_hdrb_ns=3.1549, wake_hdrc_ns=11.176, wake_order_ns=0.85647, sleep_hdrc_ns=38.052, sleep_hdrb_ns=47.656, sleep_order_ns=2.3865, bias_rail_rise_ns=4.2288, chain_rail_rise_ns=3.2532, chain_rail_slope_ns=3.1679, ramp_gate_lag_v=0.25907, ramp_rail_max_v=0.081656
+en_thresholds ss_fast_passives_cold: rising_v=0.80994, falling_v=0.66884, hysteresis_v=0.14109, shortest_high_ns=0.2, shortest_low_ns=25.1, wake_hdrb_ns=2.3423, wake_hdrc_ns=9.0801, wake_order_ns=0.62866, sleep_hdrc_ns=25.023, sleep_hdrb_ns=31.429, sleep_order_ns=1.2337, bias_rail_rise_ns=3.1707, chain_rail_rise_ns=2.2305, chain_rail_slope_ns=2.1582, ramp_gate_lag_v=0.30296, ramp_rail_max_v=0.088536
+en_thresholds ff_slow_passives_hot: rising_v=0.62103, falling_v=0.42368, hysteresis_v=0.19735, shortest_high_ns=0.2, shortest_low_ns=25.1, wake_hdrb_ns=2.3516, wake_hdrc_ns=9.1413, wake_order_ns=0.84464, sleep_hdrc_ns=23.672, sleep_hdrb_ns=30.604, sleep_order_ns=1.4379, bias_rail_rise_ns=3.6766, chain_rail_rise_ns=1.9629, chain_rail_slope_ns=1.9703, ramp_gate_lag_v=0.24593, ramp_rail_max_v=0.084926
+sleep ss_3v6_cold: off_ns=45.803, vce_max_v=1.4242, mos_max_v=1.3007, hv_max_v=4.5586
+sleep ff_3v0_hot: off_ns=50.068, vce_max_v=1.3153, mos_max_v=1.1118, hv_max_v=3.2271
+sleep ss_3v0_hot: off_ns=67.132, vce_max_v=1.3019, mos_max_v=1.1849, hv_max_v=3.2434
+sleep ss_fast_passives_cold: off_ns=46.281, vce_max_v=1.4943, mos_max_v=1.0871, hv_max_v=3.8132
+sleep ff_slow_passives_hot: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 4 more; see build/power_down_crossings/spec/sleep/ff_slow_passives_hot/run.log
+row standby_current, met on the schematic: 1.12 uA (at most 20) at ff_slow_passives_hot; 5 values from 0.0004843 to 1.12
+row wake_up, missed on the schematic: 58.4117 ns (at most 50) at ff_slow_passives_hot; 5 values from 45.813 to 58.412, 2 outside
+row en_threshold_rising, met on the schematic: 0.832577 V (at most 0.9) at ss_3v6_cold; 5 values from 0.59436 to 0.83258
+row en_threshold_falling, met on the schematic: 0.40528 V (at least 0.3) at ff_3v0_hot; 5 values from 0.40528 to 0.68123
+row en_hysteresis, met on the schematic: 0.141095 V (at least 0.1) at ss_fast_passives_cold; 5 values from 0.14109 to 0.19735
+row standby_headroom, met on the schematic: 0.1444 V (at most 1.6) at ff_3v0_hot; 5 values from 0.1162 to 0.1444
+row standby_headroom_mos, met on the schematic: 0.09477 V (at most 1.3) at ff_3v0_hot; 5 values from 0.07783 to 0.09477
+row standby_headroom_hv, missed on the schematic: 3.601 V (at most 3.6) at ff_slow_passives_hot; 5 values from 3 to 3.601, 1 outside
 row standby_headroom_hv_junction, met on the schematic: 3.6 V (at most 3.6) at ss_3v6_cold; 5 values from 3 to 3.6
-row sleep_headroom, met on the schematic: 1.31251 V (at most 1.6) at ss_3v6_cold; 5 values from 1.161 to 1.3125
-row sleep_headroom_mos, missed on the schematic: 1.33745 V (at most 1.3) at ff_slow_passives_hot; 5 values from 1.0788 to 1.3375, 1 outside
-row sleep_headroom_hv, missed on the schematic: 3.89854 V (at most 3.6) at ss_3v6_cold; 5 values from 3.2235 to 3.8985, 2 outside
-row wake_headroom, met on the schematic: 1.51953 V (at most 1.6) at ss_3v6_cold; 5 values from 1.2336 to 1.5195
-row wake_headroom_mos, missed on the schematic: 1.61544 V (at most 1.3) at ss_3v6_cold; 5 values from 1.1359 to 1.6154, 3 outside
-row wake_headroom_hv, missed on the schematic: 3.82218 V (at most 3.6) at ss_3v6_cold; 5 values from 3.1605 to 3.8222, 2 outside
+row sleep_headroom, not measured: 1 of 5 runs gave no value: at ff_slow_passives_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 4 more; see build/power_down_crossings/spec/sleep/ff_slow_passives_hot/run.log
+row sleep_headroom_mos, not measured: 1 of 5 runs gave no value: at ff_slow_passives_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 4 more; see build/power_down_crossings/spec/sleep/ff_slow_passives_hot/run.log
+row sleep_headroom_hv, not measured: 1 of 5 runs gave no value: at ff_slow_passives_hot, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 4 more; see build/power_down_crossings/spec/sleep/ff_slow_passives_hot/run.log
+row wake_headroom, met on the schematic: 1.56426 V (at most 1.6) at ss_3v6_cold; 5 values from 1.3539 to 1.5643
+row wake_headroom_mos, missed on the schematic: 1.53655 V (at most 1.3) at ff_slow_passives_hot; 5 values from 1.2444 to 1.5366, 3 outside
+row wake_headroom_hv, missed on the schematic: 3.82254 V (at most 3.6) at ss_3v6_cold; 5 values from 3.1601 to 3.8225, 2 outside
 Not a sign-off. Schematic of rf_match, lo_match, lo_balun, if_balun, bias and 2 more; runs in build/power_down_crossings/spec
 exit status 1
 ```
