@@ -186,9 +186,9 @@ Xrf_nd     rfk   rfk   vss   vss  sg13_lv_nmos w=12u l=0.5u          ; 0.65 V at
 * ns of a rail ramp. The pair pa and pb compares vbrf with ceb, the vbce
 * drop, which sits about 10 mV above the replica level rfp without the gate
 * of ps on it, and, once vbrf is within a few tens of mV of it, steers its
-* tail onto rfu. That turns ph and pu off, and rh takes the helper base to vbrf. Every
-* device of the pull-up is a PMOS or a resistor, so no sink waits at zero
-* current with the rail on its drain.
+* tail onto rfu. That turns ph and pu off, and rh takes the helper base to
+* vbrf. Every device of the pull-up is a PMOS or a resistor, so no sink waits
+* at zero current with the rail on its drain.
 Xrf_nha    vcc   rfh   vbrf  vss  npn13G2                            ; four, 3 mA each at start-up
 Xrf_nhb    vcc   rfh   vbrf  vss  npn13G2
 Xrf_nhc    vcc   rfh   vbrf  vss  npn13G2

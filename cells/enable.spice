@@ -96,15 +96,15 @@ Xqn       nbd   u     vss  vss  sg13_hv_nmos w=1u l=0.45u
 * ------------------------------------------------------------------------------
 Xcp1      hdrc  run   vcc  vcc  sg13_hv_pmos w=120u l=0.45u         ; 19 pF of header gate
 Xcp2      hdrc  nbd   vcc  vcc  sg13_hv_pmos w=10u l=0.45u
-Xcn1      hdrc  run   cn2  vss  sg13_hv_nmos w=10u l=0.45u          ; the LO rail up first, in 2 to 3 ns
+Xcn1      hdrc  run   cn2  vss  sg13_hv_nmos w=10u l=0.45u          ; the LO rail up first, in about 2 ns
 Xcn2      cn2   nbd   vss  vss  sg13_hv_nmos w=10u l=0.45u
 
 * Rail order. The LO header takes hdrc, the RF header hdrr through rr and the
 * core header hdrk through rk. On a supply ramp and on a wake the LO rail,
 * which lifts the quad bases, then rises first, the RF rail behind it while
 * vbrf settles, and the core rail, whose loads lift the quad collectors, last.
-Xrr       hdrc  hdrr  vss  rppd w=2u l=3.8u b=0                     ; 500 ohm into 6.5 pF of RF header gate
-Xrk       hdrc  hdrk  vss  rppd w=2u l=5.32u b=0                    ; 700 ohm into 10 pF of core header gate
+Xrr       hdrc  hdrr  vss  rppd w=2u l=3.8u b=0                     ; 500 ohm into about 6 pF of RF header gate
+Xrk       hdrc  hdrk  vss  rppd w=2u l=5.32u b=0                    ; 700 ohm into about 9 pF of core header gate
 Xrp1      hdrr  run   vcc  vcc  sg13_hv_pmos w=40u l=0.45u          ; turn the RF and core headers off with the LO one
 Xkp1      hdrk  run   vcc  vcc  sg13_hv_pmos w=60u l=0.45u
 

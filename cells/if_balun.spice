@@ -80,8 +80,7 @@ Xcout5  pad   out   cap_cmim w=75u l=75u
 * ------------------------------------------------------------------------------
 * With dis high the IF node and the DC block discharge within a 300 ns sleep,
 * so a wake after a short sleep starts with the CC emitter low, as from
-* settled standby. Held
-* at 1.1 V instead, the node is pulled down by the CE sink as the bias wakes,
-* before the core rail has lifted the CC base.
+* settled standby. Held at 1.1 V instead, the node is pulled down by the CE
+* sink as the bias wakes, before the core rail has lifted the CC base.
 Xkif    node  dis   vss   vss sg13_hv_nmos w=4u l=0.45u   ; off while running, a few fF on the IF node
 .ends if_balun

@@ -56,7 +56,7 @@ draws at tt.
      - 2 x 2
    * - if_balun
      - Input clamp, push-pull of a CC and a CE stage, 36 ohm series resistor
-       and DC block to the 50 ohm port
+       and DC block to the 50 ohm port, IF node emptied in standby
      - 6
    * - bias
      - rppd-referenced current with one regulation loop and start-up from a
@@ -64,7 +64,8 @@ draws at tt.
      - about 3.6 in all
    * - enable
      - en input, threshold with hysteresis, falling-edge deglitch, sensed
-       break-before-make drivers of the headers and pull-downs (always on)
+       break-before-make drivers of the headers and pull-downs, the chain
+       headers turned on in the order LO, RF, core (always on)
      - none
    * - supply_switch
      - sg13_hv PMOS header at 0.5 mm per mA of its block's current, 25 pF of
@@ -126,19 +127,27 @@ edge of what was simulated, and no margin beyond it was characterised.
      - Basis
    * - Supply voltage
      - 3.6 V
-     - Highest supply of the corners and crossings. The largest VCE of any
-       HBT there is 1.34 V against the kit's BVCEO of 1.6 V.
+     - Highest supply of the corners and crossings. While running, the
+       largest VCE of any HBT there is 1.35 V against the kit's BVCEO of
+       1.6 V (run K). During a supply ramp with en high, the rf_balun and
+       lo_balun pair HBTs pass 1.6 V at 3.6 V and -40 C on ramps of 30 to
+       100 ns, up to 1.70 V (run M); at fast_hot the ramps of 100 to 150 ns
+       read 1.33 V at most (run A).
    * - RF input power
-     - +5 dBm
-     - Highest level of the overdrive sweep (``make overdrive``), where the
-       largest VCE reaches 1.56 V at slow_cold, RF 8 GHz.
+     - -10 dBm
+     - Highest level of the overdrive sweep (run L) at which every device
+       holds its limit: the largest VCE is 1.56 V and the largest sg13_lv
+       pair 1.29 V. At 0 and +5 dBm the rf_balun's tail MOS passes the
+       1.3 V sg13_lv limit at fast_hot, RF 1 GHz (1.49 and 1.64 V drain to
+       bulk).
    * - LO input power
      - -5 dBm
      - Only the nominal LO level was simulated.
    * - en input voltage
      - VCC
      - The series rppd and the clamp hold the input gate at 2.36 V at most
-       with en at VCC, which every locked bench applies.
+       with en at VCC through an external 1 kohm, which every locked bench
+       applies. With en tied straight to VCC the gate sits higher.
    * - Junction temperature
      - -40 to 85 C
      - Temperature range of the corners.
@@ -262,9 +271,9 @@ pad and wire estimates. The runs are named in section 5.1.
      - A
    * - Conversion gain
      - RF 5 GHz
-     - 6.81
+     - 6.80
      - 7.67
-     - 9.53
+     - 9.54
      - dB
      - >= 3
      - extracted
@@ -273,7 +282,7 @@ pad and wire estimates. The runs are named in section 5.1.
      - RF 10 GHz
      - 5.64
      - 6.48
-     - 8.85
+     - 8.87
      - dB
      - >= 0 (stretch)
      - extracted
@@ -291,7 +300,7 @@ pad and wire estimates. The runs are named in section 5.1.
      - RF 5 GHz
      - 6.99
      - 7.76
-     - 9.40
+     - 9.41
      - dB
      - >= 3 (model_gain)
      - model
@@ -325,7 +334,7 @@ pad and wire estimates. The runs are named in section 5.1.
      - E
    * - RF-port S11
      - 1 to 8 GHz, largest
-     - -13.18
+     - -13.17
      - -11.97
      - -10.91
      - dB
@@ -379,9 +388,9 @@ pad and wire estimates. The runs are named in section 5.1.
      - C
    * - LO-to-IF isolation
      - LO 5 GHz, 30 fixed-seed mismatch samples, tt, untrimmed
-     - 47.03
+     - 45.17
      - 56.37 (median)
-     - 72.03
+     - 66.18
      - dB
      - >= 30 (worst sample)
      - extracted
@@ -389,7 +398,7 @@ pad and wire estimates. The runs are named in section 5.1.
    * - LO-to-IF isolation, no mismatch
      - LO 5 GHz, tt
      -
-     - 72.56
+     - 72.34
      -
      - dB
      - >= 70 at tt
@@ -425,7 +434,7 @@ pad and wire estimates. The runs are named in section 5.1.
    * - Supply current
      - LO running, mean of a transient, tt
      -
-     - 25.61
+     - 25.62
      -
      - mA
      - <= 36 at tt
@@ -442,27 +451,27 @@ pad and wire estimates. The runs are named in section 5.1.
      - A
    * - Wake-up time
      - 1 ns en edge to 0.9 V, current within 2 % and bias outputs within 10 mV
-     - 55.1
-     - 58.2
-     - 58.2
+     - 46.5
+     - 46.5
+     - 55.8
      - ns
-     - <= 50 (missed)
+     - <= 50 (missed at slow_cold)
      - extracted
      - A
    * - Inrush peak current
      - after the en edge
-     - 111.1
-     - 125.0
-     - 136.1
+     - 93.5
+     - 111.8
+     - 130.3
      - mA
      -
      - extracted
      - A
    * - Inrush charge
      - above the running current, after the en edge
-     - 0.69
-     - 0.82
-     - 0.92
+     - 0.63
+     - 0.76
+     - 0.86
      - nC
      -
      - extracted
@@ -470,17 +479,17 @@ pad and wire estimates. The runs are named in section 5.1.
    * - Bias start-up
      - 10 ns and 10 us supply ramps, en high, to 2 % of the final current
      - 0.0
-     - 41.8
-     - 41.8
+     - 38.6
+     - 38.7
      - ns
      - <= 50
      - extracted
      - A
    * - Bias start-up, slow ramps
      - 100 ns and 1 us supply ramps
-     - 5.9
-     - 28.0
-     - 35.4
+     - 4.9
+     - 26.5
+     - 34.0
      - ns
      - <= 50
      - extracted
@@ -505,8 +514,8 @@ pad and wire estimates. The runs are named in section 5.1.
      - A
    * - Largest sg13_lv terminal-pair voltage
      - running, RF -18 dBm at 1 and 8 GHz
-     - 1.00
-     - 1.00
+     - 1.09
+     - 1.09
      - 1.26
      - V
      - <= 1.3
@@ -534,25 +543,25 @@ pad and wire estimates. The runs are named in section 5.1.
      - standby run, supply ramp included
      - 3.00
      - 3.30
-     - 3.603
+     - 3.60
      - V
-     - <= 3.6 (missed at fast_hot)
+     - <= 3.6
      - extracted
      - A
    * - Largest VCE of any HBT, en falling
      - 1 us after en falls while running
      - 1.17
-     - 1.23
-     - 1.31
+     - 1.32
+     - 1.42
      - V
      - <= 1.6
      - extracted
      - A
    * - Largest sg13_lv terminal-pair voltage, en falling
      - 1 us after en falls while running
-     - 1.17
-     - 1.17
-     - 1.28
+     - 1.15
+     - 1.22
+     - 1.27
      - V
      - <= 1.3
      - extracted
@@ -567,25 +576,25 @@ pad and wire estimates. The runs are named in section 5.1.
      - extracted
      - A
    * - Largest VCE of any HBT, wake-up
-     - en edge to the end of the wake-up
-     - 1.33
-     - 1.38
-     - 1.55
+     - from settled standby, en edge to the end of the wake-up
+     - 1.30
+     - 1.46
+     - 1.56
      - V
      - <= 1.6
      - extracted
      - A
    * - Largest sg13_lv terminal-pair voltage, wake-up
-     - en edge to the end of the wake-up
-     - 1.26
-     - 1.36
-     - 1.55
+     - from settled standby, en edge to the end of the wake-up
+     - 1.29
+     - 1.38
+     - 1.54
      - V
-     - <= 1.3 (missed)
+     - <= 1.3 (missed at tt and fast_hot)
      - extracted
      - A
    * - Largest sg13_hv terminal-pair voltage, wake-up
-     - en edge to the end of the wake-up
+     - from settled standby, en edge to the end of the wake-up
      - 3.21
      - 3.50
      - 3.77
@@ -597,7 +606,7 @@ pad and wire estimates. The runs are named in section 5.1.
      - headers and enable cell, RF -18 dBm at 1 and 8 GHz
      - 3.00
      - 3.30
-     - 3.6002
+     - 3.6004
      - V
      - <= 3.6 (missed at fast_hot)
      - extracted
@@ -623,7 +632,7 @@ pad and wire estimates. The runs are named in section 5.1.
    * - en falling threshold
      - enable cell with its headers, slow sweep
      - 0.424
-     - 0.546
+     - 0.547
      - 0.668
      - V
      - >= 0.3
@@ -631,7 +640,7 @@ pad and wire estimates. The runs are named in section 5.1.
      - A
    * - en hysteresis
      - rising less falling threshold
-     - 0.143
+     - 0.142
      - 0.169
      - 0.196
      - V
@@ -658,9 +667,9 @@ pad and wire estimates. The runs are named in section 5.1.
      - B
    * - Bias loop phase margin
      - about a settled state
-     - 67.5
-     - 68.2
-     - 78.3
+     - 66.5
+     - 67.2
+     - 77.6
      - deg
      - >= 45
      - extracted
@@ -669,7 +678,7 @@ pad and wire estimates. The runs are named in section 5.1.
 For the conversion gain over 1 to 8 GHz, typ is the tt figure at 5 GHz and
 the tt figures run from 7.01 dB (8 GHz) to 8.07 dB (1 GHz). The LO-to-IF
 figures without mismatch are nominal. The isolation of the product is the
-worst of the mismatch samples, 47.03 dB, and never the nominal figure. The
+worst of the mismatch samples, 45.17 dB, and never the nominal figure. The
 wake-up time, the sg13_lv terminal pairs through the wake-up and the sg13_hv
 terminal pairs at fast_hot miss limits of the project's own and stand open
 (section 9.1). The power-down characteristics are in section 5.3.
@@ -688,10 +697,10 @@ before power-down by switched rails, on the chain of their own commit.
      - What was run
    * - A
      - ``signoff run signoff/aboard_mixer.toml`` in the clean-clone CI run of
-       commit 7f20645 (``.ci/run`` with an empty HOME), which ended SIGNOFF
-       OPEN with six power-down rows of the project's own in signoff/pending.
+       commit cbb2015 (``.ci/run`` with an empty HOME), which ended SIGNOFF
+       OPEN with five power-down rows of the project's own in signoff/pending.
    * - B
-     - ``make block-currents`` at commit 30b9892 (doc/records/block-currents.md).
+     - ``make block-currents`` at commit 5c5fbe2 (doc/records/block-currents.md).
    * - C
      - ``make maps`` at commit 23d5875: the model bench at the three corners,
        then the model over RF 0.5 to 10 GHz (doc/records/maps.csv and
@@ -703,17 +712,30 @@ before power-down by switched rails, on the chain of their own commit.
    * - F
      - ``make block-product`` at commit 6a3b62d (doc/records/block-product.md).
    * - G
-     - ``make power-down-crossings`` at commit 30b9892: the standby, wakeup,
+     - ``make power-down-crossings`` at commit 2780b87: the standby, wakeup,
        sleep and en_thresholds benches at the five crossings
        (doc/records/power-down-crossings.md).
    * - H
-     - ``make wakeup-mismatch`` at commit 7edc9a2: the wakeup bench with 30
+     - ``make wakeup-mismatch`` at commit 2780b87: the wakeup bench with 30
        fixed-seed mismatch samples at tt and slow_cold
        (doc/records/wakeup-mismatch.md).
    * - I
      - The clean-clone CI run of commit 5f03601, before power-down by
        switched rails. The port and isolation figures marked I come from
        that run and were not measured again on the switched rails.
+   * - K
+     - ``make crossings`` at commit 2780b87: conversion, s11, noise, current,
+       startup, headroom and bias_loop at the five crossings
+       (doc/records/crossings.md).
+   * - L
+     - ``make overdrive`` at commit 5c5fbe2: the headroom bench at RF -18 to
+       +5 dBm (doc/records/overdrive.csv).
+   * - M
+     - ``make cold-ramps`` at commit 5c5fbe2: supply ramps of 30 to 150 ns to
+       3.6 V at -40 C with en high (doc/records/cold-ramps.md).
+   * - N
+     - ``make short-sleep`` at commit 5c5fbe2: a wake 300 ns after en falls
+       while running (doc/records/short-sleep.md).
 
 5.2 Supply current and IIP3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -745,17 +767,17 @@ current is the en clamp's, about 0.45 mA with en at VCC through the bench's
      - 9.13
      - 10.66
    * - vcc_bias (bias)
-     - 4.49
-     - 4.19
-     - 4.99
+     - 4.50
+     - 4.20
+     - 5.03
    * - enable cell
      - 0.005
      - 0.005
      - 0.005
    * - Supply, en clamp included
-     - 25.61
+     - 25.62
      - 24.05
-     - 27.93
+     - 27.96
 
 The input IP3 of the transistors (run D) and of the model (run C) at tt is
 compared below, both from two tones 50 MHz apart at -30 and -24 dBm a tone,
@@ -797,9 +819,13 @@ per mA of its current, with 25 pF of decoupling and an sg13_hv NMOS
 pull-down. The if_balun shares the gilbert_core's header. The enable cell is
 the only circuit on vcc while en is low. On a rising en the pull-downs
 release, the bias header turns on 2 to 3 ns after the threshold, and the
-chain headers follow once the bias header is sensed on. On a falling en,
+chain headers follow once the bias header is sensed on, in the order LO, RF,
+core: the RF and core headers take their gates through 500 and 700 ohm, so
+that the LO rail, which lifts the quad bases, leads and the core rail, whose
+loads lift the quad collectors, comes last. On a falling en,
 after a deglitch of 25 to 40 ns, the chain headers open, then the bias
-header, and then the pull-downs close. The figures of run A are listed
+header, and then the pull-downs close, and in standby an sg13_hv NMOS
+empties the if_balun's IF node and DC block. The figures of run A are listed
 below by corner.
 
 .. list-table::
@@ -823,17 +849,17 @@ below by corner.
      - 0.0001
      - 0.27
    * - en threshold to bias header on (ns)
-     - 2.15
-     - 2.47
-     - 1.96
+     - 2.29
+     - 2.63
+     - 2.08
    * - Bias rail rise, 10 to 90 %, threshold bench (ns)
      - 3.4
      - 3.8
      - 3.1
-   * - Chain rail rise, 10 to 90 %, threshold bench (ns)
-     - 3.3
-     - 3.4
-     - 3.2
+   * - Fastest chain rail (LO) rise, 10 to 90 %, threshold bench (ns)
+     - 2.1
+     - 2.3
+     - 2.0
    * - Shortest high pulse that wakes the IP (ns)
      - 0.2
      - 0.3
@@ -843,31 +869,34 @@ below by corner.
      - 30.1
      - 25.1
    * - Wake-up time (ns)
-     - 58.2
-     - 58.2
-     - 55.1
+     - 46.5
+     - 55.8
+     - 46.9
    * - Inrush peak (mA)
-     - 125.0
-     - 111.1
-     - 136.1
+     - 111.8
+     - 93.5
+     - 130.3
    * - Inrush charge (nC)
-     - 0.82
-     - 0.69
-     - 0.92
+     - 0.76
+     - 0.63
+     - 0.86
    * - en falling to supply current under 1 % of running (ns)
-     - 48.5
-     - 53.4
-     - 44.0
+     - 47.6
+     - 51.7
+     - 43.1
    * - Supply current, running (mA, run A at tt, run B elsewhere)
-     - 25.61
+     - 25.62
      - 24.05
-     - 27.93
+     - 27.96
 
 At the five crossings (run G) the thresholds stay between 0.594 and 0.833 V
-rising and 0.405 and 0.681 V falling, with a hysteresis of 0.142 V or more,
-and the standby current stays under 1.12 uA. With 30 mismatch samples
-(run H) the wake-up takes 53.0 to 61.6 ns at tt and 55.4 to 64.8 ns at
-slow_cold.
+rising and 0.405 and 0.681 V falling, with a hysteresis of 0.141 V or more,
+and the standby current stays at or under 1.12 uA. With 30 mismatch samples
+(run H) the wake-up takes 44.6 to 47.8 ns at tt and 54.4 to 58.7 ns at
+slow_cold. The wake-up figures start from settled standby. A wake 300 ns
+after en falls while running (run N) takes 54.7 / 63.1 / 47.3 ns at tt /
+slow_cold / fast_hot, and its largest VCE is 1.52 / 1.75 / 1.29 V: the
+if_balun's CC device passes 1.6 V at slow_cold.
 
 6 Typical characteristics
 -------------------------
@@ -875,7 +904,8 @@ slow_cold.
 The conversion gain of the model over RF 0.5 to 10 GHz at each corner is
 drawn below with the transistors' figures at 1, 3, 5 and 8 GHz (run C for
 the model; the transistors' dots come from the CI run of commit c543246,
-whose conversion gains run A repeats exactly). The model is fitted at RF 5 GHz, and
+before power-down by switched rails, and run A reads within 0.05 dB of
+them at 5 GHz). The model is fitted at RF 5 GHz, and
 it reads up to 0.35 dB above the transistors at 8 GHz.
 
 .. image:: plots/model_gain_map.png
@@ -1154,36 +1184,35 @@ run A.
      - Caught by
    * - quad_lo_swapped
      - LO of one quad pair swapped in the gilbert_core layout script
-     - function_tt, -18.1 dB at tt
+     - function_tt, -17.9 dB at tt
    * - quad_device_miswired
      - one quad device miswired in the same script
      - LVS of the gilbert_core
    * - if_series_long
      - if_balun series resistor typed at ten times its length
-     - model_gain, -3.66 / -2.36 / -3.22 dB, because the model refits from
+     - model_gain, -3.12 / -1.73 / -3.55 dB, because the model refits from
        the faulty block and model_agreement stays met
    * - lo_balun_unswitched
      - lo_balun wired to vcc instead of its switched rail
-     - standby_headroom, 2.30 to 2.67 V
+     - standby_headroom, 2.30 to 2.54 V
 
 9.1 Status
 ~~~~~~~~~~
 
 Every row of the specification is met at every corner that it names in run
 A, with the rf_balun and the gilbert_core simulated from their extracted
-layouts, and so are both stretch rows. Of the project's own rows, six stand
+layouts, and so are both stretch rows. Of the project's own rows, five stand
 open in signoff/pending with their best figures and the attempts made on
-each in the failure notes: wake_up (58.2 ns at tt and slow_cold against
-50 ns), wake_headroom_mos (1.549 V at fast_hot on the gilbert_core's sink
-cascode drains, against 1.3 V), and four sg13_hv rows (3.835 V after en
-falls, 3.82 V at tt and 3.81 V at slow_cold too, and at fast_hot 3.767 V on
-a wake, 3.603 V during the supply ramp and 3.6002 V running, against
-3.6 V). The sg13_hv devices of the enable cell
-hold the whole supply across one pair, so a gate kick past a rail breaks the
-limit, and the remedies tried broke the chain's operating point or the
-locked start-up row. During a wake at fast_hot the IF CC devices also carry
-up to 7.7 mA each for about 2 ns against an ICMAX of 3.5 mA, which stands in
-signoff/pending.
+each in the failure notes: wake_up (55.8 ns at slow_cold against 50 ns),
+wake_headroom_mos (1.537 V at fast_hot on the gilbert_core's sink cascodes,
+against 1.3 V), and three sg13_hv rows (3.838 V after en falls, 3.82 V at tt
+and 3.81 V at slow_cold too, and at fast_hot 3.767 V on a wake and 3.6004 V
+running, against 3.6 V). The sg13_hv devices of the enable cell hold the
+whole supply across one pair, so a gate kick past a rail breaks the limit,
+and the remedies tried broke the chain's operating point or the locked
+start-up row. During a wake at fast_hot the IF CC devices also carry up to
+8.0 mA each and stay over the ICMAX of 3.5 mA for about 10 ns, which stands
+in signoff/pending.
 
 The following were not run or are not covered:
 
@@ -1194,8 +1223,14 @@ The following were not run or are not covered:
   before the switched rails.
 - The LO-port S11 is small-signal with the quad at balance, and the isolation
   figures marked "no mismatch" are nominal.
-- At the crossings (run G) the power-down rows miss as at the corners, and
-  sleep_headroom_mos reads 1.34 V with slow passives at ff, 3.6 V, 85 C.
+- At ff with slow passives, 3.6 V, 85 C (runs G and K) the running benches
+  and the sleep bench find no operating point from the running-state node
+  guesses, and the start-up after a 10 ns ramp takes 50.6 ns. At ss,
+  3.6 V, -40 C the sleep run reads 4.559 V across an sg13_hv pair and
+  1.301 V across an sg13_lv pair (run G). Each stands in signoff/pending.
+- A wake 300 ns after en falls (run N) and supply ramps to 3.6 V at -40 C
+  (run M) take HBTs past 1.6 V at slow_cold and at -40 C; no row holds
+  them, because the specification holds breakdown at fast_hot.
 - LO power other than -5 dBm, ESD and the pads' own parasitics beyond the
   40 fF estimates were not simulated.
 - Only the rf_balun and the gilbert_core are drawn. The other blocks, the

@@ -369,8 +369,9 @@ README's power-down section.
      - moderate
      - A wake-up from cold rails as a start-up, with a faster bias start
        (failure 9.4).
-     - wake_up, open at 55.1 to 58.2 ns after four recorded attempts
-       (failure 9.11); make wakeup-mismatch.
+     - wake_up, open at 55.8 ns at slow_cold (46.5 and 46.9 ns at tt and
+       fast_hot) after four recorded attempts (failure 9.11); make
+       wakeup-mismatch.
    * - R43
      - A rail left switched off drains only through its own block, so rails
        and base levels stay charged over stacks with no current.
@@ -385,16 +386,16 @@ README's power-down section.
      - serious
      - The bias header first, the chain headers once the bias header is
        sensed on, the if_balun on the core's rail (failure 9.3).
-     - wake_headroom, met at every corner (1.55 V at worst), and
-       wake_headroom_mos, open at 1.549 V at fast_hot on the core's sink
-       cascode drains (failures 9.9 and 9.10).
+     - wake_headroom, met at every corner (1.56 V at worst), and
+       wake_headroom_mos, open at 1.536 V at fast_hot on the core's sink
+       cascodes (failures 9.9 and 9.10).
    * - R45
      - The wake-up budget left no room for the enable cell, and the locked
        start-up row now holds the enable cell and the headers.
      - moderate
      - Deglitch on the falling edge only, 2 to 3 ns from en to the bias
        header, chain gate slewed by a current-limited stack (failure 9.8).
-     - bias_startup at every corner (41.8 / 39.5 / 41.2 ns for the 10 ns
+     - bias_startup at every corner (38.6 / 34.7 / 38.7 ns for the 10 ns
        ramp); wake_up open.
    * - R46
      - A header drop of 20 to 30 mV on the bias rail could wind the

@@ -28,29 +28,30 @@ and the other blocks from their schematics, with en tied to VCC through
 switched. Rows that the specification sets at tt alone, and the isolation
 row with its 30 fixed-seed mismatch samples at tt, were not run at the other
 corners. The table was made by `make results` from the clean-clone CI run of
-commit 7f20645 on 2026-12-24, which ended SIGNOFF PASS for the two drawn
-blocks and SIGNOFF OPEN for the whole mixer, with six rows of the project's
+commit cbb2015 on 2026-12-24, which ended SIGNOFF PASS for the two drawn
+blocks and SIGNOFF OPEN for the whole mixer, with five rows of the project's
 own in `signoff/pending` (section 1.1). The same list names the parts not
 built yet (the lo_balun, if_balun, bias, enable and supply switch layouts)
-and two open findings of the power-down: the IF CC stage's peak current on a
-wake and the power-down rows at the crossings.
+and open findings: the IF CC stage's peak current on a wake, and at the
+crossings of section 5 the power-down rows, the operating point of the
+running benches and the start-up at ff with slow passives, 3.6 V, 85 C.
 
 | Row | Limit | tt (extracted) | slow_cold (extracted) | fast_hot (extracted) | Status |
 |---|---|---|---|---|---|
-| function_tt | >= 3 dB | 7.673 | not run | not run | met |
-| function | >= 3 dB | 7.673 | 9.526 | 6.805 | met |
-| conversion_gain | >= 3 dB | 7.006 | 8.974 | 6.159 | met |
-| noise_figure | <= 15 dB | 9.285 | 8.25 | 9.964 | met |
-| rf_s11 | <= -8 dB | -11.97 | -10.91 | -13.18 | met |
+| function_tt | >= 3 dB | 7.672 | not run | not run | met |
+| function | >= 3 dB | 7.672 | 9.539 | 6.804 | met |
+| conversion_gain | >= 3 dB | 7.006 | 8.973 | 6.159 | met |
+| noise_figure | <= 15 dB | 9.285 | 8.248 | 9.964 | met |
+| rf_s11 | <= -8 dB | -11.97 | -10.91 | -13.17 | met |
 | input_p1db | >= -18 dBm | -11.54 | not run | not run | met |
-| lo_if_isolation | >= 30 dB | 47.03 | not run | not run | met |
-| supply_current | <= 36 mA | 25.61 | not run | not run | met |
-| bias_startup | <= 50 ns | 41.76 | 39.48 | 41.17 | met |
-| vce_breakdown | <= 1.6 V | 1.246 | 1.32 | 1.221 | met |
-| bias_stability | >= 45 deg | 68.17 | 78.25 | 67.5 | met |
-| model_agreement | <= 1 dB | 0.08298 | 0.1243 | 0.1832 | met |
+| lo_if_isolation | >= 30 dB | 45.17 | not run | not run | met |
+| supply_current | <= 36 mA | 25.62 | not run | not run | met |
+| bias_startup | <= 50 ns | 38.58 | 34.75 | 38.71 | met |
+| vce_breakdown | <= 1.6 V | 1.248 | 1.321 | 1.221 | met |
+| bias_stability | >= 45 deg | 67.17 | 77.59 | 66.47 | met |
+| model_agreement | <= 1 dB | 0.08316 | 0.1247 | 0.1836 | met |
 | noise_figure_stretch | <= 12 dB | 9.285 | not run | not run | met (stretch) |
-| gain_10g_stretch | >= 0 dB | 6.484 | 8.852 | 5.643 | met (stretch) |
+| gain_10g_stretch | >= 0 dB | 6.484 | 8.871 | 5.643 | met (stretch) |
 
 model_agreement compares the Verilog-A model, fitted at each corner from the
 blocks, with the transistor chain at RF 5 GHz (section 4).
@@ -58,31 +59,33 @@ blocks, with the transistor chain at RF 5 GHz (section 4).
 ### 1.1 Rows of the project's own
 
 The project's configuration adds the rows below, from the same run. The
-power-down rows are explained in section 2.1. Six of them are missed and
+power-down rows are explained in section 2.1. Five of them are missed and
 stand in `signoff/pending` with their best figures, after the attempts
 recorded in `doc/failures.rst` (section 9).
 
 | Row | Limit | tt (extracted) | slow_cold (extracted) | fast_hot (extracted) | Status |
 |---|---|---|---|---|---|
-| bias_startup_slow_ramps | <= 50 ns | 27.98 | 35.36 | 23.5 | met |
-| model_gain | >= 3 dB | 7.756 | 9.401 | 6.988 | met |
-| lo_if_isolation_nominal | >= 70 dB | 72.56 | not run | not run | met |
-| standby_current | <= 20 uA | 0.01732 | 0.0004393 | 1.119 | met |
-| wake_up | <= 50 ns | 58.18 | 58.2 | 55.11 | missed |
-| en_threshold_rising | <= 0.9 V | 0.7156 | 0.8105 | 0.6203 | met |
-| en_threshold_falling | >= 0.3 V | 0.5462 | 0.6677 | 0.424 | met |
-| en_hysteresis | >= 0.1 V | 0.1693 | 0.1429 | 0.1962 | met |
-| standby_headroom | <= 1.6 V | 0.1282 | 0.1103 | 0.1536 | met |
-| standby_headroom_mos | <= 1.3 V | 0.08544 | 0.07374 | 0.1006 | met |
-| standby_headroom_hv | <= 3.6 V | 3.3 | 3 | 3.603 | missed |
+| bias_startup_slow_ramps | <= 50 ns | 26.46 | 34.02 | 21.95 | met |
+| bias_startup_slow_hot | <= 50 ns | not run | 44.85 | not run | met |
+| startup_headroom | <= 1.6 V | not run | not run | 1.325 | met |
+| model_gain | >= 3 dB | 7.755 | 9.415 | 6.987 | met |
+| lo_if_isolation_nominal | >= 70 dB | 72.34 | not run | not run | met |
+| standby_current | <= 20 uA | 0.01737 | 0.0004843 | 1.119 | met |
+| wake_up | <= 50 ns | 46.47 | 55.85 | 46.9 | missed |
+| en_threshold_rising | <= 0.9 V | 0.7156 | 0.8106 | 0.6203 | met |
+| en_threshold_falling | >= 0.3 V | 0.5467 | 0.6681 | 0.4245 | met |
+| en_hysteresis | >= 0.1 V | 0.1689 | 0.1424 | 0.1958 | met |
+| standby_headroom | <= 1.6 V | 0.1286 | 0.1108 | 0.1548 | met |
+| standby_headroom_mos | <= 1.3 V | 0.08591 | 0.07423 | 0.1015 | met |
+| standby_headroom_hv | <= 3.6 V | 3.3 | 3 | 3.6 | met |
 | standby_headroom_hv_junction | <= 3.6 V | 3.3 | 3 | 3.6 | met |
-| sleep_headroom | <= 1.6 V | 1.233 | 1.305 | 1.172 | met |
-| sleep_headroom_mos | <= 1.3 V | 1.165 | 1.177 | 1.278 | met |
-| sleep_headroom_hv | <= 3.6 V | 3.824 | 3.811 | 3.835 | missed |
-| wake_headroom | <= 1.6 V | 1.381 | 1.55 | 1.329 | met |
-| wake_headroom_mos | <= 1.3 V | 1.358 | 1.263 | 1.549 | missed |
-| wake_headroom_hv | <= 3.6 V | 3.496 | 3.206 | 3.767 | missed |
-| mos_headroom | <= 1.3 V | 1.001 | 1.038 | 1.256 | met |
+| sleep_headroom | <= 1.6 V | 1.316 | 1.422 | 1.172 | met |
+| sleep_headroom_mos | <= 1.3 V | 1.218 | 1.15 | 1.267 | met |
+| sleep_headroom_hv | <= 3.6 V | 3.824 | 3.811 | 3.838 | missed |
+| wake_headroom | <= 1.6 V | 1.459 | 1.556 | 1.296 | met |
+| wake_headroom_mos | <= 1.3 V | 1.379 | 1.29 | 1.536 | missed |
+| wake_headroom_hv | <= 3.6 V | 3.497 | 3.205 | 3.767 | missed |
+| mos_headroom | <= 1.3 V | 1.088 | 1.114 | 1.256 | met |
 | hv_headroom | <= 3 V | 2.346 | 2.33 | 2.362 | met |
 | hv_headroom_junction | <= 1.6 V | 0.0001472 | 0.0001138 | 0.0001805 | met |
 | hv_headroom_all | <= 3.6 V | 3.3 | 3 | 3.6 | missed |
@@ -93,8 +96,8 @@ holds the model's own conversion gain at RF 5 GHz to the specification's
 3 dB, so that a circuit slip which the model follows is still caught.
 lo_if_isolation_nominal is the LO-to-IF isolation without mismatch, which
 guards the balance of the drawn core's crossed LO and output bands; the
-30-sample row beside it reads 47.03 dB at worst and 56.37 dB as the median.
-The nominal figure is 72.56 dB, against 76.79 dB before the switched rails
+30-sample row beside it reads 45.17 dB at worst and 56.37 dB as the median.
+The nominal figure is 72.34 dB, against 76.79 dB before the switched rails
 and their headers; which change of the power-down costs the 4 dB was not
 isolated. mos_headroom and
 hv_headroom_all cover every MOS terminal pair of the running chain, the
@@ -102,8 +105,11 @@ headers and the enable cell included, while hv_headroom and
 hv_headroom_junction hold the en input device to the sg13_hv card's own
 3.0 V and 1.6 V. The standby rows cover the supply ramp with en low and the
 settled standby, the sleep rows the 1 us after en falls while the mixer
-runs, and the wake rows the time from the en edge to the end of the
-wake-up.
+runs, and the wake rows the time from the en edge to the end of a wake-up
+from settled standby. bias_startup_slow_hot holds the start-up at ss, 3.0 V,
+85 C, where slow rppd meets 85 C and the running current is lowest, and
+startup_headroom the largest VCE over supply ramps of 100 to 150 ns at
+fast_hot with en high.
 
 ## 2 Blocks
 
@@ -117,16 +123,17 @@ wires them with the estimated pad and wire capacitances.
 | rf_balun     | in outp outn vb vgt vgc vcc vss               | 80 ohm termination, degenerated pair of 8 npn13G2 a side, 6 mA, 13 dB single-ended to differential |
 | lo_balun     | in outp outn vb vgt vgc vcc vss               | Same topology, 4 mA, 80 ohm loads, DC-coupled to the quad bases |
 | gilbert_core | rfp rfn lop lon outp outn vbp vgt vgc vcc vss | AC-coupled RF pair of 4 npn13G2 a side, 170 ohm bridged degeneration, cascoded sinks, cross-coupled quad, 310 ohm loads |
-| if_balun     | inp inn out vbce vgt vgc vcc vss              | Input clamp, push-pull of a CC stage and a CE stage on a capacitive divider, 36 ohm series resistor and DC block to the 50 ohm port |
+| if_balun     | inp inn out vbce vgt vgc dis vcc vss          | Input clamp, push-pull of a CC stage and a CE stage on a capacitive divider, 36 ohm series resistor and DC block to the 50 ohm port, IF node emptied in standby |
 | bias         | vgt vgc vbrf vblo vbp vbce vcc vss            | rppd-referenced current (-615 ppm/K) with one regulation loop, start-up from a cold rail and windup clamp, tail gates and base levels |
-| enable       | en hdrb hdrc dis vbrf vblo vcc vss            | en input with a PMOS-diode clamp and 1 Mohm pull-down, threshold with hysteresis, falling-edge deglitch, sensed break-before-make drivers of the header gates and pull-downs |
+| enable       | en hdrb hdrc hdrr hdrk dis vbrf vblo vcc vss  | en input with a PMOS-diode clamp and 1 Mohm pull-down, threshold with hysteresis, falling-edge deglitch, sensed break-before-make drivers of the header gates (chain rails in the order LO, RF, core) and pull-downs |
 | supply_switch | vcc vccs sw dis vss (parameter ng)           | sg13_hv PMOS header of ng 10 um fingers, 25 pF of rail decoupling, sg13_hv NMOS pull-down |
 
 The matching inductors are an ideal L with a series resistor, because the
 kit has no inductor model. Everything else is a kit device: npn13G2 as
 repeated single-emitter instances, sg13_lv_nmos and sg13_lv_pmos, rppd and
 cap_cmim in the chain and the bias, and sg13_hv_nmos and sg13_hv_pmos in the
-enable cell and the supply switches, which alone see VCC with en low.
+enable cell and the supply switches, which alone see VCC with en low, and in
+the if_balun's standby pull-down.
 
 ### 2.1 Power-down
 
@@ -154,12 +161,18 @@ falling edge passes a deglitch, so a low pulse shorter than 25 to 40 ns does
 not power the chain down. The drivers sense each header's gate, so that the
 pull-downs release before any header conducts, the chain headers follow the
 bias header, and on a power-down the chain headers open first, then the bias
-header, and only then the pull-downs close. The enable cell's own figures
+header, and only then the pull-downs close. The chain headers turn on in a
+fixed order: the LO header takes the driver's node, the RF header its gate
+through 500 ohm and the core header through 700 ohm. The LO rail, which lifts
+the quad bases, then leads on every supply ramp and wake, and the core rail,
+whose loads lift the quad collectors, comes last; a PMOS on each gate turns
+the three off together. In standby an sg13_hv NMOS on the pull-down line
+empties the if_balun's IF node and DC block. The enable cell's own figures
 come from the en_thresholds bench, on the enable cell with the four headers
 as its load.
 
 The power-down figures at the three corners are listed below (clean-clone CI
-run of commit 7f20645). The standby current is the supply current with en at
+run of commit cbb2015). The standby current is the supply current with en at
 0.3 V through 1 kohm, split by the instance that draws it from vcc. The
 wake-up runs from a 1 ns en edge to 0.9 V until the supply current is within
 2 % and vgt, vgc, vbrf, vblo, vbp and vbce are within 10 mV of their running
@@ -171,40 +184,47 @@ The en figures come from the en_thresholds bench.
 | Standby current (uA) | 0.017 | 0.0004 | 1.12 |
 | enable cell (uA) | 0.014 | 0.0004 | 0.85 |
 | headers, four together (uA) | 0.003 | 0.0001 | 0.27 |
-| Supply current, running (mA) | 25.61 | 24.05 | 27.93 |
+| Supply current, running (mA) | 25.62 | 24.05 | 27.96 |
 | en rising threshold (V) | 0.716 | 0.811 | 0.620 |
 | en falling threshold (V) | 0.546 | 0.668 | 0.424 |
 | Hysteresis (V) | 0.169 | 0.143 | 0.196 |
 | Shortest high pulse that wakes the IP (ns) | 0.2 | 0.3 | 0.2 |
 | Shortest low pulse that powers it down (ns) | 25.1 | 30.1 | 25.1 |
-| en threshold to bias header on (ns) | 2.15 | 2.47 | 1.96 |
-| Wake-up (ns) | 58.2 | 58.2 | 55.1 |
-| Inrush peak (mA) | 125.0 | 111.1 | 136.1 |
-| Inrush charge (nC) | 0.82 | 0.69 | 0.92 |
-| en falling to supply under 1 % of running (ns) | 48.5 | 53.4 | 44.0 |
+| en threshold to bias header on (ns) | 2.29 | 2.63 | 2.08 |
+| Wake-up (ns) | 46.5 | 55.8 | 46.9 |
+| Inrush peak (mA) | 111.8 | 93.5 | 130.3 |
+| Inrush charge (nC) | 0.76 | 0.63 | 0.86 |
+| en falling to supply under 1 % of running (ns) | 47.6 | 51.7 | 43.1 |
 
 The running supply current at slow_cold and fast_hot is from `make
-block-currents` (commit 30b9892), and at tt from the CI run; it includes about
+block-currents` (commit 5c5fbe2), and at tt from the CI run; it includes about
 0.45 mA into the en clamp, because the benches drive en from VCC through
 1 kohm. The shortest low pulse is the first of 5 ns steps that powers the
 chain down, so the real figure lies up to 5 ns lower.
 
-The device limits hold in standby, after en falls and through the wake-up
-for every HBT and for every sg13_lv device of the chain and the bias cell,
-with these exceptions, each in `signoff/pending` with its attempts. The
-wake-up misses 50 ns at every corner, because vbrf and vblo follow the bias
-cell's replica level, which settles with the reference current 50 to 55 ns
-after the edge. On a wake the gilbert_core's sink cascode drains reach
-1.549 V at fast_hot, because the rf_balun outputs rise with their rail and
-kick the RF pair bases through the core's 4 pF couplings. The enable cell
-holds the whole supply across some sg13_hv pairs, and gate kicks push inner
-stack nodes past a rail (3.835 V after en falls, 3.767 V on a wake, 3.603 V
-during the supply ramp and 3.6002 V running, at fast_hot). After en falls
-the kicks reach 3.82 V at tt and 3.81 V at slow_cold as well, up to 0.8 V
-past a rail. On a
-wake at fast_hot the four IF CC devices carry up to 7.7 mA each for about
-2 ns, against an ICMAX of 3.5 mA, because the chain rails rise in 3 to 6 ns
-to keep the locked start-up row.
+The device limits hold in standby, after en falls and through a wake-up from
+settled standby for every HBT and for every sg13_lv device of the chain and
+the bias cell, with these exceptions, each in `signoff/pending` with its
+attempts. The wake-up misses 50 ns at slow_cold (55.8 ns), because vbrf and
+vblo follow the bias cell's replica level, which settles with the reference
+current 50 to 55 ns after the edge; at tt and fast_hot it takes 46.5 and
+46.9 ns. On a wake the gilbert_core's sink cascodes reach 1.380 V at tt and
+1.537 V at fast_hot (source to bulk), because the rf_balun outputs rise with
+their rail and kick the RF pair bases through the core's 4 pF couplings. The
+enable cell holds the whole supply across some sg13_hv pairs, and gate kicks
+push inner stack nodes past a rail (3.838 V after en falls, 3.767 V on a wake
+and 3.6004 V running, at fast_hot). After en falls the kicks reach 3.82 V at
+tt and 3.81 V at slow_cold as well, up to 0.8 V past a rail. On a wake at
+fast_hot the four IF CC devices carry up to 8.0 mA each and stay over the
+ICMAX of 3.5 mA for about 10 ns, read through a 0 V source in series with one
+CC collector in a copy of the wake-up bench, because the core rail charges
+the if_balun's DC block and collector decoupling through them as it rises.
+A wake after a sleep of 300 ns takes the if_balun's CC device past 1.6 V at
+slow_cold (1.750 V, `make short-sleep`), and a supply ramp to 3.6 V at -40 C
+with en high takes the rf_balun and lo_balun pair HBTs past it on ramps of
+30 to 100 ns (up to 1.704 V, `make cold-ramps`); the specification holds
+breakdown at the fast, high-supply, hot corner, where the ramps of 100 to
+150 ns read 1.33 V at most.
 
 ## 3 Drawn blocks
 
@@ -215,13 +235,13 @@ their GDS to `build/gds`. Each has a configuration of kind analog in
 `signoff/` with DRC, LVS, C-only extraction and one row of its own, whose
 bench includes the bias cell and the neighbouring blocks as schematics. The
 whole mixer's configuration simulates both from their extracted netlists.
-The figures below come from the clean-clone CI run of commit 7f20645, on
+The figures below come from the clean-clone CI run of commit cbb2015, on
 the extracted layouts.
 
 | Block        | Size              | Wiring  | Row        | Limit    | tt      | slow_cold | fast_hot |
 |--------------|-------------------|---------|------------|----------|---------|-----------|----------|
 | rf_balun     | 388 x 160 um      | 567 fF  | balun_gain | >= 7 dB  | 8.48    | 9.22      | 7.78     |
-| gilbert_core | 192 x 95 um       | 393 fF  | core_gain  | >= 3.5 dB| 4.19    | 5.62      | 3.75     |
+| gilbert_core | 192 x 95 um       | 393 fF  | core_gain  | >= 3.5 dB| 4.19    | 5.63      | 3.75     |
 
 balun_gain is the differential rf_balun output over the RF source EMF at
 5 GHz. core_gain is the differential 200 MHz at the core outputs over the
@@ -233,7 +253,7 @@ resistor. Its lower quad row is flipped, so that both rows face one band of
 vss, lop, vss, lon and vss on Metal3. lop and lon cross at the centre line,
 the two output pairs cross the same way, and the cn track runs 3 um past its
 outer collectors to match cp. Without mismatch the LO-to-IF isolation is
-72.56 dB (lo_if_isolation_nominal; 76.79 dB before the switched rails),
+72.34 dB (lo_if_isolation_nominal; 76.79 dB before the switched rails),
 against 66.7 dB before the bands were crossed.
 
 Both cells are ready to be placed:
@@ -337,22 +357,26 @@ the model are in section 8 of the datasheet, `doc/datasheet.rst`.
 
 The runs below are make targets outside CI, with the drawn blocks extracted.
 Each record in `doc/records` names the commit that made it and keeps
-signoff's own lines, failures too. Every record but the wake-up mismatch,
-power-down crossings and block-currents runs was made before power-down by
-switched rails, so its figures belong to the chain of its own commit.
+signoff's own lines, failures too. The quad-noise, iip3, maps and
+block-product records were made before power-down by switched rails, so
+their figures belong to the chain of their own commit; the others are of the
+chain as it stands (commits 2780b87 and 5c5fbe2, whose change after 2780b87
+is the format of the records).
 
 | Target | What it runs | Result |
 |---|---|---|
-| `make crossings` | conversion at 5 GHz, s11, noise, current, startup, headroom and bias_loop at ss 3.6 V -40 C, ff 3.0 V 85 C, ss 3.0 V 85 C, and ss and ff with res, cap and hbt at the opposite extremes | Every row held at every crossing. Worst figures: gain at 5 GHz 5.23 dB (ss 3.0 V 85 C), NF 10.85 dB, S11 -10.92 dB, supply current 27.6 mA, start-up 30.8 ns, largest VCE 1.343 V, largest forward VBC 0.287 V at a peak and smallest VCB 7 mV at DC (ss with fast passives at -40 C), phase margin 56.6 deg |
-| `make overdrive` | headroom bench at RF -18, -10, 0 and +5 dBm, RF 1 and 8 GHz, slow_cold and fast_hot | Every VCE at or below 1.562 V up to +5 dBm (the quad at slow_cold, RF 8 GHz), with the forward VBC of the rf_balun reaching 0.90 V at +5 dBm |
-| `make startup-mismatch` | startup bench (10 ns ramp), 30 fixed-seed mismatch samples at tt and slow_cold | Every sample starts: 18.8 to 21.2 ns at tt and 16.4 to 31.2 ns at slow_cold after the end of the ramp |
-| `make wakeup-mismatch` | wakeup bench, 30 fixed-seed mismatch samples at tt and slow_cold | Every sample wakes, in 53.0 to 61.6 ns at tt and 55.4 to 64.8 ns at slow_cold, so every sample misses the 50 ns of wake_up. The wake-up VCE stays at 1.39 V and 1.56 V at most, the sg13_lv pairs reach 1.38 V at tt and 1.28 V at slow_cold (commit 7edc9a2) |
-| `make power-down-crossings` | standby, wakeup, sleep and en_thresholds at the five crossings of `make crossings` | Thresholds 0.594 to 0.833 V rising and 0.405 to 0.681 V falling, hysteresis 0.142 V or more, standby current 1.12 uA at most. sleep_headroom_mos reads 1.34 V with slow passives at ff, 3.6 V, 85 C, the wake-up takes 48.2 to 72.2 ns, and the sg13_hv and wake-up MOS rows miss as at the corners (commit 30b9892) |
+| `make crossings` | conversion at 5 GHz, s11, noise, current, startup, headroom and bias_loop at ss 3.6 V -40 C, ff 3.0 V 85 C, ss 3.0 V 85 C, and ss and ff with res, cap and hbt at the opposite extremes | At ff with slow passives, 3.6 V, 85 C the running benches find no operating point from the running-state node guesses (at commit 882a3ef too), and the start-up after a 10 ns ramp takes 50.6 ns (53.8 ns at 882a3ef); both stand in `signoff/pending`. At ss 3.0 V 85 C the start-up takes 44.8 ns. At the other four crossings every row of the specification held: gain at 5 GHz 5.25 dB at worst (ss 3.0 V 85 C), NF 10.84 dB, S11 -10.91 dB, supply current 28.8 mA, largest running VCE 1.346 V, largest forward VBC 0.285 V at a peak and smallest VCB 17 mV at DC (ss with fast passives at -40 C), phase margin 57.8 deg. On ramps of 100 and 120 ns at ss 3.6 V -40 C an rf_balun pair HBT reads 1.633 and 1.605 V (commit 2780b87) |
+| `make overdrive` | headroom bench at RF -18, -10, 0 and +5 dBm, RF 1 and 8 GHz, slow_cold and fast_hot | Up to -10 dBm every device holds its limit: VCE 1.560 V at most (the if_balun CE stage at slow_cold, RF 1 GHz) and sg13_lv pairs 1.288 V at most. At 0 and +5 dBm the rf_balun's tail cascode passes the 1.3 V sg13_lv limit at fast_hot, RF 1 GHz (1.485 and 1.635 V drain to bulk), while every VCE stays at or below 1.574 V and the forward VBC of the rf_balun reaches 0.91 V (commit 5c5fbe2) |
+| `make startup-mismatch` | startup bench (10 ns ramp), 30 fixed-seed mismatch samples at tt and slow_cold | Every sample starts: 36.8 to 39.8 ns at tt and 32.9 to 37.2 ns at slow_cold after the end of the ramp, with VCE 1.51 and 1.56 V at most (commit 2780b87) |
+| `make wakeup-mismatch` | wakeup bench, 30 fixed-seed mismatch samples at tt and slow_cold | Every sample wakes, in 44.6 to 47.8 ns at tt and 54.4 to 58.7 ns at slow_cold, so every slow_cold sample misses the 50 ns of wake_up. The wake-up VCE stays at 1.49 V and 1.56 V at most, the sg13_lv pairs reach 1.39 V at tt and 1.30 V at slow_cold (commit 2780b87) |
+| `make power-down-crossings` | standby, wakeup, sleep and en_thresholds at the five crossings of `make crossings` | Thresholds 0.594 to 0.833 V rising and 0.405 to 0.681 V falling, hysteresis 0.141 V or more, standby current 1.12 uA at most. After en falls at ss 3.6 V -40 C the enable cell's xdp2 takes 4.559 V drain to bulk, because the operating point leaves its floating inner node at 0 V and run and nb kick it 0.96 V below vss, and the sg13_lv pairs reach 1.301 V; at ff with slow passives, 3.6 V, 85 C the sleep bench finds no operating point and the standby hv pairs reach 3.601 V. The wake-up takes 45.8 to 58.4 ns, and the wake MOS and sg13_hv rows miss as at the corners (commit 2780b87) |
+| `make short-sleep` | wakeup bench with en high from the start and low for 300 ns before the wake, three corners | Largest VCE 1.518 / 1.750 / 1.288 V at tt / slow_cold / fast_hot: the if_balun's CC device passes 1.6 V at slow_cold, because the core rail lifts its collector ahead of the emitter, which charges the DC block. The wake-up takes 54.7 / 63.1 / 47.3 ns (commit 5c5fbe2) |
+| `make cold-ramps` | startup bench, ramps of 30, 60, 100 and 150 ns to 3.6 V at -40 C with the tt, slow_cold and fast_hot process sets | The rf_balun and lo_balun pair HBTs pass 1.6 V on ramps of 30 to 100 ns: up to 1.688 V (tt), 1.704 V (ss) and 1.644 V (ff), 1.565 V or less on 150 ns ramps; the start-up takes 32.6 ns at most (commit 5c5fbe2) |
 | `make quad-noise` | .noise at the IF with the quad held at 32 phases of one LO cycle (LO -5 dBm at 4.8 GHz, RF 5 GHz), tt, slow_cold and fast_hot | The quad's switching noise adds a noise factor of 1.51, 0.95 and 2.16, so the NF estimate goes from 9.28 to 10.00 dB at tt, 8.37 to 8.94 dB at slow_cold and 9.96 to 10.82 dB at fast_hot |
 | `make iip3` | two_tone bench at tt, RF 1, 5 and 8 GHz, two tones 50 MHz apart at -30 and -24 dBm each, and the same at 5 GHz with the tones 100 MHz apart for comparison | IIP3 -0.85, -0.87 and -0.77 dBm at RF 1, 5 and 8 GHz (lower level, larger IM3 product), with IM3 slopes of 3.05 to 3.10 and the IM3 products 44 dB or more above the floor. With the tones 100 MHz apart the IM3 products share their bins with second-order IF products, and the slopes read 3.64 and 3.68 |
 | `make maps` | the model bench at tt, slow_cold and fast_hot, then the model at RF 0.5 to 10 GHz in 0.5 GHz steps: a -30 dBm tone for the gain, two tones 50 MHz apart at -30 and -24 dBm for the IIP3 | Model gain 7.29 to 7.99 dB (tt), 8.51 to 8.81 dB (slow_cold) and 6.47 to 7.25 dB (fast_hot) over 1 to 8 GHz. Model IIP3 at 1, 5 and 8 GHz: -0.36, -0.21 and 0.22 dBm at tt, against -0.85, -0.87 and -0.77 dBm on the transistors (`make iip3`), so within 1 dB. At slow_cold the model's IM3 slope is 3.8, off 3:1, because its third-order term nearly vanishes there (doc/records/maps.csv, doc/plots/model_*_map.png) |
 | `make block-product` | the model bench at tt with the comparison at RF 1 and 8 GHz | The model, which is the product of the loaded blocks, reads 7.95 and 7.28 dB against 8.10 and 6.95 dB on the transistor chain: 0.15 and 0.34 dB apart |
-| `make block-currents` | one transient with the LO running, a 0 V sense source in each header's and the enable cell's vcc, three corners | tt: vcc_rf 6.54, vcc_lo 4.35, vcc_core 9.78 (gilbert_core and if_balun), vcc_bias 4.49 and the enable cell 0.005 mA, 25.61 mA with the en clamp (commit 30b9892) |
+| `make block-currents` | one transient with the LO running, a 0 V sense source in each header's and the enable cell's vcc, three corners | tt: vcc_rf 6.54, vcc_lo 4.35, vcc_core 9.78 (gilbert_core and if_balun), vcc_bias 4.50 and the enable cell 0.005 mA, 25.62 mA with the en clamp; 24.05 mA at slow_cold and 27.96 mA at fast_hot (commit 5c5fbe2) |
 
 The quad-noise bench (`aboardmix/quad_noise.py`) takes the quad's base
 waveform from a transient, holds the quad at each phase with the DC current
@@ -364,7 +388,7 @@ noise from the LO harmonics and the correlation of cyclostationary noise, and
 it takes every phase as settled. The LO path through the quad is included and
 adds less than 1e-4 to the noise factor.
 
-The absolute maximum RF input is +5 dBm, the highest level swept, where the largest VCE is 1.56 V against the 1.6 V BVCEO of npn13G2. Above compression the base-collector junctions of the rf_balun and the quad are forward biased by up to 0.9 V, which saturates them while their VCE stays inside the limit.
+The absolute maximum RF input is -10 dBm, the highest level swept at which every device holds its limit (`make overdrive`): the largest VCE is 1.56 V against the 1.6 V BVCEO of npn13G2 and the largest sg13_lv pair 1.29 V. At 0 and +5 dBm the rf_balun's tail MOS passes the 1.3 V sg13_lv limit at fast_hot, RF 1 GHz, and at +5 dBm the card's 1.6 V drain to bulk as well. Above compression the base-collector junctions of the rf_balun and the quad are forward biased by up to 0.9 V, which saturates them while their VCE stays inside the limit.
 
 ## 6 Verification
 
@@ -400,7 +424,7 @@ too, because `make check` compiles the model before the sign-off.
 Four planted faults are [[fault]] entries, each a patch that signoff applies
 to a copy. `tests/faults/quad_lo_swapped.patch` swaps the LO of one quad pair
 in the gilbert_core layout script, which function_tt must show (the gain at
-tt falls to -18.1 dB), and `tests/faults/quad_device_miswired.patch` miswires
+tt falls to -17.9 dB), and `tests/faults/quad_device_miswired.patch` miswires
 one quad device in the same script, which LVS must catch.
 `tests/faults/if_series_long.patch` types the if_balun series resistor at ten
 times its length. The model refits from the faulty block and still agrees
@@ -408,7 +432,7 @@ with the transistors, so model_agreement cannot catch it, and the model's own
 gain row model_gain must. `tests/faults/lo_balun_unswitched.patch` wires the
 lo_balun to vcc instead of its switched rail, which standby_headroom must
 catch: with en low its collectors stand at VCC over emitters held near 0 V
-(2.30 to 2.67 V in the CI run). The IP has no logic,
+(2.30 to 2.54 V in the CI run). The IP has no logic,
 because its bias, switching and conversion are analog, so no logic testbench,
 flow or logic fault applies.
 
@@ -417,16 +441,13 @@ source (model, schematic or extracted layout) and the run that made it.
 
 `.ci/run` installs the system packages it needs, checks the tools and runs
 `make check` with an empty HOME, and fails on SIGNOFF FAIL or ERROR. On 8
-cores the whole CI run, from a clean clone with an empty HOME, took 1636 s
-(commit 7f20645): 204 pytest tests passed, the rf_balun and the gilbert_core
+cores the whole CI run, from a clean clone with an empty HOME, took 2476 s
+(commit cbb2015): 207 pytest tests passed, the rf_balun and the gilbert_core
 ended SIGNOFF PASS and the whole mixer SIGNOFF OPEN, with its three faults
-caught in 628 s. A last clean-clone run of commit 2ca4512, whose changes
-after 7f20645 are documents, pending text and a refactor of the power-down
-measurement, ended the same way in 1771 s. The wall time of each bench in the
-run of 7f20645, from `python3 -m
+caught in 1011 s. The wall time of each bench in that run, from `python3 -m
 aboardmix.walltime build/signoff/aboard_mixer/spec`, is listed below. Runs go
 in parallel, and the compression sweep's eight serial transients set the
-length of the spec check (909 s). The power-down benches cost one short
+length of the spec check (1339 s). The power-down benches cost one short
 transient a corner each. Alone on the machine, one transient of the
 conversion bench at tt took 43 s with both drawn blocks extracted and 22 s on
 the schematic (commit 86327ff); the all-extracted transient is not timed yet,
@@ -434,20 +455,20 @@ because five blocks are still schematics.
 
 | Bench | Runs | Median run (s) | Longest run (s) | Sum (core-s) |
 |---|---|---|---|---|
-| bias_loop | 3 | 25.6 | 27.9 | 62 |
-| compression | 1 | 528.9 | 528.9 | 529 |
-| conversion | 15 | 61.2 | 74.5 | 903 |
-| current | 1 | 71.7 | 71.7 | 72 |
-| en_thresholds | 3 | 10.4 | 10.6 | 31 |
-| headroom | 6 | 59.3 | 72.3 | 363 |
-| isolation | 31 | 61.7 | 74.4 | 1960 |
-| model | 3 | 303.0 | 441.0 | 1000 |
-| noise | 3 | 78.3 | 96.0 | 248 |
-| s11 | 3 | 5.4 | 8.9 | 19 |
-| sleep | 3 | 12.6 | 16.5 | 41 |
-| standby | 3 | 4.8 | 5.3 | 15 |
-| startup | 12 | 13.4 | 16.0 | 160 |
-| wakeup | 3 | 10.4 | 10.7 | 31 |
+| bias_loop | 3 | 33.5 | 47.4 | 95 |
+| compression | 1 | 677.1 | 677.1 | 677 |
+| conversion | 15 | 84.7 | 110.4 | 1270 |
+| current | 1 | 82.4 | 82.4 | 82 |
+| en_thresholds | 3 | 16.8 | 17.1 | 49 |
+| headroom | 6 | 88.0 | 96.0 | 516 |
+| isolation | 31 | 83.8 | 101.6 | 2643 |
+| model | 3 | 485.3 | 690.5 | 1556 |
+| noise | 3 | 115.2 | 133.2 | 351 |
+| s11 | 3 | 12.1 | 16.3 | 35 |
+| sleep | 3 | 24.2 | 29.3 | 70 |
+| standby | 3 | 5.8 | 6.7 | 18 |
+| startup | 15 | 20.3 | 32.6 | 321 |
+| wakeup | 3 | 14.4 | 16.9 | 44 |
 
 The design review and its coverage are in `doc/design_review.rst`, and the
 design failures met so far in `doc/failures.rst`.
