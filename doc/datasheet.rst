@@ -1204,7 +1204,7 @@ A, with the rf_balun and the gilbert_core simulated from their extracted
 layouts, and so are both stretch rows. Of the project's own rows, five stand
 open in signoff/pending with their best figures and the attempts made on
 each in the failure notes: wake_up (55.8 ns at slow_cold against 50 ns),
-wake_headroom_mos (1.537 V at fast_hot on the gilbert_core's sink cascodes,
+wake_headroom_mos (1.536 V at fast_hot on the gilbert_core's sink cascodes,
 against 1.3 V), and three sg13_hv rows (3.838 V after en falls, 3.82 V at tt
 and 3.81 V at slow_cold too, and at fast_hot 3.767 V on a wake and 3.6004 V
 running, against 3.6 V). The sg13_hv devices of the enable cell hold the

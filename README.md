@@ -209,7 +209,7 @@ attempts. The wake-up misses 50 ns at slow_cold (55.8 ns), because vbrf and
 vblo follow the bias cell's replica level, which settles with the reference
 current 50 to 55 ns after the edge; at tt and fast_hot it takes 46.5 and
 46.9 ns. On a wake the gilbert_core's sink cascodes reach 1.380 V at tt and
-1.537 V at fast_hot (source to bulk), because the rf_balun outputs rise with
+1.536 V at fast_hot (source to bulk), because the rf_balun outputs rise with
 their rail and kick the RF pair bases through the core's 4 pF couplings. The
 enable cell holds the whole supply across some sg13_hv pairs, and gate kicks
 push inner stack nodes past a rail (3.838 V after en falls, 3.767 V on a wake
