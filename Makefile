@@ -166,14 +166,16 @@ wakeup-mismatch: setup layout
 	  echo "exit status $$?" >> build/wakeup_mismatch.log
 	$(call RECORD,build/wakeup_mismatch.log)
 
+# The HBT of each run's largest VCE, from the posts of one bench's runs
+VCE_DEVICES = grep -H "largest vce" $(1)/*/post.log | sed 's|^$(1)/||; s|/post.log:|: |'
+
 cold-ramps: setup layout
 	mkdir -p build doc/records
 	signoff sim bench/records/cold_ramps.toml startup --corner tt,slow_cold,fast_hot \
 	  --at vdd=3.6 --at temp=-40 --at trise=3e-8,6e-8,1e-7,1.5e-7 -j 3 \
 	  --out build/cold_ramps > build/cold_ramps.log 2>&1; \
 	  echo "exit status $$?" >> build/cold_ramps.log
-	grep -H "largest vce" build/cold_ramps/spec/startup/*/post.log | sed 's|^build/cold_ramps/spec/startup/||; s|/post.log:|: |' \
-	  > build/cold_ramps_devices.log
+	$(call VCE_DEVICES,build/cold_ramps/spec/startup) > build/cold_ramps_devices.log
 	$(call RECORD,build/cold_ramps.log build/cold_ramps_devices.log)
 
 short-sleep: setup layout
@@ -181,8 +183,7 @@ short-sleep: setup layout
 	signoff sim bench/records/short_sleep.toml wakeup --at tsleep=3e-7 -j 3 \
 	  --out build/short_sleep > build/short_sleep.log 2>&1; \
 	  echo "exit status $$?" >> build/short_sleep.log
-	grep -H "largest vce" build/short_sleep/spec/wakeup/*/post.log | sed 's|^build/short_sleep/spec/wakeup/||; s|/post.log:|: |' \
-	  > build/short_sleep_devices.log
+	$(call VCE_DEVICES,build/short_sleep/spec/wakeup) > build/short_sleep_devices.log
 	$(call RECORD,build/short_sleep.log build/short_sleep_devices.log)
 
 # The bench prints its own figures and phases to each run's command.log, which
