@@ -1196,6 +1196,12 @@ run A.
      - lo_balun wired to vcc instead of its switched rail
      - standby_headroom, 2.30 to 2.54 V
 
+One more patch, rf_balun_middle_tap_missing, leaves out the tap row between
+the rf_balun cascode and mirror. It is applied by the pytest suite
+(tests/test_layout.py), which requires the layout script to refuse to write
+the GDS, because parts of the cascode and mirror N+ Activ then lie more than
+20 um from a substrate tie.
+
 9.1 Status
 ~~~~~~~~~~
 

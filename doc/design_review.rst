@@ -20,7 +20,8 @@ measured the keep-alive power-down again and read the plan for power-down by
 switched supply rails (R35 to R47; R40 to R42, on the drawn cells' tables and
 the measurements' own conditions, are not taken up here yet). Rows R25, R27
 and R28 are closed by the switched rails, and the rows still open stand in
-signoff/pending.
+signoff/pending. R49 comes from reading the drawn cells against the kit's
+latch-up rule LU.b for each part of N+ Activ, not only for each shape.
 The table below gives each case, its severity, the fix and the bench, test or
 run that covers it. Figures of R1 to R24 come from the schematic runs listed
 in the README at the time, and those of R25 to R34 from the clean-clone CI
@@ -417,3 +418,13 @@ README's power-down section.
      - minor
      - Rail order LO, RF, core (failure 9.14); faster bias (9.15).
      - startup_headroom, bias_startup_slow_hot.
+   * - R49
+     - Parts of the rf_balun cascode and mirror N+ Activ up to 28.6 um from
+       a substrate tie, against the 20 um of LU.b; the kit's deck passes a
+       shape that reaches a tie anywhere.
+     - serious
+     - A ptap1 row between the cascode and the mirror (failure 6.14); every
+       part within 12.62 um of a tie.
+     - The shared drawing step's tie reach, which fails a layout script on a
+       part farther than 20 um; its tests in tests/test_layout.py, with the
+       planted rf_balun_middle_tap_missing.patch; rf_balun DRC and LVS.

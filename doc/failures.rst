@@ -360,6 +360,17 @@ It is kept with its cause and the fix that was made.
    bases at the outer strip ends, and every output track reaches the outer
    columns.
 
+6.14 rf_balun cascode and mirror beyond the substrate-tie reach
+   The tie rows lay above the HBTs and below the mirror, so the lower 8.6 um
+   of the cascode's N+ Activ (up to 28.6 um away) and the upper 1.3 um of the
+   mirror's (up to 21.3 um) lay more than 20 um from a tie, against the kit's
+   latch-up rule LU.b read for each part of the Activ. The kit's deck, which
+   signoff runs, passes an N+ Activ shape that touches the grown ties at all,
+   so it did not flag them. Fix: a ptap1 row in the 2 um between the cascode
+   and the mirror, wired to the vss risers; every part now lies within
+   12.62 um of a tie. The shared drawing step measures each part's distance,
+   and each layout script fails on a part farther than 20 um.
+
 7 Model
 -------
 

@@ -56,7 +56,7 @@ DROP_Y      = -16.89
 PLATE       = 7.6              # vcc and tail drop plates
 CASCODE_Y   = -34.5
 STRIP_CUTS  = 28               # Via1 along each S/D strip
-MIRROR_Y    = -48.5
+MIRROR_Y    = -48.5            # 2 um below the cascode, room for a tap row between them
 COLLECT     = 4.0              # cascode drain collector
 TAP_BOTTOM  = -58.6
 CAP_Y       = -136.6
@@ -249,7 +249,10 @@ vss_bottom = TAP_BOTTOM - 0.1
 strap("Metal2", EDGE_LEFT, vss_bottom, vss_right + 0.5, vss_top, "vss", TAIL)
 pin("Metal2", "vss", EDGE_LEFT, vss_bottom, EDGE_LEFT + 2.0, vss_top)
 
-for row in (TAP_TOP, TAP_BELOW):
+# The middle row sits in the 2 um between the cascode and the mirror, so that
+# no part of either device is more than 20 um from a tie.
+tap_middle = (CASCODE_Y + MIRROR_Y + finger) / 2 - 0.39
+for row in (TAP_TOP, TAP_BELOW, tap_middle):
     drawing.taps(vss_left - 0.5, vss_right + 0.5, row)
     for x in (vss_left, vss_right):
         via(x, row + 0.39, "Metal1", "Metal2", 2, 1)

@@ -19,6 +19,7 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "pSD": (14, 0), "nSD.block": (7, 21), "NWell": (31, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
@@ -29,6 +30,7 @@ STRAP_RULE = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal
 CUT_RULE = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
 MARGIN = 0.5              # a design current may use half of the rule
 EDGE = 0.5                # a pin this close to the cell boundary is at the edge
+TIE_REACH = 20.0          # um, latch-up rule LU.b: every part of N+ Activ outside NWell this near a substrate tie
 
 # cut size, spacing, enclosure below and above
 CUT_GEOMETRY = {"TopVia1": (0.42, 0.42, 0.1, 0.42)}
@@ -188,8 +190,46 @@ class Drawing:
                   for path, current, strap, cuts, ratio in rows]
         return "\n".join(lines)
 
+    def region(self, name):
+        return db.Region(self.top.begin_shapes_rec(self.layer(name))).merged()
+
+    def far_from_ties(self, reach=TIE_REACH):
+        """Parts of N+ Activ outside NWell farther than `reach` um from every substrate tie, as um boxes.
+
+        N+ Activ is Activ without pSD or nSD block; a substrate tie is Activ
+        under pSD, outside NWell. The ties grow by a 64-gon with its corners
+        on the circle of radius `reach` and one on each axis: exact along the
+        axes, and at most 0.12% short of `reach` between them, never beyond.
+        """
+        if not reach > 0:
+            raise ValueError(f"tie reach {reach} um is not a positive distance")
+        activ, psd, nwell = self.region("Activ"), self.region("pSD"), self.region("NWell")
+        nplus = activ - psd - self.region("nSD.block") - nwell
+        ties = (activ & psd) - nwell
+        radius = reach / self.layout.dbu
+        corners = [db.Point(round(radius * math.cos(math.pi * k / 32)), round(radius * math.sin(math.pi * k / 32)))
+                   for k in range(64)]
+        far = nplus - ties.minkowski_sum(db.Polygon(corners)).merged()
+        boxes = [polygon.bbox().to_dtype(self.layout.dbu) for polygon in far.each()]
+        return sorted(boxes, key=lambda b: (b.center().y, b.center().x))
+
+    def farthest_from_ties(self, resolution=0.01):
+        """Largest distance in um from a part of N+ Activ outside NWell to its nearest tie, to `resolution`.
+
+        0 with no N+ Activ, infinity with N+ Activ and no tie.
+        """
+        low, high = 0.0, max(self.top.dbbox().width(), self.top.dbbox().height()) * 1.5 + resolution
+        if not self.far_from_ties(high):
+            if not self.far_from_ties(resolution):
+                return 0.0
+            while high - low > resolution:
+                middle = (low + high) / 2
+                low, high = (middle, high) if self.far_from_ties(middle) else (low, middle)
+            return high
+        return math.inf
+
     def problems(self):
-        """Ratios above the margin and pins away from the cell edge."""
+        """Ratios above the margin, pins away from the cell edge and N+ Activ far from a substrate tie."""
         found = [f"{path}: ratio {ratio:.2f} exceeds {MARGIN}"
                  for path, _, _, _, ratio in self.density_rows() if ratio > MARGIN + 1e-9]
         edge = self.top.dbbox()
@@ -197,11 +237,16 @@ class Drawing:
             if min(shape.left - edge.left, edge.right - shape.right,
                    shape.bottom - edge.bottom, edge.top - shape.top) > EDGE:
                 found.append(f"pin {net} on {name} does not reach the cell edge")
+        for part in self.far_from_ties():
+            found.append(f"N+ Activ from ({part.left:.3f}, {part.bottom:.3f}) to ({part.right:.3f}, {part.top:.3f})"
+                         f" is more than {TIE_REACH} um from a substrate tie")
         return found
 
     def write(self, path):
-        """Writes the GDS and prints the density table; fails on a ratio or pin problem."""
+        """Writes the GDS and prints the density table; fails on any of the problems."""
         print(self.density_table())
+        print(f"\nFarthest part of N+ Activ outside NWell from a substrate tie: "
+              f"{self.farthest_from_ties():.2f} um, against {TIE_REACH} um.")
         found = self.problems()
         if found:
             for problem in found:

@@ -261,14 +261,22 @@ Both cells are ready to be placed:
 - Every port is a shape on its metal's pin purpose at the cell edge, with
   its label.
 - Every HBT row has a vss-tied ptap1 row beside it, wired to vss on metal,
-  and every dummy is strapped to its tap row.
+  and every dummy is strapped to its tap row. The rf_balun has one more row
+  between its cascode and its mirror.
+- Every part of N+ Activ outside NWell lies within 20 um of a substrate tie:
+  the kit's latch-up rule LU.b read for each part of a shape, where the
+  kit's deck, which signoff runs, passes a shape that comes within 20 um of
+  a tie anywhere. The farthest part lies 12.62 um from a tie in the
+  rf_balun and 18.62 um in the gilbert_core, as each script prints it
+  (`make layout`).
 - Every strap and cut array carries its design current with twice the
   margin of the current-density rules of the kit's technology LEF (Metal1
   1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, 0.4 mA a Via1 to
   Via4 cut, 1.4 mA a TopVia1 cut). Each script prints its table and fails if
-  a ratio exceeds 0.5 or a pin is not at the edge. The design currents are
-  the fast_hot ones with some margin (a 7.2 mA tail in the rf_balun, 2.2 mA
-  sinks in the core).
+  a ratio exceeds 0.5, a pin is not at the edge or a part of N+ Activ is
+  more than 20 um from a tie. The design currents are the fast_hot ones
+  with some margin (a 7.2 mA tail in the rf_balun, 2.2 mA sinks in the
+  core).
 
 The tables below are printed by the two layout scripts (`make layout`, into
 `build/gds/*.density.md`). Current is the largest design current on the
@@ -432,7 +440,11 @@ with the transistors, so model_agreement cannot catch it, and the model's own
 gain row model_gain must. `tests/faults/lo_balun_unswitched.patch` wires the
 lo_balun to vcc instead of its switched rail, which standby_headroom must
 catch: with en low its collectors stand at VCC over emitters held near 0 V
-(2.30 to 2.54 V in the CI run). The IP has no logic,
+(2.30 to 2.54 V in the CI run). One more patch is applied by the pytest
+suite: `tests/faults/rf_balun_middle_tap_missing.patch` leaves out the tap
+row between the rf_balun cascode and mirror, and `tests/test_layout.py`
+requires the layout script to refuse it, naming the two parts of N+ Activ
+beyond 20 um of a tie. The IP has no logic,
 because its bias, switching and conversion are analog, so no logic testbench,
 flow or logic fault applies.
 
