@@ -198,8 +198,9 @@ class Drawing:
 
         N+ Activ is Activ without pSD or nSD block; a substrate tie is Activ
         under pSD, outside NWell. The ties grow by a 64-gon with its corners
-        on the circle of radius `reach` and one on each axis: exact along the
-        axes, and at most 0.12% short of `reach` between them, never beyond.
+        on the circle of radius `reach` (to the 1 nm grid) and one on each
+        axis: exact along the axes, and at most 0.12% short of `reach`
+        between them.
         """
         if not reach > 0:
             raise ValueError(f"tie reach {reach} um is not a positive distance")
