@@ -35,6 +35,11 @@ built yet (the lo_balun, if_balun, bias, enable and supply switch layouts)
 and open findings: the IF CC stage's peak current on a wake, and at the
 crossings of section 5 the power-down rows, the operating point of the
 running benches and the start-up at ff with slow passives, 3.6 V, 85 C.
+The clean-clone CI run of commit 514aad8 on 2026-12-25, whose rf_balun has
+one more tie row (section 3), ended the same way, and `make results` on it
+reads every figure within 0.001 of the tables below: model_agreement
+0.08317 / 0.1247 / 0.1837 dB, lo_if_isolation_nominal 72.35 dB, wake_up
+55.86 ns at slow_cold and wake_headroom_mos 1.380 / 1.290 / 1.537 V.
 
 | Row | Limit | tt (extracted) | slow_cold (extracted) | fast_hot (extracted) | Status |
 |---|---|---|---|---|---|
@@ -235,12 +240,12 @@ their GDS to `build/gds`. Each has a configuration of kind analog in
 `signoff/` with DRC, LVS, C-only extraction and one row of its own, whose
 bench includes the bias cell and the neighbouring blocks as schematics. The
 whole mixer's configuration simulates both from their extracted netlists.
-The figures below come from the clean-clone CI run of commit cbb2015, on
+The figures below come from the clean-clone CI run of commit 514aad8, on
 the extracted layouts.
 
 | Block        | Size              | Wiring  | Row        | Limit    | tt      | slow_cold | fast_hot |
 |--------------|-------------------|---------|------------|----------|---------|-----------|----------|
-| rf_balun     | 388 x 160 um      | 567 fF  | balun_gain | >= 7 dB  | 8.48    | 9.22      | 7.78     |
+| rf_balun     | 388 x 160 um      | 570 fF  | balun_gain | >= 7 dB  | 8.48    | 9.22      | 7.78     |
 | gilbert_core | 192 x 95 um       | 393 fF  | core_gain  | >= 3.5 dB| 4.19    | 5.63      | 3.75     |
 
 balun_gain is the differential rf_balun output over the RF source EMF at
@@ -456,8 +461,13 @@ source (model, schematic or extracted layout) and the run that made it.
 cores the whole CI run, from a clean clone with an empty HOME, took 2476 s
 (commit cbb2015): 207 pytest tests passed, the rf_balun and the gilbert_core
 ended SIGNOFF PASS and the whole mixer SIGNOFF OPEN, with its three faults
-caught in 1011 s. The wall time of each bench in that run, from `python3 -m
-aboardmix.walltime build/signoff/aboard_mixer/spec`, is listed below. Runs go
+caught in 1011 s. The run of commit 514aad8 on 2026-12-25 ended the same
+way with 222 pytest tests in 4378 s, its faults caught in 1748 s; the median run
+of each bench took 1.4 to 2.4 times as long, the serial compression sweep
+1356 s against 677 s on a netlist that differs only by one tie row, so the
+machine ran at about half the speed. The wall time of each bench in the
+run of cbb2015, from `python3 -m aboardmix.walltime
+build/signoff/aboard_mixer/spec`, is listed below. Runs go
 in parallel, and the compression sweep's eight serial transients set the
 length of the spec check (1339 s). The power-down benches cost one short
 transient a corner each. Alone on the machine, one transient of the
