@@ -419,7 +419,7 @@ README's power-down section.
      - Rail order LO, RF, core (failure 9.14); faster bias (9.15).
      - startup_headroom, bias_startup_slow_hot.
    * - R49
-     - Parts of the rf_balun cascode and mirror N+ Activ up to 28.6 um from
+     - Parts of the rf_balun cascode and mirror N+ Activ up to 25.9 um from
        a substrate tie, against the 20 um of LU.b; the kit's deck passes a
        shape that reaches a tie anywhere.
      - serious

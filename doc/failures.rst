@@ -362,7 +362,7 @@ It is kept with its cause and the fix that was made.
 
 6.14 rf_balun cascode and mirror beyond the substrate-tie reach
    The tie rows lay above the HBTs and below the mirror, so the lower 8.6 um
-   of the cascode's N+ Activ (up to 28.6 um away) and the upper 1.3 um of the
+   of the cascode's N+ Activ (up to 25.9 um away) and the upper 1.3 um of the
    mirror's (up to 21.3 um) lay more than 20 um from a tie, against the kit's
    latch-up rule LU.b read for each part of the Activ. The kit's deck, which
    signoff runs, passes an N+ Activ shape that touches the grown ties at all,
