@@ -109,7 +109,7 @@ class Drawing:
         return trans
 
     def boxes_of(self, cell, name, trans=None):
-        region = db.Region(cell.begin_shapes_rec(self.layer(name))).merged()
+        region = self.region(name, cell)
         boxes = [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()]
         if trans is not None:
             boxes = [trans * b for b in boxes]
@@ -190,8 +190,9 @@ class Drawing:
                   for path, current, strap, cuts, ratio in rows]
         return "\n".join(lines)
 
-    def region(self, name):
-        return db.Region(self.top.begin_shapes_rec(self.layer(name))).merged()
+    def region(self, name, cell=None):
+        """The merged shapes of one layer in `cell` and below it, the top cell by default."""
+        return db.Region((cell or self.top).begin_shapes_rec(self.layer(name))).merged()
 
     def far_from_ties(self, reach=TIE_REACH):
         """Parts of N+ Activ outside NWell farther than `reach` um from every substrate tie, as um boxes.
@@ -219,15 +220,15 @@ class Drawing:
 
         0 with no N+ Activ, infinity with N+ Activ and no tie.
         """
+        if not self.far_from_ties(resolution):
+            return 0.0
         low, high = 0.0, max(self.top.dbbox().width(), self.top.dbbox().height()) * 1.5 + resolution
-        if not self.far_from_ties(high):
-            if not self.far_from_ties(resolution):
-                return 0.0
-            while high - low > resolution:
-                middle = (low + high) / 2
-                low, high = (middle, high) if self.far_from_ties(middle) else (low, middle)
-            return high
-        return math.inf
+        if self.far_from_ties(high):
+            return math.inf
+        while high - low > resolution:
+            middle = (low + high) / 2
+            low, high = (middle, high) if self.far_from_ties(middle) else (low, middle)
+        return high
 
     def problems(self):
         """Ratios above the margin, pins away from the cell edge and N+ Activ far from a substrate tie."""
